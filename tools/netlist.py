@@ -98,7 +98,8 @@ def netlist(schematic, output, rcfile):
     if ground is None:
         sys.exit(f"{schematic}: a leaf cell needs a VSS port for its wire loads")
 
-    body = [with_junctions(line) for line in lines[head + 1:tail]]
+    # Tie the resistors' substrate terminal to the cell's ground
+    body = [re.sub(r"(?<=\s)sub!(?=\s|$)", ground, with_junctions(line)) for line in lines[head + 1:tail]]
     body += ["* Estimated wire loads, one kit parasitic capacitor a net"] + with_wire_loads(body, ground)
     header = [f"* {schematic.stem}, netlisted from {schematic.name} by tools/netlist.py (generated)"]
     output.write_text("\n".join(header + [lines[head]] + body + [lines[tail], ""]))

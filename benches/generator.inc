@@ -1,0 +1,44 @@
+* Whole-generator testbench sources and load
+
+* Supplies and references, each reference through 100 Ohm
+Vdd VDD 0 {vdd}
+Vref vref_source 0 {0.9 + 0}
+Rref vref_source VREF 100
+Va va_source 0 {0.35 + 0}
+Rva va_source VA 100
+Vb vb_source 0 {0.75 + 0}
+Rvb vb_source VB 100
+
+* Clock at 1.28 MHz with 2 ns edges, power-down released at 0.5 us
+Vclk clk_source 0 pulse(0 {vdd} 0 2n 2n 388.625n 781.25n)
+Rclk clk_source CLK 50
+Vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
+Rpd pd_source PD 50
+
+* Step length N = 1 and CODE 7
+Vn0 N0 0 {vdd}
+Vn1 N1 0 0
+Vn2 N2 0 0
+Vn3 N3 0 0
+Vn4 N4 0 0
+Vn5 N5 0 0
+Vn6 N6 0 0
+Vn7 N7 0 0
+Vn8 N8 0 0
+Vn9 N9 0 0
+Vn10 N10 0 0
+Vn11 N11 0 0
+Vn12 N12 0 0
+Vn13 N13 0 0
+Vcode0 CODE0 0 {vdd}
+Vcode1 CODE1 0 {vdd}
+Vcode2 CODE2 0 {vdd}
+Vcode3 CODE3 0 0
+
+* Generator
+Xdut VDD 0 VREF VA VB CLK PD N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 CODE0 CODE1 CODE2 CODE3 OUT soave_stim
+
+* Electrode load, 100 pF in parallel with 10 kOhm to 0.55 V
+Cload OUT 0 100p
+Rload OUT load_return 10k
+Vload load_return 0 {0.55 + 0}

@@ -1,0 +1,18 @@
+SOAVE-STIM sine, whole generator from power-down release and park
+
+.include ../spice/soave_stim.spice
+.include generator.inc
+
+.save v(OUT) v(xdut.park)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20n 212u 0 20n
+let out = v(OUT)
+let park = v(xdut.park)
+wrdata record.txt out park
+.endc
+
+.end

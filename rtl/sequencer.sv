@@ -1,0 +1,119 @@
+// SOAVE-STIM sequencer
+
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic        phi1,
+    input  logic        phi2,
+    input  logic        rstb,
+    input  logic [13:0] n_pin,
+    input  logic [3:0]  code_pin,
+    output logic [64:1] sel,
+    output logic        park,
+    output logic        trk1,
+    output logic        trk2,
+    output logic        share,
+    output logic [3:0]  code
+);
+
+    localparam logic [6:0] START = 7'd32;
+    localparam logic [6:0] CREST = 7'd0;
+    localparam logic [6:0] TROUGH = 7'd64;
+    localparam logic [6:0] SHARE = 7'd65;
+    localparam logic [6:0] DUMP = 7'd66;
+    localparam logic [6:0] TRACK = 7'd96;
+    localparam logic [5:0] WAKE_PARK = 6'd32;
+    localparam logic [5:0] CODE_PARK = 6'd8;
+
+    // Step state, advanced on phi1
+    logic [6:0]  position;
+    logic [13:0] count;
+    logic [13:0] length;
+    logic [5:0]  park_left;
+    logic        loaded;
+    logic        code_epoch;
+
+    wire [13:0] step_clocks = (length == 14'd0) ? 14'd1 : length;
+    wire        last_clock = !park && (count == step_clocks - 14'd1);
+    wire [6:0]  next_position = position + 7'd1;
+    wire        mean_crossing = (next_position == START) || (next_position == TRACK);
+
+    // Index rises from the crest to the trough and falls after it
+    wire rising = (next_position != CREST) && (next_position <= TROUGH);
+
+    always_ff @(posedge phi1 or negedge rstb) begin
+        if (!rstb) begin
+            position <= START;
+            sel <= {32'd0, {32{1'b1}}};
+            count <= '0;
+            length <= 14'd1;
+            code <= 4'd7;
+            park <= 1'b1;
+            park_left <= WAKE_PARK;
+            loaded <= 1'b0;
+            code_epoch <= 1'b0;
+        end else if (!loaded) begin
+            // Take N and CODE from the pins before the wake-up park is counted
+            length <= n_pin;
+            code <= code_pin;
+            loaded <= 1'b1;
+        end else if (park) begin
+            park_left <= park_left - 6'd1;
+            if (park_left == 6'd1) park <= 1'b0;
+        end else if (last_clock) begin
+            count <= '0;
+            position <= next_position;
+
+            // Shift the thermometer by one, so that only one cell sees an edge
+            sel <= rising ? {sel[63:1], 1'b1} : {1'b0, sel[64:2]};
+
+            // Apply a new N at the crest
+            if (next_position == CREST) length <= n_pin;
+
+            // Apply a new CODE where the output passes its mean, under a short park
+            if (mean_crossing && code_pin != code) begin
+                code <= code_pin;
+                park <= 1'b1;
+                park_left <= CODE_PARK;
+                code_epoch <= !code_epoch;
+            end
+        end else begin
+            count <= count + 14'd1;
+        end
+    end
+
+    // DC-loop strobes, moved on phi2 only
+    logic tracked;
+    logic seen_epoch;
+
+    always_ff @(posedge phi2 or negedge rstb) begin
+        if (!rstb) begin
+            trk1 <= 1'b0;
+            trk2 <= 1'b0;
+            share <= 1'b0;
+            tracked <= 1'b0;
+            seen_epoch <= 1'b0;
+        end else begin
+            share <= 1'b0;
+
+            // Forget samples that straddle a CODE change
+            if (seen_epoch != code_epoch) begin
+                seen_epoch <= code_epoch;
+                tracked <= 1'b0;
+            end
+
+            if (position == TRACK && !trk1) begin
+                trk1 <= 1'b1;
+                trk2 <= 1'b1;
+                tracked <= 1'b1;
+            end
+            if (position == CREST && last_clock) trk1 <= 1'b0;
+            if (position == TROUGH && last_clock) trk2 <= 1'b0;
+
+            // Share only samples that both CUs took in this run
+            if (position == SHARE && tracked && !trk1 && !trk2 && seen_epoch == code_epoch) share <= 1'b1;
+            if (position == DUMP) tracked <= 1'b0;
+        end
+    end
+
+endmodule

@@ -1,0 +1,41 @@
+dc_loop power-down current at ff_hot
+* Run from sim/dc_loop/run: ngspice -b ../powerdown.sp
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs
+.global sub!
+.include ../../../build/netlist/dc_loop.spice
+.temp 85
+.options reltol=1e-4 method=gear
+.param vdd=1.32
+
+* Supply through a probe, DAC string off, OUT and VG floating
+vdd VDD 0 {vdd}
+vsub sub! 0 0
+vdacl VDACL 0 0
+rout OUT 0 1meg
+rvg VG 0 1meg
+
+* Power-down asserted, logic inputs left floating at mid-supply
+vpd pd 0 {vdd}
+vpdb pdb 0 0
+vfloat float 0 {vdd / 2}
+rtrk1 float trk1 10meg
+rtrk2 float trk2 10meg
+rshare float share 10meg
+xloop OUT VG VDACL trk1 trk2 share pd pdb VDD 0 dc_loop
+
+.tran 10n 20u
+.control
+set num_threads=1
+run
+meas tran supply_na avg i(vdd) from=10u to=20u
+let supply = -supply_na * 1e9
+echo "powerdown: VDD current $&supply nA"
+meas tran inputs_max max v(trk1) from=10u to=20u
+meas tran ct_gate find v(xloop.ct_on) at=20u
+meas tran share_gate find v(xloop.share_on) at=20u
+meas tran rest_gate find v(xloop.rest_on) at=20u
+meas tran track_gate find v(xloop.trk1_late) at=20u
+.endc
+.end

@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Integrator design benches"""
+
+import argparse
+import os
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+NETLIST = HERE.parents[1] / "build/netlist/integrator.spice"
+
+CORNERS = {
+    "tt": ("tt", "typ", "typ", 27, 1.2),
+    "ss_cold": ("ss", "wcs", "wcs", -20, 1.08),
+    "ff_hot": ("ff", "bcs", "bcs", 85, 1.32),
+    # crossings of the specified ranges, outside sign-off
+    "ss_cold_high": ("ss", "wcs", "wcs", -20, 1.32),
+    "ff_hot_low": ("ff", "bcs", "bcs", 85, 1.08),
+    "ss_cold_bcs": ("ss", "bcs", "bcs", -20, 1.08),
+    "ff_hot_wcs": ("ff", "wcs", "wcs", 85, 1.32),
+}
+SIGNOFF_CORNERS = ["tt", "ss_cold", "ff_hot"]
+BENCHES = ["gain", "quiescent", "noise", "park_release", "offset"]
+SIGNOFF_DECKS = {"loop": HERE.parents[1] / "benches/loop.sp"}
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)(?:\s+(?:at|from|to)=.*)?$")
+FAILURE = re.compile(r"(?i)\b(error|failed|no convergence|timestep too small)\b")
+
+
+def setup_text(corner, mismatch):
+    process, cap, res, temp, vdd = CORNERS[corner]
+    tail = "_mismatch" if mismatch else ""
+    return "\n".join([
+        f"* {corner}, written by run.py",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}{tail}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}{tail}",
+        f".lib {MODELS}/cornerRES.lib res_{res}{tail}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        ".options reltol=1e-4 method=gear",
+        "",
+    ])
+
+
+def run_deck(bench, corner, seed=None):
+    """Run one deck in its own folder and return its printed figures."""
+    folder = HERE / "run" / (f"{bench}_{corner}" if seed is None else f"{bench}_{corner}_{seed}")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    (folder / "setup.spice").write_text(setup_text(corner, seed is not None))
+    if bench in SIGNOFF_DECKS:
+        # give the sign-off deck the models and the netlist that signoff would supply
+        title, _, body = SIGNOFF_DECKS[bench].read_text().partition("\n")
+        (folder / f"{bench}.sp").write_text(f"{title}\n.include setup.spice\n.include {NETLIST}\n{body}")
+    else:
+        shutil.copy(HERE / f"{bench}.sp", folder / f"{bench}.sp")
+
+    command = ["ngspice", "-b", f"{bench}.sp"]
+    if seed is not None:
+        command[1:1] = ["-D", f"rndseed={seed}"]
+    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment)
+    log = done.stdout + done.stderr
+    (folder / f"{bench}.log").write_text(log)
+
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match and "." not in match[1]:
+            figures[match[1]] = float(match[2])
+    problems = [line for line in log.splitlines()
+                if FAILURE.search(line) and not re.search(r"(?i)^warning: .*stepping failed", line.strip())]
+    if done.returncode or not figures or problems:
+        raise RuntimeError(f"{bench} at {corner}: ngspice failed ({(problems or ['no figures'])[0].strip()})")
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("benches", nargs="*", default=BENCHES, choices=BENCHES + list(SIGNOFF_DECKS))
+    parser.add_argument("--corners", nargs="+", default=SIGNOFF_CORNERS, choices=list(CORNERS))
+    parser.add_argument("--seeds", type=int, default=40, help="mismatch samples of the offset bench")
+    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2])
+    arguments = parser.parse_args()
+    if not NETLIST.exists():
+        sys.exit(f"{NETLIST} is missing: run make {NETLIST.relative_to(HERE.parents[1])} first")
+
+    # queue every run
+    jobs = []
+    for bench in arguments.benches:
+        for corner in arguments.corners:
+            if bench == "offset":
+                jobs += [(bench, corner, seed) for seed in range(1, arguments.seeds + 1)]
+            else:
+                jobs.append((bench, corner, None))
+
+    # run two at a time
+    results = {}
+    failures = 0
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {job: pool.submit(run_deck, *job) for job in jobs}
+        for job, future in futures.items():
+            try:
+                results[job] = future.result()
+                if job[2] is None:
+                    print(f"done {job[0]} at {job[1]}", flush=True)
+            except RuntimeError as error:
+                failures += 1
+                print(f"FAIL {error}", flush=True)
+
+    # report per bench
+    for bench in arguments.benches:
+        print(f"\n{bench}")
+        for corner in arguments.corners:
+            if bench == "offset":
+                values = [results[job]["offset_mv"] for job in results if job[:2] == (bench, corner)]
+                if len(values) > 1:
+                    print(f"  {corner:8s} samples = {len(values)}  mean_mv = {statistics.mean(values):.3f}"
+                          f"  sigma_mv = {statistics.stdev(values):.3f}  worst_mv = {max(values, key=abs):.3f}")
+                continue
+            figures = results.get((bench, corner, None))
+            if figures:
+                print(f"  {corner:8s} " + "  ".join(f"{name} = {value:.4g}" for name, value in figures.items()))
+    if failures:
+        sys.exit(f"\n{failures} run(s) failed")
+
+
+if __name__ == "__main__":
+    main()

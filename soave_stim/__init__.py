@@ -1,0 +1,1 @@
+"""SOAVE-STIM measurement code"""

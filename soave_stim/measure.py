@@ -1,0 +1,102 @@
+"""Sine measurements"""
+
+import numpy as np
+
+STEPS = 128
+HARMONICS = range(2, 10)
+
+
+class RecordError(ValueError):
+    """A record that cannot be measured."""
+
+
+def check_period(samples):
+    """Return one period of clock samples as an array, or raise."""
+    values = np.asarray(samples, dtype=float)
+    if values.ndim != 1 or values.size != STEPS:
+        raise RecordError(f"a period holds {STEPS} clock samples, this one {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise RecordError("the period holds samples that are not numbers")
+    return values
+
+
+def spectrum(samples):
+    """Peak amplitude and phase of each harmonic of one period, crest first."""
+    values = check_period(samples)
+    bins = np.fft.rfft(values) * 2 / STEPS
+    bins[0] /= 2
+    return bins
+
+
+def amplitude(samples):
+    """Peak amplitude of the fundamental. The period must start at its crest."""
+    bins = spectrum(samples)
+    fundamental = bins[1]
+
+    # Reject a period that starts at its trough or anywhere but the crest
+    if fundamental.real <= 0 or abs(np.angle(fundamental)) > np.pi / 8:
+        raise RecordError(f"the fundamental's phase is {np.degrees(np.angle(fundamental)):.0f} deg, "
+                          "not 0 at the crest: the record is sign-flipped or shifted")
+    return abs(fundamental)
+
+
+def harmonics_dbc(samples):
+    """Harmonics 2 to 9 relative to the fundamental, in dBc."""
+    bins = spectrum(samples)
+    fundamental = amplitude(samples)
+    floor = fundamental * 1e-9
+    return {order: 20 * np.log10(max(abs(bins[order]), floor) / fundamental) for order in HARMONICS}
+
+
+def worst_harmonic(samples):
+    """The largest of harmonics 2 to 9, in dBc, and its order."""
+    levels = harmonics_dbc(samples)
+    order = max(levels, key=levels.get)
+    return levels[order], order
+
+
+def settled_mean(before, after, alpha):
+    """Extrapolate the mean to where the DC loop leaves it.
+
+    Each correction leaves (1 - alpha) of the error, so two period means that
+    straddle one correction give the settled mean.
+    """
+    if not 0 < alpha < 1:
+        raise RecordError(f"loop gain {alpha} is outside 0 to 1")
+    return (after - (1 - alpha) * before) / alpha
+
+
+def ideal_staircase(positions, mean, peak):
+    """The generator's output at each step position p, crest at p = 0."""
+    return mean + peak * np.cos(2 * np.pi * np.asarray(positions) / STEPS)
+
+
+def settle_clocks(samples, positions, mean, peak, amplitude_share=0.01, mean_tolerance=5e-3, window=64):
+    """Samples until the output's mean and amplitude stay within tolerance.
+
+    Mean and amplitude are fitted over each window of half a period. A window
+    that holds a parked clock has no amplitude and never counts as settled.
+    The figure is the end of the first window from which every later window
+    holds both tolerances.
+    """
+    values = np.asarray(samples, dtype=float)
+    positions = np.asarray(positions)
+    parked = np.asarray(positions) < 0
+    if values.size < window or values.size != positions.size:
+        raise RecordError("the wake-up record is shorter than a window or does not match its positions")
+    shape = np.where(parked, 0.0, np.cos(2 * np.pi * positions / STEPS))
+
+    good = np.zeros(values.size - window + 1, dtype=bool)
+    for start in range(good.size):
+        part = slice(start, start + window)
+        if parked[part].any():
+            continue
+        basis = np.column_stack([np.ones(window), shape[part]])
+        (fitted_mean, fitted_peak), *_ = np.linalg.lstsq(basis, values[part], rcond=None)
+        good[start] = abs(fitted_mean - mean) <= mean_tolerance and abs(fitted_peak - peak) <= amplitude_share * peak
+
+    bad = np.flatnonzero(~good)
+    if bad.size and bad[-1] == good.size - 1:
+        raise RecordError("the output is still outside its tolerance at the end of the record")
+    first = bad[-1] + 1 if bad.size else 0
+    return int(first + window)

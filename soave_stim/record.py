@@ -1,0 +1,68 @@
+"""Waveform records of the whole-generator benches"""
+
+from pathlib import Path
+
+import numpy as np
+
+from .measure import STEPS, RecordError
+
+CLOCK_PERIOD = 1 / 1.28e6
+
+# Sample each clock this long before the next array step
+SAMPLE_LEAD = 30e-9
+
+
+def read(path, columns):
+    """Read an ngspice wrdata file with one time column and the named vectors."""
+    path = Path(path)
+    if not path.exists():
+        raise RecordError(f"{path}: the record is missing")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if names[:1] != ["time"] or any(name not in names for name in columns):
+        raise RecordError(f"{path}: the header {names} lacks time or one of {columns}")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise RecordError(f"{path}: unreadable line ({error})") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(names):
+        raise RecordError(f"{path}: the record has no rows or ragged rows")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise RecordError(f"{path}: time does not increase")
+    return table[:, 0], {name: table[:, names.index(name)] for name in columns}
+
+
+def falling_edge(time, signal, level, after=0.0):
+    """The first time after a moment that a signal falls through a level."""
+    above = signal > level
+    crossings = np.flatnonzero(above[:-1] & ~above[1:] & (time[1:] > after))
+    if not crossings.size:
+        raise RecordError(f"the signal never falls through {level:.3g} V after {after * 1e6:.2f} us")
+    i = crossings[0]
+    return time[i] + (time[i + 1] - time[i]) * (signal[i] - level) / (signal[i] - signal[i + 1])
+
+
+def clock_samples(time, output, start, count):
+    """Sample the output at the end of each clock after the edge at start."""
+    moments = start + (np.arange(count) + 1) * CLOCK_PERIOD - SAMPLE_LEAD
+    if moments[-1] > time[-1]:
+        raise RecordError(f"the record ends at {time[-1] * 1e6:.1f} us, before its last clock at "
+                          f"{moments[-1] * 1e6:.1f} us: it is truncated")
+    return np.interp(moments, time, output)
+
+
+def stepping(time, output, park, level):
+    """Clock samples from the end of the wake-up park, with the step position of each."""
+    start = falling_edge(time, park, level)
+    count = int((time[-1] - start) / CLOCK_PERIOD)
+    positions = (32 + np.arange(count)) % STEPS
+    return clock_samples(time, output, start, count), positions
+
+
+def last_period(samples, positions):
+    """The last whole period of clock samples, crest first."""
+    crests = np.flatnonzero(positions == 0)
+    whole = [i for i in crests if i + STEPS <= len(samples)]
+    if not whole:
+        raise RecordError("the record holds no whole period from a crest: it is truncated")
+    return samples[whole[-1]:whole[-1] + STEPS]

@@ -1,0 +1,33 @@
+"""ngspice runs of the command benches"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b.*$|Timestep too small|simulation\(s\) aborted|Unable to open")
+VALUE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def environment():
+    """The bench's folder, header and cell netlist that signoff hands to a command."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"{', '.join(missing)} not set: run this as a signoff command bench")
+    return {name: os.environ[name] for name in names}
+
+
+def run(name, body, folder):
+    """Write and run one deck, and return the values that it printed."""
+    deck = Path(folder) / f"{name}.sp"
+    log = Path(folder) / f"{name}.log"
+    deck.write_text(body)
+    print(f"ngspice: running {deck.name}", flush=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    errors = ERROR.findall(done.stdout + done.stderr)
+    if done.returncode or errors:
+        sys.exit(f"ngspice failed on {deck.name} (exit {done.returncode}); see {log}")
+    return {key.lower(): float(value) for key, value in VALUE.findall(done.stdout)}

@@ -1,0 +1,125 @@
+"""Tests of the sine measurements"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from soave_stim import measure, record
+
+CASES = Path(__file__).parent / "cases"
+PHASE = 2 * np.pi * np.arange(measure.STEPS) / measure.STEPS
+
+
+def tone(peak=0.2, mean=0.55, harmonics=None):
+    """One period of clock samples from the crest, with chosen harmonics in dBc."""
+    values = mean + peak * np.cos(PHASE)
+    for order, level in (harmonics or {}).items():
+        values += peak * 10 ** (level / 20) * np.cos(order * PHASE + 0.3)
+    return values
+
+
+def test_second_harmonic_read_within_half_a_decibel():
+    print("measure: a -40 dBc second harmonic")
+    worst, order = measure.worst_harmonic(tone(harmonics={2: -40}))
+    assert order == 2
+    assert abs(worst + 40) <= 0.5
+
+
+def test_amplitude_reads_the_peak_and_catches_a_factor_of_two():
+    print("measure: amplitude of 200 mV and of twice that")
+    assert measure.amplitude(tone(0.2)) == pytest.approx(0.2, rel=1e-6)
+    assert measure.amplitude(tone(0.4)) == pytest.approx(0.4, rel=1e-6)
+    assert not 0.196 <= measure.amplitude(tone(0.4)) <= 0.204
+
+
+@pytest.mark.parametrize("first, second", [(3, 5), (5, 3)])
+def test_worst_harmonic_in_both_orders(first, second):
+    print(f"measure: HD{first} above HD{second}")
+    worst, order = measure.worst_harmonic(tone(harmonics={first: -52, second: -61}))
+    assert order == first
+    assert worst == pytest.approx(-52, abs=0.1)
+
+
+def test_sign_flipped_period_is_rejected():
+    print("measure: a period that starts at its trough")
+    flipped = 2 * 0.55 - tone()
+    with pytest.raises(measure.RecordError, match="sign-flipped"):
+        measure.amplitude(flipped)
+
+
+def test_shifted_period_is_rejected():
+    print("measure: a period that starts a quarter period late")
+    with pytest.raises(measure.RecordError):
+        measure.amplitude(np.roll(tone(), 32))
+
+
+def test_truncated_period_is_rejected():
+    print("measure: a period of 100 samples")
+    with pytest.raises(measure.RecordError, match="128"):
+        measure.amplitude(tone()[:100])
+
+
+def test_settled_mean_extrapolates_in_both_directions():
+    print("measure: settled mean from before and after one correction")
+    for final, start in ((0.551, 0.556), (0.549, 0.544)):
+        before = start
+        after = final + 0.75 * (start - final)
+        assert measure.settled_mean(before, after, 0.25) == pytest.approx(final, abs=1e-9)
+
+
+def test_settle_clocks_follows_a_shifted_edge():
+    print("measure: wake-up settling moved by ten clocks")
+    positions = (32 + np.arange(400)) % measure.STEPS
+    ideal = measure.ideal_staircase(positions, 0.55, 0.2)
+    figures = []
+    for edge in (40, 50):
+        values = ideal.copy()
+        values[:edge] += 0.02
+        figures.append(measure.settle_clocks(values, positions, 0.55, 0.2))
+        assert edge + 40 <= figures[-1] <= edge + 64
+    assert 8 <= figures[1] - figures[0] <= 12
+
+
+def test_parked_clocks_never_count_as_settled():
+    print("measure: a park of 30 clocks at the right mean")
+    positions = np.concatenate([np.full(30, -1), (32 + np.arange(300)) % measure.STEPS])
+    values = np.where(positions < 0, 0.55, measure.ideal_staircase(positions, 0.55, 0.2))
+    assert measure.settle_clocks(values, positions, 0.55, 0.2) == 30 + 64
+
+
+def test_settle_clocks_needs_both_tolerances():
+    print("measure: 2% amplitude error and 6 mV mean error never settle")
+    positions = (32 + np.arange(300)) % measure.STEPS
+    for peak, mean in ((0.204, 0.55), (0.2, 0.556)):
+        values = measure.ideal_staircase(positions, mean, peak)
+        with pytest.raises(measure.RecordError, match="still outside"):
+            measure.settle_clocks(values, positions, 0.55, 0.2)
+
+
+def test_missing_record_is_rejected(tmp_path):
+    print("record: a missing file")
+    with pytest.raises(measure.RecordError, match="missing"):
+        record.read(tmp_path / "absent.txt", ["out"])
+
+
+@pytest.mark.parametrize("name, words", [("garbled_record.txt", "unreadable"), ("backward_record.txt", "time does not"),
+                                         ("no_park_record.txt", "lacks")])
+def test_damaged_records_are_rejected(name, words):
+    print(f"record: {name}")
+    with pytest.raises(measure.RecordError, match=words):
+        record.read(CASES / name, ["out", "park"])
+
+
+def test_truncated_record_is_rejected():
+    print("record: a record that stops before its last clock")
+    time = np.linspace(0, 10e-6, 200)
+    with pytest.raises(measure.RecordError, match="truncated"):
+        record.clock_samples(time, np.zeros_like(time), 0.0, 20)
+
+
+def test_record_without_a_whole_period_is_rejected():
+    print("record: no whole period from a crest")
+    positions = (32 + np.arange(150)) % measure.STEPS
+    with pytest.raises(measure.RecordError, match="no whole period"):
+        record.last_period(np.zeros(150), positions)

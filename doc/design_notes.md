@@ -1,0 +1,23 @@
+# Design notes
+
+Each entry records a failure met while building the generator, its cause and its fix.
+
+## Sequencer under d_cosim stalls
+
+The first whole-generator deck never left its first microsecond. Icarus through ngspice's ivlng stalls the simulation when more than eight bits of one output port are high, which the 64-bit select vector reaches at reset (k = 32). The wrapper `sequencer_cosim` now splits the outputs into eight select bytes and one control byte. The A-device lists every port most significant bit first, and the deck's node lists follow that order.
+
+## Pin and internal net of the same name
+
+The latched code was first named code0 to code3 inside the top level, beside the pins CODE0 to CODE3. SPICE names are not case sensitive, so the bridge drove the pin's source and the operating point was singular. The latched code is now codeq0 to codeq3.
+
+## Selects decoded from the position
+
+The first sequencer decoded sel[64:1] from the position counter with comparators. In gates such a decoder can glitch several selects at one counter change, and every glitch moves charge into VG. The selects are now flops that shift a thermometer by one bit per step, so exactly one array cell sees an edge at each step.
+
+## No pi in parameter expressions
+
+The array's weight function first used pi, which ngspice's parameter expressions do not define. The step angle pi/64 is now a parameter of its own.
+
+## Reset at time zero in Icarus
+
+The testbench first held rstb low from time zero. An always_ff block with an asynchronous reset sees no edge there, so the state stayed unknown. The testbench now starts with rstb high and runs two clocks in reset, as the synchronizer in `clock_bias` does after power-down.
