@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIG := signoff/soave_stim.toml
 
-.PHONY: all netlists rtl cells array logic test signoff typical weights clean
+.PHONY: all setup netlists rtl cells array logic test signoff typical weights clean
 
 all: netlists rtl cells array
 
@@ -48,12 +48,16 @@ build/rtl/sequencer_tb.vvp: rtl/sequencer.sv rtl/sequencer_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s sequencer_tb -o $@ $^
 
+# Install the Python packages that the measurement code imports
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
+
 # Measurement tests
-test: logic
+test: setup logic
 	$(PYTHON) -m pytest -v tests
 
 # Whole generator at typical, with its spectrum and waveform plots
-typical: all
+typical: setup all
 	signoff sim $(CONFIG) sine --corner tt --out build/signoff/typical
 	$(PYTHON) -m soave_stim.plots build/signoff/typical doc
 

@@ -66,6 +66,19 @@ def settled_mean(before, after, alpha):
     return (after - (1 - alpha) * before) / alpha
 
 
+def fitted_mean(samples, positions):
+    """Mean of a part of a period, fitted with the cosine that the steps follow."""
+    samples = np.asarray(samples, dtype=float)
+    positions = np.asarray(positions)
+    if samples.size < 16 or samples.size != positions.size:
+        raise RecordError(f"{samples.size} samples are too few to fit a mean")
+    basis = np.column_stack([np.ones(samples.size), np.cos(2 * np.pi * positions / STEPS)])
+    solution, _, rank, _ = np.linalg.lstsq(basis, samples, rcond=None)
+    if rank < 2:
+        raise RecordError("the window does not separate the mean from the sine")
+    return float(solution[0])
+
+
 def ideal_staircase(positions, mean, peak):
     """The generator's output at each step position p, crest at p = 0."""
     return mean + peak * np.cos(2 * np.pi * np.asarray(positions) / STEPS)

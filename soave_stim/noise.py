@@ -52,9 +52,10 @@ Vcode3 codeq3 0 0
 
 Xcore VDD 0 VREF VA VB CLK PD OUT phi1 phi2 rstb {selects} park trk1 trk2 share codeq0 codeq1 codeq2 codeq3 VDDL soave_stim_core
 
-* Give the held integrator a DC path for its operating point only. At 1 TOhm
-* the pole sits at 0.02 Hz and the resistor's noise is below 1 uV in band.
-Roperating xcore.VG OUT 1T
+* Give the held integrator a DC path for its operating point only. The
+* resistor is noiseless and puts a pole at 20 Hz with CF. A larger one loses
+* the operating point to VG's junction leakage.
+Roperating xcore.VG OUT 1e9 noisy=0
 
 * Electrode load
 Cload OUT 0 100p

@@ -60,9 +60,13 @@ def stepping(time, output, park, level):
 
 
 def last_period(samples, positions):
-    """The last whole period of clock samples, crest first."""
-    crests = np.flatnonzero(positions == 0)
-    whole = [i for i in crests if i + STEPS <= len(samples)]
-    if not whole:
-        raise RecordError("the record holds no whole period from a crest: it is truncated")
-    return samples[whole[-1]:whole[-1] + STEPS]
+    """The last whole period of clock samples, turned to start at the crest.
+
+    Any 128 consecutive steps of the staircase make one whole period, so the
+    bench need not run on to a second crest.
+    """
+    if len(samples) < STEPS:
+        raise RecordError(f"the record holds {len(samples)} clocks of stepping, less than a period: it is truncated")
+    window = samples[-STEPS:]
+    crest = int(np.flatnonzero(positions[-STEPS:] == 0)[0])
+    return np.roll(window, -crest)

@@ -13,6 +13,9 @@ TARGET_MEAN = 0.55
 # Loop gain per period, 2 CU CT / ((2 CU + CT) CF) with CU = 2 pF, CT = 4 pF, CF = 8 pF
 LOOP_GAIN = 0.25
 
+# Clocks after the first dump over which the corrected mean is fitted
+AFTER_DUMP = 32
+
 
 def folder():
     place = os.environ.get("SIGNOFF_DIR")
@@ -47,11 +50,17 @@ def mean(path):
     start = record.falling_edge(time, vectors["park"], threshold())
     after_share = int(np.ceil((shared - start) / record.CLOCK_PERIOD)) - 1
     dumps = [i for i in np.flatnonzero(positions == 66) if i >= after_share]
-    if not dumps or dumps[0] < measure.STEPS or dumps[0] + measure.STEPS > len(samples):
-        raise measure.RecordError("the record does not hold a whole period on each side of the first dump")
+    if not dumps:
+        raise measure.RecordError("the record holds no dump after the first share")
     dump = dumps[0]
-    before = float(np.mean(samples[dump - measure.STEPS:dump]))
-    after = float(np.mean(samples[dump:dump + measure.STEPS]))
+    if dump < measure.STEPS:
+        raise measure.RecordError(f"the first dump comes {dump} clocks after park, before a whole period")
+    if dump + AFTER_DUMP > len(samples):
+        raise measure.RecordError(f"the record ends less than {AFTER_DUMP} clocks after the first dump")
+
+    # Mean of the first whole period, and the mean fitted just after the dump
+    before = float(np.mean(samples[:measure.STEPS]))
+    after = measure.fitted_mean(samples[dump:dump + AFTER_DUMP], positions[dump:dump + AFTER_DUMP])
     settled = measure.settled_mean(before, after, LOOP_GAIN)
     return {
         "offset_mv": abs(settled - TARGET_MEAN) * 1e3,

@@ -39,11 +39,11 @@ def blocks():
     """The blocks wired as in soave_stim_core, each on a supply of its own so its current can be read."""
     supplies = "\n".join(f"Vdd_{block} vdd_{block} 0 {{vdd}}" for block in BLOCKS)
     return f"""{supplies}
-Xclock CLK PD phi1 phi2 rstb pd pdb IBIAS VDDL vdd_clock 0 clock_bias
-Xdac VREF codeq0 codeq1 codeq2 codeq3 VDACQ VDACL pd pdb vdd_dac 0 string_dac
-Xintegrator VG VG OUT VDACQ IBIAS park pd pdb vdd_integrator 0 integrator
-Xloop OUT VG VDACL trk1 trk2 share pd pdb vdd_loop 0 dc_loop
-Xarray VA VB VG {SELECTS} pd pdb vdd_array 0 sine_array
+Xclock CLK PD phi1 phi2 rstb pd_core pdb_core IBIAS VDDL vdd_clock 0 clock_bias
+Xdac VREF codeq0 codeq1 codeq2 codeq3 VDACQ VDACL pd_core pdb_core vdd_dac 0 string_dac
+Xintegrator VG VG OUT VDACQ IBIAS park pd_core pdb_core vdd_integrator 0 integrator
+Xloop OUT VG VDACL trk1 trk2 share pd_core pdb_core vdd_loop 0 dc_loop
+Xarray VA VB VG {SELECTS} pd_core pdb_core vdd_array 0 sine_array
 """
 
 

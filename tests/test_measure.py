@@ -119,7 +119,30 @@ def test_truncated_record_is_rejected():
 
 
 def test_record_without_a_whole_period_is_rejected():
-    print("record: no whole period from a crest")
+    print("record: less than a period of stepping")
+    positions = (32 + np.arange(100)) % measure.STEPS
+    with pytest.raises(measure.RecordError, match="less than a period"):
+        record.last_period(np.zeros(100), positions)
+
+
+def test_last_period_starts_at_the_crest():
+    print("record: a period that ends past the crest is turned to start there")
     positions = (32 + np.arange(150)) % measure.STEPS
-    with pytest.raises(measure.RecordError, match="no whole period"):
-        record.last_period(np.zeros(150), positions)
+    samples = np.cos(2 * np.pi * positions / measure.STEPS)
+    period = record.last_period(samples, positions)
+    assert period[0] == pytest.approx(1.0)
+    assert np.argmin(period) == measure.STEPS // 2
+
+
+def test_fitted_mean_of_part_of_a_period():
+    print("measure: the mean fitted over 32 steps after a dump")
+    positions = np.arange(66, 98)
+    samples = measure.ideal_staircase(positions, 0.5523, 0.2)
+    assert measure.fitted_mean(samples, positions) == pytest.approx(0.5523, abs=1e-6)
+
+
+def test_fitted_mean_needs_enough_steps():
+    print("measure: too few steps to fit a mean")
+    positions = np.arange(66, 70)
+    with pytest.raises(measure.RecordError, match="too few"):
+        measure.fitted_mean(np.zeros(4), positions)

@@ -21,3 +21,7 @@ The array's weight function first used pi, which ngspice's parameter expressions
 ## Reset at time zero in Icarus
 
 The testbench first held rstb low from time zero. An always_ff block with an asynchronous reset sees no edge there, so the state stayed unknown. The testbench now starts with rstb high and runs two clocks in reset, as the synchronizer in `clock_bias` does after power-down.
+
+## Power-down pin shorted to its buffered copy
+
+The first whole-generator runs never left power-down and their operating point failed. Inside the core the buffered power-down from `clock_bias` was named pd, next to the pin PD, and SPICE merged the two, so the buffer drove the pin. The buffered pair is now pd_core and pdb_core.
