@@ -85,6 +85,7 @@ module sequencer (
     // DC-loop strobes, moved on phi2 only
     logic tracked;
     logic seen_epoch;
+    logic park_tracking;
 
     always_ff @(posedge phi2 or negedge rstb) begin
         if (!rstb) begin
@@ -93,6 +94,7 @@ module sequencer (
             share <= 1'b0;
             tracked <= 1'b0;
             seen_epoch <= 1'b0;
+            park_tracking <= 1'b0;
         end else begin
             share <= 1'b0;
 
@@ -102,17 +104,31 @@ module sequencer (
                 tracked <= 1'b0;
             end
 
-            if (position == TRACK && !trk1) begin
+            if (park) begin
+                // Hold both CUs on OUT while it sits at the mean, so that the
+                // first tracking after a park does not pull OUT from a stale level
                 trk1 <= 1'b1;
                 trk2 <= 1'b1;
-                tracked <= 1'b1;
-            end
-            if (position == CREST && last_clock) trk1 <= 1'b0;
-            if (position == TROUGH && last_clock) trk2 <= 1'b0;
+                park_tracking <= 1'b1;
+            end else if (park_tracking) begin
+                // Leave park tracking, or go on as the tracking of p = 96
+                park_tracking <= 1'b0;
+                trk1 <= (position == TRACK);
+                trk2 <= (position == TRACK);
+                if (position == TRACK) tracked <= 1'b1;
+            end else begin
+                if (position == TRACK && !trk1) begin
+                    trk1 <= 1'b1;
+                    trk2 <= 1'b1;
+                    tracked <= 1'b1;
+                end
+                if (position == CREST && last_clock) trk1 <= 1'b0;
+                if (position == TROUGH && last_clock) trk2 <= 1'b0;
 
-            // Share only samples that both CUs took in this run
-            if (position == SHARE && tracked && !trk1 && !trk2 && seen_epoch == code_epoch) share <= 1'b1;
-            if (position == DUMP) tracked <= 1'b0;
+                // Share only samples that both CUs took in this run
+                if (position == SHARE && tracked && !trk1 && !trk2 && seen_epoch == code_epoch) share <= 1'b1;
+                if (position == DUMP) tracked <= 1'b0;
+            end
         end
     end
 

@@ -76,6 +76,7 @@ module sequencer_tb;
         check(ones(sel) == 32 && park && !trk1 && !trk2 && !share, "reset state is not k = 32 in park");
         #100 rstb = 1;
         while (park && parked < 100) begin
+            if (parked >= 2) check(trk1 && trk2, "the CUs do not track OUT during the wake-up park");
             clock_once();
             parked++;
         end

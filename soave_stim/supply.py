@@ -61,9 +61,9 @@ Xsequencer phi1 phi2 rstb {PINS} {SELECTS_DOWN} park trk1 trk2 share codeq3 code
 
 .control
 set num_threads=1
-tran 10n 6u
-{measures("4u", "6u")}
-meas tran vref_ua avg i(Vref) from=4u to=6u
+tran 20n 2u
+{measures("1u", "2u")}
+meas tran vref_ua avg i(Vref) from=1u to=2u
 let vref_na = -vref_ua * 1e9
 print vref_na
 .endc

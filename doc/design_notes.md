@@ -25,3 +25,7 @@ The testbench first held rstb low from time zero. An always_ff block with an asy
 ## Power-down pin shorted to its buffered copy
 
 The first whole-generator runs never left power-down and their operating point failed. Inside the core the buffered power-down from `clock_bias` was named pd, next to the pin PD, and SPICE merged the two, so the buffer drove the pin. The buffered pair is now pd_core and pdb_core.
+
+## Tracking transient after park
+
+The first sine run at typical showed a dip of 37 mV two clocks after p = 96, followed by a 5 mV error that decayed over 30 clocks, so the second harmonic read -36 dBc. Both CUs start tracking at p = 96, and after a power-down their top plates hold no defined level. The first tracking pulled OUT through the 250 kOhm resistors and loaded VDACL. The sequencer now holds trk1 and trk2 high during every park, when OUT sits at the mean, so the first tracking starts from the mean. Samples taken in park are not shared, since the share still waits for a crest and trough tracked in the current run.
