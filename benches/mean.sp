@@ -9,7 +9,7 @@ SOAVE-STIM mean, whole generator across its first DC-loop correction
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 186u 0 20n
+tran 20n 188u 0 20n uic
 let out = v(OUT)
 let park = v(xdut.park)
 let share = v(xdut.share)

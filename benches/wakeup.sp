@@ -9,7 +9,7 @@ SOAVE-STIM wake-up, whole generator from power-down release
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 212u 0 20n
+tran 20n 214u 0 20n uic
 let out = v(OUT)
 let park = v(xdut.park)
 let pd = v(PD)

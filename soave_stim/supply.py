@@ -37,7 +37,7 @@ Vload load_return 0 {{0.55 + 0}}
 
 def blocks():
     """The blocks wired as in soave_stim_core, each on a supply of its own so its current can be read."""
-    supplies = "\n".join(f"Vdd_{block} vdd_{block} 0 {{vdd}}" for block in BLOCKS)
+    supplies = "\n".join(f"Vdd_{block} vdd_{block} 0 pwl(0 0 1u {{vdd}})" for block in BLOCKS)
     return f"""{supplies}
 Xclock CLK PD phi1 phi2 rstb pd_core pdb_core IBIAS VDDL vdd_clock 0 clock_bias
 Xdac VREF codeq0 codeq1 codeq2 codeq3 VDACQ VDACL pd_core pdb_core vdd_dac 0 string_dac
@@ -56,14 +56,15 @@ def powerdown_deck(setting, root):
 .include "{root}/build/rtl/sequencer_cells.spice"
 {sources()}
 {blocks()}
-Vpd PD 0 {{vdd}}
+Vpd PD 0 pwl(0 0 1u {{vdd}})
 Xsequencer phi1 phi2 rstb {PINS} {SELECTS_DOWN} park trk1 trk2 share codeq3 codeq2 codeq1 codeq0 VDDL 0 sequencer_cells
 
+* Start from zero with uic after a 1 us supply ramp, as the generator benches do
 .control
 set num_threads=1
-tran 20n 2u
-{measures("1u", "2u")}
-meas tran vref_ua avg i(Vref) from=1u to=2u
+tran 20n 4u 0 20n uic
+{measures("3u", "4u")}
+meas tran vref_ua avg i(Vref) from=3u to=4u
 let vref_na = -vref_ua * 1e9
 print vref_na
 .endc
@@ -87,7 +88,7 @@ def active_deck(setting, root):
 .include "{setting['SIGNOFF_NETLIST']}"
 {sources()}
 {blocks()}
-Vpd pd_source 0 pwl(0 {{vdd}} 0.5u {{vdd}} 0.502u 0)
+Vpd pd_source 0 pwl(0 0 1u {{vdd}} 2u {{vdd}} 2.002u 0)
 Rpd pd_source PD 50
 
 * Sequencer in Icarus, as in soave_stim
@@ -98,10 +99,11 @@ Asequencer [d{COSIM_PINS.replace(' ', ' d')} drstb dphi2 dphi1] [d{SELECTS_DOWN.
 Adrive [d{SELECTS_DOWN.replace(' ', ' d')} dcodeq3 dcodeq2 dcodeq1 dcodeq0 dshare dtrk2 dtrk1 dpark] [{SELECTS_DOWN} codeq3 codeq2 codeq1 codeq0 share trk2 trk1 park] drive
 .model drive dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd / 2}} t_rise=150p t_fall=150p
 
+* Start from zero with uic after a 1 us supply ramp, as the generator benches do
 .control
 set num_threads=1
-tran 20n 130u 0 20n
-{measures("29u", "129u")}
+tran 20n 132u 0 20n uic
+{measures("31u", "131u")}
 .endc
 .end
 """

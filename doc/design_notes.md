@@ -29,3 +29,7 @@ The first whole-generator runs never left power-down and their operating point f
 ## Tracking transient after park
 
 The first sine run at typical showed a dip of 37 mV two clocks after p = 96, followed by a 5 mV error that decayed over 30 clocks, so the second harmonic read -36 dBc. Both CUs start tracking at p = 96, and after a power-down their top plates hold no defined level. The first tracking pulled OUT through the 250 kOhm resistors and loaded VDACL. The sequencer now holds trk1 and trk2 high during every park, when OUT sits at the mean, so the first tracking starts from the mean. Samples taken in park are not shared, since the share still waits for a crest and trough tracked in the current run.
+
+## Operating point in power-down
+
+The first sign-off run lost the sine run at ss_cold and five of the twelve mismatch runs of the mean bench, because ngspice found no operating point in power-down, where the CU plates, VG and the string float. The generator benches and the supply bench now ramp VDD in 1 us with PD high, start from zero with uic, and release PD at 2 us. The power-on reset in `clock_bias` sees that ramp as it would on the chip.
