@@ -19,12 +19,12 @@ Findings of the first review
      - critical
      - Plates that tracked OUT moved to VDACL at share add alpha (mean - VG) each period, so the mean runs away by 1 + alpha a period.
      - At share the plates that tracked OUT go to the CT top plate and the others stay on VDACL. The mean settles to VG, the park level.
-     - ``make dr1`` (park at CODE 8, release at CODE 7, per-period means). Not run yet.
+     - The run that parks at CODE 8, releases at CODE 7 and prints each period's mean is not built yet. It stands in signoff/pending.
    * - DR2
      - serious
      - A reset synchronizer behind the logic header leaves the flops in arbitrary states when VDDL rises, and a VDD ramp with PD low gives no reset.
      - Reset synchronizer and power-on reset on VDD in ``clock_bias``, and isolation at each receiving cell's logic inputs. The sequencer leaves reset two clocks after PD falls.
-     - Icarus testbench ``make logic`` forces the state unknown in power-down and checks that it clears. The kit-cell wake-up with storage preset to 1 is not run yet.
+     - Icarus testbench ``make logic`` forces the state unknown in power-down and checks that it clears. The generator benches start from a 1 us supply ramp with PD high. The kit-cell wake-up with storage preset to 1 and the ramp with PD low are not built yet and stand in signoff/pending.
    * - DR3
      - serious
      - Phase margin planned in hold alone. Share raises the feedback factor and park sets it to one with 12 pF more on OUT.
@@ -33,8 +33,8 @@ Findings of the first review
    * - DR4
      - serious
      - The first timing estimate put CI near 3 hours.
-     - A 20 ns maximum step, benches that start from power-down release and park, and a 12-transistor array cell.
-     - The README records the time of the longest bench and of the whole sign-off run.
+     - A 20 ns maximum step, a 12-transistor array cell, and benches that start from park and stop after the shortest record that each figure needs. The sine bench reads the last 128 steps turned to start at the crest, so it ends one period after park. ngspice runs at reltol 1e-3 with xtrtol 7.
+     - The first whole-generator sine run at typical took about 40 minutes for 173 clocks, near 14 s a clock and 30 minutes a period. A 4 us run of the whole deck took 4341 iterations for 5 clocks, and ``clock_bias`` alone takes 680 iterations a clock, most of them on the edges of its non-overlap delays. The README records the time of the longest bench and of the whole CI run.
    * - DR5
      - serious
      - Kit-cell drivers in the array cells leak about 1.1 uA at ff_hot.
@@ -44,12 +44,12 @@ Findings of the first review
      - serious
      - A CODE step moves VDACQ and VG at once and throws OUT by 2.6 times the step.
      - The sequencer applies a new CODE at p = 32 or 96 under an 8-clock park.
-     - ``make logic`` checks the park and its position. The CODE-step deck at tt and ss_cold is not run yet.
+     - ``make logic`` checks the park and its position. The CODE-step runs at tt and ss_cold are not built yet and stand in signoff/pending.
    * - DR7
      - serious
      - Sizing by area alone leaves perimeter errors, and straps over VG add coupling, giving HD3 near -49 dBc.
      - Each weight sized with area and perimeter terms on the 5 nm grid and split in two mirrored halves.
-     - ``make weights`` lists the schematic array's weight errors against 0.4 fF common and 0.7 fF rms. The extracted listing waits for the layout.
+     - ``make weights`` lists the schematic array's weight errors. Its run on the schematic gave 0.0049 fF common and 0.0269 fF rms, within 0.4 fF and 0.7 fF. The extracted listing waits for the layout.
    * - DR8
      - serious
      - The sampling capacitors take OUT's noise over the whole loop bandwidth.
@@ -59,7 +59,7 @@ Findings of the first review
      - moderate
      - An off park switch leaks across CF, which matters at large N.
      - Park as a T-switch with its middle node on VDACQ.
-     - Sine bench at the largest stated N at ff_hot. Not run yet.
+     - The sine run at the largest N at ff_hot is not built yet and stands in signoff/pending.
    * - DR10
      - moderate
      - A quasi-floating-gate class-AB stage keeps its power-down charge for too long.
@@ -79,17 +79,17 @@ Cases of the second review
      - Test or run
    * - R2-1
      - The mean bench ended after one loop correction, which hides most of the error that the loop injects.
-     - The mean bench takes the period means before and after the first correction and extrapolates to the settled mean with alpha.
-     - Bench ``mean`` prints the settled mean. A long confirming run is not built yet.
+     - Fixed. The mean bench takes the mean of the first period and the mean fitted over 32 steps after the first dump, and extrapolates to the settled mean with alpha = 0.25.
+     - Bench ``mean`` prints both means and the settled one (row mean_offset). The long confirming run is not built yet and stands in signoff/pending.
    * - R2-2
      - The first share and dump after wake-up used samples left from before power-down.
-     - The sequencer shares only samples that both CUs took since reset or since the last CODE change.
-     - ``make logic`` checks that no share comes before tracking. A wake-up with PD pulsed at p = 120 is not run yet.
+     - Fixed. The sequencer shares only crest and trough samples that both CUs took since reset or since the last CODE change. Both CUs also track OUT at the mean during every park.
+     - ``make logic`` checks that no share comes before tracking and that both CUs track during the wake-up park. A whole-generator wake-up with PD pulsed at p = 120 is not built yet and stands in signoff/pending.
    * - R2-3
-     - No run checked that the kit-cell sequencer wakes behind its header.
+     - No run checked that the kit-cell sequencer wakes behind its header and that OUT then follows the sine.
      - Not built yet.
-     - Listed in signoff/pending.
+     - Stands in signoff/pending.
    * - R2-4
      - N and CODE were taken from the pins only at the next crest or mean crossing after wake-up.
-     - The sequencer loads N and CODE on the first clock after reset, before the wake-up park is counted.
+     - Fixed. The sequencer loads N and CODE on the first clock after reset, before the wake-up park is counted.
      - ``make logic`` wakes at CODE 15 and N = 3 and checks both.

@@ -1,6 +1,6 @@
 # SOAVE-STIM
 
-SOAVE-STIM is a switched-capacitor sine stimulus generator for an electrochemical impedance-sensing chip on IHP SG13G2. It drives a 10 kHz sine of 200 mV peak into an electrode modelled as 100 pF in parallel with 10 kOhm. The sine is synthesized directly: 64 cosine-weighted MIM capacitors step between two references into a charge integrator, so every ratio that sets the amplitude and the shape is a ratio of capacitors. A DC loop pulls the output mean to the DAC level, and a power-down pin with a defined wake-up parks the output at its mean.
+SOAVE-STIM is a switched-capacitor sine stimulus generator for an electrochemical impedance-sensing chip on IHP SG13G2. It drives a sine of 200 mV peak at fck/128, 10 kHz from a 1.28 MHz clock, into an electrode modelled as 100 pF in parallel with 10 kOhm. The sine is synthesized directly. Sixty-four cosine-weighted MIM capacitors step between two references into a charge integrator, so every ratio that sets the amplitude and the shape is a ratio of capacitors. A DC loop pulls the output mean to the DAC level, and a power-down pin with a defined wake-up parks the output at its mean.
 
 ## Block diagram
 
@@ -16,16 +16,18 @@ SOAVE-STIM is a switched-capacitor sine stimulus generator for an electrochemica
                  [clock_bias] CLK, PD --> phi1, phi2, bias, reset, logic supply
 ```
 
-| Block | Form | File |
+| Block | Form | Source |
 |---|---|---|
-| `array_switch` | xschem leaf cell | cells/array_switch.sch |
+| `array_switch` | xschem leaf cell, 12 transistors | cells/array_switch.sch |
 | `integrator` | xschem leaf cell | cells/integrator.sch |
 | `dc_loop` | xschem leaf cell | cells/dc_loop.sch |
 | `string_dac` | xschem leaf cell | cells/string_dac.sch |
 | `clock_bias` | xschem leaf cell | cells/clock_bias.sch |
 | `sine_array` | SPICE, written by tools/sine_array.py | spice/sine_array.spice |
 | `soave_stim` | SPICE top level | spice/soave_stim.spice |
-| `sequencer` | SystemVerilog | rtl/sequencer.sv |
+| `sequencer` | SystemVerilog, run in ngspice through d_cosim | rtl/sequencer.sv |
+
+Three schematics are written by scripts beside their design benches, and say so in a text on the sheet: `clock_bias` by sim/clock_bias/schematic.py, `dc_loop` by sim/dc_loop/draw.py and `string_dac` by sim/string_dac/draw.py. Edit the script and run it again rather than the sheet.
 
 ## Results
 
@@ -33,17 +35,17 @@ RESULTS_TABLE
 
 ## Getting started
 
-The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus Verilog's libvvp, xschem, Yosys and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` means signed off; SIGNOFF OPEN means that every failure stands in signoff/pending.
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus Verilog's libvvp, xschem, Yosys with read_slang and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
 Run the generator at typical and write its spectrum and waveform plots to doc/:
 
     make typical
 
-Run the tests:
+Run the tests, the sequencer's testbench and the measurement code's pytest cases:
 
-    .ci/run
+    make test
 
-`.ci/run` installs the packages it uses, builds every netlist and the sequencer from source, runs `make test` (the sequencer testbench and the measurement tests) and then `signoff run` on each configuration in signoff/.
+Both commands install the Python packages they import first. CI runs `.ci/run`, which installs the system packages, builds every netlist and the sequencer from source, runs `make test` and then `signoff run` on each configuration in signoff/.
 
 ## Ports
 
@@ -58,6 +60,29 @@ Run the tests:
 | CODE[3:0] | input | VDAC = 0.48 V + 10 mV x CODE |
 | OUT | output | Sine output, high impedance in power-down |
 
+## Operation
+
+After PD falls the reset synchronizer in `clock_bias` holds the sequencer for two clocks. On its first clock the sequencer takes N and CODE from the pins, and then parks the integrator at VDACQ for 32 clocks with the array at its mean, index 32. Both DC-loop capacitors track OUT during the park, so they start the first period at the mean. Stepping then begins at p = 32. A new N takes effect at the next crest, and a new CODE at the next mean crossing under an 8-clock park. The DC loop shares only crest and trough samples taken in the current run.
+
+## Benches
+
+| Bench | Kind | Rows |
+|---|---|---|
+| `sine` | deck, whole generator from a supply ramp and park, DFT of the last 128 steps | amplitude, amplitude_typ, harmonics |
+| `mean` | deck, whole generator, mean of the first period and the mean fitted over 32 steps after the first dump, extrapolated with alpha = 0.25 | mean_offset |
+| `wakeup` | deck, whole generator from PD release | wakeup |
+| `noise` | command, `.noise` of the core in hold plus the sampled terms | noise, noise_low |
+| `loop` | deck, integrator loop in hold, share and park | phase_margin |
+| `bias` | deck, `clock_bias` from a supply ramp and from PD release | bias_startup |
+| `supply` | command, power-down with the sequencer as kit cells behind its header, and one period of generation | supply_active, supply_powerdown |
+| `logic` | command, the sequencer's Icarus testbench | logic_bench, logic_reset |
+
+The whole-generator decks run every block as transistors with the sequencer in Icarus. ngspice starts them from zero with `uic` after a 1 us supply ramp, because the operating point in power-down does not converge at every corner. The planted fault tests/faults/miller_halved.patch halves the integrator's Miller capacitors, and the loop bench must then miss the phase margin.
+
+## Run times
+
+RUN_TIMES
+
 ## Open items
 
-Every row that is not met yet, and every part of the specification that is not built yet, stands in signoff/pending with its reason and, where it has one, its best figure.
+Every row that is not met yet, and every part of the specification that is not built yet, stands in signoff/pending with its reason and, where it has one, its best figure. `.ci/run` prints that list at its end.
