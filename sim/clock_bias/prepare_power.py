@@ -28,17 +28,17 @@ def split(text):
             supply = BLOCKS[words[0][:3]]
             line = " ".join(supply if word == "VDD" else word for word in words)
         elif re.search(r"\bVDD\b", line) and not line.startswith("*"):
-            sys.exit(f"split_supply: no block for {words[0]}")
+            sys.exit(f"prepare_power: no block for {words[0]}")
         lines.append(line)
     return "\n".join(lines) + "\n"
 
 
 def main():
     if not SOURCE.exists():
-        sys.exit(f"split_supply: {SOURCE} is missing, run make build/netlist/clock_bias.spice")
+        sys.exit(f"prepare_power: {SOURCE} is missing, run make build/netlist/clock_bias.spice")
     TARGET.parent.mkdir(exist_ok=True)
     TARGET.write_text(split(SOURCE.read_text()))
-    print(f"split_supply: {TARGET.relative_to(HERE)}")
+    print(f"prepare_power: {TARGET.relative_to(HERE)}")
 
 
 if __name__ == "__main__":

@@ -1,13 +1,14 @@
 #!/bin/sh
-# Run one design bench at one or more corners
+# Design bench runner
 #
-# Usage: sim/array_switch/run.sh DECK CORNER... (from the project root or this folder)
-# Corners: tt, ss_cold, ff_hot. Logs go to run/DECK_CORNER.log.
+# Usage: sim/run.sh CELL DECK CORNER... (from the project root)
+# Runs sim/CELL/DECK at each corner (tt, ss_cold, ff_hot); logs go to sim/CELL/run/DECK_CORNER.log.
+# A script sim/CELL/prepare_DECK.py, where there is one, runs first.
 
 set -e
-cd "$(dirname "$0")"
-deck=$1
-shift
+cd "$(dirname "$0")/$1"
+deck=$2
+shift 2
 [ -f "$deck" ] || { echo "run.sh: no deck '$deck'" >&2; exit 1; }
 
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
@@ -36,6 +37,7 @@ END
 
     name=$(basename "$deck" .sp)
     echo "run.sh: $name at $corner"
+    [ -f "prepare_$name.py" ] && python3 "prepare_$name.py" > /dev/null
     (cd run && ngspice -b "../$deck" > "${name}_$corner.log" 2>&1) || {
         echo "run.sh: ngspice failed, see run/${name}_$corner.log" >&2; exit 1; }
     grep -E '^[a-z_0-9]+ = ' "run/${name}_$corner.log" | sed "s/^/  $corner  /"
