@@ -36,4 +36,4 @@ The first sign-off run lost the sine run at ss_cold and five of the twelve misma
 
 ## Second harmonic from the string's load
 
-With the park tracking in place the sine run at typical still reads -42 dBc of second harmonic. The output steps by about 4 mV when both CUs start tracking at p = 96, and its mean then settles some 3 mV lower until they stop. Tracking CUs carry C dV/dt of OUT through their bottom plates into VDACL, about 30 nA near the mean crossing. VDACL is a tap of the same 175 kOhm string that VDACQ reads, so the tap moves by about 1.5 mV, and the integrator doubles that at OUT. The MIM decoupling cannot absorb a 10 kHz current from a tap of some 40 kOhm. The fix needs VDACL off the string that feeds VDACQ, or a buffer on VDACL, and either costs supply current against the string's 6 uA budget. It is not made yet, and the harmonics row stays open on the schematic.
+With the park tracking in place the sine run at typical still reads -42 dBc of second harmonic. The output steps by about 4 mV when both CUs start tracking at p = 96, and its mean then settles some 3 mV lower until they stop. The likely cause, read from the waveform and the netlist but not yet shown by a run of its own, is the string's load. Tracking CUs carry C dV/dt of OUT through their bottom plates into VDACL, about 30 nA near the mean crossing. VDACL is a tap of the same 175 kOhm string that VDACQ reads, so the tap moves by about 1.5 mV, and the integrator doubles that at OUT. The MIM decoupling cannot absorb a 10 kHz current from a tap of some 40 kOhm. A fix needs VDACL off the string that feeds VDACQ, or a buffer on VDACL, and either costs supply current against the string's 6 uA budget. It is not made yet, and the harmonics row stays open on the schematic.
