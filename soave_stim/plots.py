@@ -47,12 +47,12 @@ def main():
     figure.savefig(output / "spectrum.png", dpi=90)
     print(f"plots: wrote {output / 'spectrum.png'}")
 
-    # Draw the output from power-down release
+    # Draw the output from the supply ramp
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.plot(time * 1e6, vectors["out"], linewidth=0.8)
     axis.set_xlabel("Time (us)")
     axis.set_ylabel("OUT (V)")
-    axis.set_title("Output from power-down release at typical (schematic)")
+    axis.set_title("Output from the supply ramp at typical (schematic)")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output / "waveform.png", dpi=90)

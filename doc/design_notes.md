@@ -37,3 +37,7 @@ The first sign-off run lost the sine run at ss_cold and five of the twelve misma
 ## Second harmonic from the string's load
 
 With the park tracking in place the sine run at typical still reads -42 dBc of second harmonic. The output steps by about 4 mV when both CUs start tracking at p = 96, and its mean then settles some 3 mV lower until they stop. The likely cause, read from the waveform and the netlist but not yet shown by a run of its own, is the string's load. Tracking CUs carry C dV/dt of OUT through their bottom plates into VDACL, about 30 nA near the mean crossing. VDACL is a tap of the same 175 kOhm string that VDACQ reads, so the tap moves by about 1.5 mV, and the integrator doubles that at OUT. The MIM decoupling cannot absorb a 10 kHz current from a tap of some 40 kOhm. A fix needs VDACL off the string that feeds VDACQ, or a buffer on VDACL, and either costs supply current against the string's 6 uA budget. It is not made yet, and the harmonics row stays open on the schematic.
+
+## Output dip at wake-up
+
+The sine run at typical shows OUT falling from 0.49 V to about 30 mV within 1 us of PD release and coming back to the mean within 8 us. The string is off in power-down, so VDACQ starts from 0 V, and the parked integrator follows it at unity gain. An electrode on OUT sees that excursion at every wake-up. It is not fixed yet. One fix holds OUT high impedance until VDACQ has settled, another keeps the string's taps charged in power-down.
