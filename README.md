@@ -31,7 +31,28 @@ Three schematics are written by scripts beside their design benches, and say so 
 
 ## Results
 
-RESULTS_TABLE
+All figures are on the schematic netlists, with every block as transistors and the sequencer in Icarus. The run named "CI" is `.ci/run` on a clean clone of the commit "Start the generator benches from a supply ramp", started on 23 December at 00:17. That run had not finished when this table was written: the wake-up runs and the active supply run were still going, and their rows have no figure yet. The rows named "signoff sim" come from `signoff sim` runs of the same benches in the work tree, with the same netlists, before that commit.
+
+| Row | Limit | tt | ss_cold | ff_hot | Run | Status |
+|---|---|---|---|---|---|---|
+| amplitude_typ | 196 to 204 mV, tt | 200.62 | | | CI | met |
+| amplitude | 190 to 210 mV | 200.62 | 200.64 | 200.83 | CI | met |
+| harmonics | at most -50 dBc, drawn array extracted | -42.0 | -40.1 | -44.4 | CI | missed on the schematic, array not drawn |
+| mean_offset | at most 2 mV, 12 mismatch samples at tt | 0.16 to 0.94 in 10 samples | | | CI | met in the 10 samples that had ended |
+| noise | at most 100 uV | 65.1 | no operating point | 78.2 | CI | open at ss_cold |
+| noise_low | at most 50 uV, stretch | 65.1 | | 78.2 | CI | missed, gates nothing |
+| wakeup | at most 256 clocks | | | | CI | not finished |
+| bias_startup | at most 10 us | 0.197 | 0.248 | 0.165 | signoff sim | met |
+| phase_margin | at least 55 deg, worst of hold, share and park | 76.0 | 70.3 | 77.1 | signoff sim | met |
+| supply_active | at most 140 uA, tt | | | | CI | not finished |
+| supply_powerdown | at most 2 uA, ff_hot | 0.78 (not judged) | | 3.44 | CI | missed |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | `make test` in CI | met |
+| model_amplitude, model_harmonics | | | | | | model not built |
+| flow_setup, flow_hold, flow_violations | | | | | | flow not built |
+
+`make weights` lists the schematic array's weight errors at 0.0049 fF common and 0.0269 fF rms, within the 0.4 fF and 0.7 fF of the array's error budget.
+
+The plots doc/spectrum.png and doc/waveform.png are drawn from the CI run's sine record at typical.
 
 ## Getting started
 
@@ -81,7 +102,7 @@ The whole-generator decks run every block as transistors with the sequencer in I
 
 ## Run times
 
-RUN_TIMES
+The whole-generator benches are slow. In the CI run above a sine run took about 33 minutes, a mean sample about 47 minutes and a wake-up run about 55 minutes, each on one core. `clock_bias` sets the pace. Its non-overlap delays take about 680 Newton iterations a clock, and every iteration evaluates all 1,115 transistors. The whole CI run needs about 150 minutes on 8 cores, which is over the 120 minutes that CI allows and far over the 30 minutes aimed at. That time is an open item in signoff/pending.
 
 ## Open items
 
