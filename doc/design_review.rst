@@ -29,7 +29,7 @@ Findings of the first review
      - serious
      - Phase margin planned in hold alone. Share raises the feedback factor and park sets it to one with 12 pF more on OUT.
      - Unity loop gain 1.0 to 1.5 MHz over corners, park switches in extra compensation.
-     - Bench ``loop`` prints the worst of hold, share and park at every corner (row phase_margin).
+     - Bench ``loop`` prints the worst of hold, share and park at every corner (row phase_margin). Its ``signoff sim`` run in the work tree gave 70.3 deg worst, at ss_cold in park.
    * - DR4
      - serious
      - The first timing estimate put CI near 3 hours.
@@ -39,7 +39,7 @@ Findings of the first review
      - serious
      - Kit-cell drivers in the array cells leak about 1.1 uA at ff_hot.
      - Drivers drawn in ``array_switch`` with long-channel pull-ups and stacked pull-downs.
-     - Bench ``supply`` prints power-down current per block (row supply_powerdown).
+     - Bench ``supply`` prints power-down current per block (row supply_powerdown). The CI run of 23 December read 3.44 uA at ff_hot, 3.30 uA of it in the ``clock_bias`` supply, against 2 uA. It stands in signoff/pending.
    * - DR6
      - serious
      - A CODE step moves VDACQ and VG at once and throws OUT by 2.6 times the step.
@@ -54,7 +54,7 @@ Findings of the first review
      - serious
      - The sampling capacitors take OUT's noise over the whole loop bandwidth.
      - OUT sampled through a 250 kOhm rppd, and the noise bench adds and prints the sampled terms.
-     - Bench ``noise`` prints each term at every corner (rows noise and noise_low).
+     - Bench ``noise`` prints each term at every corner (rows noise and noise_low). The CI run of 23 December read 65.1 uV at tt and 78.2 uV at ff_hot. At ss_cold the operating point did not converge, and that corner stands in signoff/pending.
    * - DR9
      - moderate
      - An off park switch leaks across CF, which matters at large N.
