@@ -41,10 +41,10 @@ All figures are on the schematic netlists, with every block as transistors and t
 | mean_offset | at most 2 mV, 12 mismatch samples at tt | 0.16 to 0.94 | | | CI | met in all 12 samples |
 | noise | at most 100 uV | 65.1 | no operating point | 78.2 | CI | open at ss_cold |
 | noise_low | at most 50 uV, stretch | 65.1 | | 78.2 | CI | missed, gates nothing |
-| wakeup | at most 256 clocks | 250 | not finished | not finished | CI | met at tt |
+| wakeup | at most 256 clocks | 250 | 253 | not finished | CI | met at tt and ss_cold |
 | bias_startup | at most 10 us | 0.197 | 0.248 | 0.165 | signoff sim | met |
 | phase_margin | at least 55 deg, worst of hold, share and park | 76.0 | 70.3 | 77.1 | signoff sim | met |
-| supply_active | at most 140 uA, tt | | | | CI | not finished |
+| supply_active | at most 140 uA, tt | 61.0 | | 95.8 (not judged) | CI | met |
 | supply_powerdown | at most 2 uA, ff_hot | 0.78 (not judged) | | 3.44 | CI | missed |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | `make test` in CI | met |
 | model_amplitude, model_harmonics | | | | | | model not built |
