@@ -41,7 +41,7 @@ All figures are on the schematic netlists, with every block as transistors and t
 | mean_offset | at most 2 mV, 12 mismatch samples at tt | 0.16 to 0.94 | | | CI | met in all 12 samples |
 | noise | at most 100 uV | 65.1 | no operating point | 78.2 | CI | open at ss_cold |
 | noise_low | at most 50 uV, stretch | 65.1 | | 78.2 | CI | missed, gates nothing |
-| wakeup | at most 256 clocks | 250 | 253 | not finished | CI | met at tt and ss_cold |
+| wakeup | at most 256 clocks | 250 | 253 | 244 | CI | met |
 | bias_startup | at most 10 us | 0.197 | 0.248 | 0.165 | signoff sim | met |
 | phase_margin | at least 55 deg, worst of hold, share and park | 76.0 | 70.3 | 77.1 | signoff sim | met |
 | supply_active | at most 140 uA, tt | 61.0 | | 95.8 (not judged) | CI | met |
@@ -102,7 +102,7 @@ The whole-generator decks run every block as transistors with the sequencer in I
 
 ## Run times
 
-The whole-generator benches are slow. In the CI run above a sine run took about 33 minutes, a mean sample about 47 minutes and a wake-up run about 55 minutes, each on one core. `clock_bias` sets the pace. Its non-overlap delays take about 680 Newton iterations a clock, and every iteration evaluates all 1,115 transistors. The whole CI run needs about 150 minutes on 8 cores, which is over the 120 minutes that CI allows and far over the 30 minutes aimed at. That time is an open item in signoff/pending.
+The whole-generator benches are slow. In the CI run above a sine run took about 33 minutes, a mean sample about 47 minutes and a wake-up run about 55 minutes, each on one core. `clock_bias` sets the pace. Its non-overlap delays take about 680 Newton iterations a clock, and every iteration evaluates all 1,115 transistors. The whole CI run took 136 minutes on 8 cores, which is over the 120 minutes that CI allows and far over the 30 minutes aimed at. That time is an open item in signoff/pending.
 
 ## Open items
 
