@@ -31,7 +31,7 @@ Three schematics are written by scripts beside their design benches, and say so 
 
 ## Results
 
-All figures are on the schematic netlists, with every block as transistors and the sequencer in Icarus. The run named "CI" is `.ci/run` on a clean clone of the commit "Start the generator benches from a supply ramp", started on 23 December at 00:17. That run had not finished when this table was written: the wake-up runs and the active supply run were still going, and their rows have no figure yet. The rows named "signoff sim" come from `signoff sim` runs of the same benches in the work tree, with the same netlists, before that commit.
+All figures are on the schematic netlists, with every block as transistors and the sequencer in Icarus. The run named "CI" is `.ci/run` on a clean clone of the commit "Start the generator benches from a supply ramp", started on 23 December at 00:17. That run ended in SIGNOFF FAIL after 136 minutes, because its pending list did not yet hold the noise and supply_powerdown rows that signoff/pending now holds. The rows named "signoff sim" come from `signoff sim` runs of the same benches in the work tree, with the same netlists, before that commit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
