@@ -41,3 +41,7 @@ With the park tracking in place the sine run at typical still reads -42 dBc of s
 ## Output dip at wake-up
 
 The sine run at typical shows OUT falling from 0.49 V to about 30 mV within 1 us of PD release and coming back to the mean within 8 us. The string is off in power-down, so VDACQ starts from 0 V, and the parked integrator follows it at unity gain. An electrode on OUT sees that excursion at every wake-up. It is not fixed yet. One fix holds OUT high impedance until VDACQ has settled, another keeps the string's taps charged in power-down.
+
+## Noise bench held at a saturated output
+
+The first noise run read 0.5 uV from the OTA and DAC, far too low. Its operating point came from a 1 TOhm resistor from VG to OUT, and VG's junction leakage of a few picoamperes across that resistor drove OUT to 1.2 V. The resistor is now 1 GOhm and noiseless, which holds OUT within about 11 mV of VG at typical and puts its pole at 20 Hz. At ss_cold the operating point still does not converge, and that corner stays open in signoff/pending.
