@@ -1,20 +1,22 @@
 * Whole-generator testbench sources and load
 
-* Supply ramp in 1 us, references each through 100 Ohm
+* Supply ramp in 1 us, references each through 100 Ohm and rising with it
 * The decks start from zero with uic, since the operating point in power-down
-* fails at ss_cold and in some mismatch samples.
+* fails at ss_cold and in some mismatch samples. With the references up
+* before the supply, a trapezoidal run stalled in the ramp at ss_cold.
 Vdd VDD 0 pwl(0 0 1u {vdd})
-Vref vref_source 0 {0.9 + 0}
+Vref vref_source 0 pwl(0 0 1u {0.9 + 0})
 Rref vref_source VREF 100
-Va va_source 0 {0.35 + 0}
+Va va_source 0 pwl(0 0 1u {0.35 + 0})
 Rva va_source VA 100
-Vb vb_source 0 {0.75 + 0}
+Vb vb_source 0 pwl(0 0 1u {0.75 + 0})
 Rvb vb_source VB 100
 
-* Clock at 1.28 MHz with 2 ns edges, power-down held with the supply ramp and released at 2 us
+* Clock at 1.28 MHz with 2 ns edges, power-down held with the supply ramp and
+* released at the deck's parameter release
 Vclk clk_source 0 pulse(0 {vdd} 0 2n 2n 388.625n 781.25n)
 Rclk clk_source CLK 50
-Vpd pd_source 0 pwl(0 0 1u {vdd} 2u {vdd} 2.002u 0)
+Vpd pd_source 0 pwl(0 0 1u {vdd} {release} {vdd} {release + 2n} 0)
 Rpd pd_source PD 50
 
 * Step length N = 1 and CODE 7

@@ -3,13 +3,17 @@ SOAVE-STIM mean, whole generator across its first DC-loop correction
 .include ../spice/soave_stim.spice
 .include generator.inc
 
+* Release power-down at 2 us, while the power-on reset still holds
+.param release=2u
+.include step_guide.inc
+
 .save v(OUT) v(xdut.park) v(xdut.share)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 188u 0 20n uic
+tran 20n 188u 0 100n uic
 let out = v(OUT)
 let park = v(xdut.park)
 let share = v(xdut.share)

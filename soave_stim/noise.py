@@ -57,6 +57,12 @@ Xcore VDD 0 VREF VA VB CLK PD OUT phi1 phi2 rstb {selects} park trk1 trk2 share 
 * the operating point to VG's junction leakage.
 Roperating xcore.VG OUT 1e9 noisy=0
 
+* Tie every node to ground through 1 TOhm for the operating point. The hold
+* state leaves the loop capacitors between open switches, and at ss_cold
+* their leakage is too small for Newton, which then returns NaN. The shunts
+* add no noise source, and the typical figure is the same with them.
+.option rshunt=1e12
+
 * Electrode load
 Cload OUT 0 100p
 Rload OUT load_return 10k

@@ -3,7 +3,7 @@
 import os
 from pathlib import Path
 
-from . import spicerun
+from . import guide, spicerun
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BLOCKS = ("clock", "dac", "integrator", "loop", "array")
@@ -14,13 +14,13 @@ COSIM_PINS = "code_pin3 code_pin2 code_pin1 code_pin0 " + " ".join(f"n_pin{i}" f
 
 
 def sources():
-    """Pins, references, clock and load, as in the whole-generator benches."""
+    """Pins, references rising with the supply, clock, load and step guide, as in the whole-generator benches."""
     pins = "\n".join(f"Vn{i} n_pin{i} 0 {{{'vdd' if i == 0 else 0}}}" for i in range(14))
-    return f"""Vref vref_source 0 {{0.9 + 0}}
+    return f"""Vref vref_source 0 pwl(0 0 1u {{0.9 + 0}})
 Rref vref_source VREF 100
-Va va_source 0 {{0.35 + 0}}
+Va va_source 0 pwl(0 0 1u {{0.35 + 0}})
 Rva va_source VA 100
-Vb vb_source 0 {{0.75 + 0}}
+Vb vb_source 0 pwl(0 0 1u {{0.75 + 0}})
 Rvb vb_source VB 100
 Vclk clk_source 0 pulse(0 {{vdd}} 0 2n 2n 388.625n 781.25n)
 Rclk clk_source CLK 50
@@ -32,19 +32,39 @@ Vcode3 code_pin3 0 0
 Cload OUT 0 100p
 Rload OUT load_return 10k
 Vload load_return 0 {{0.55 + 0}}
-"""
+{guide.source()}"""
 
 
-def blocks():
-    """The blocks wired as in soave_stim_core, each on a supply of its own so its current can be read."""
+def blocks(root):
+    """The blocks of soave_stim_core, each on a supply of its own so its current can be read."""
     supplies = "\n".join(f"Vdd_{block} vdd_{block} 0 pwl(0 0 1u {{vdd}})" for block in BLOCKS)
-    return f"""{supplies}
-Xclock CLK PD phi1 phi2 rstb pd_core pdb_core IBIAS VDDL vdd_clock 0 clock_bias
-Xdac VREF codeq0 codeq1 codeq2 codeq3 VDACQ VDACL pd_core pdb_core vdd_dac 0 string_dac
-Xintegrator VG VG OUT VDACQ IBIAS park pd_core pdb_core vdd_integrator 0 integrator
-Xloop OUT VG VDACL trk1 trk2 share pd_core pdb_core vdd_loop 0 dc_loop
-Xarray VA VB VG {SELECTS} pd_core pdb_core vdd_array 0 sine_array
-"""
+    instances = []
+    for line in core_instances(Path(root) / "spice/soave_stim.spice"):
+        words = line.split()
+        block = words[0][1:].lower()
+        if block not in BLOCKS:
+            raise SystemExit(f"supply: soave_stim_core holds an instance {words[0]} that is not a block of {BLOCKS}")
+        nets = [f"vdd_{block}" if word == "VDD" else "0" if word == "VSS" else word for word in words[1:]]
+        instances.append(" ".join([words[0], *nets]))
+    if len(instances) != len(BLOCKS):
+        raise SystemExit(f"supply: soave_stim_core holds {len(instances)} blocks, expected {len(BLOCKS)}")
+    return supplies + "\n" + "\n".join(instances) + "\n"
+
+
+def core_instances(path):
+    """Instance lines of the soave_stim_core subcircuit, continuations joined."""
+    lines, inside = [], False
+    for raw in Path(path).read_text().splitlines():
+        text = raw.strip()
+        if text.lower().startswith(".subckt soave_stim_core"):
+            inside = True
+        elif inside and text.lower().startswith(".ends"):
+            return [line for line in lines if line[:1] in "Xx"]
+        elif inside and text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        elif inside and text and not text.startswith("*"):
+            lines.append(text)
+    raise SystemExit(f"supply: {path} holds no complete soave_stim_core subcircuit")
 
 
 def powerdown_deck(setting, root):
@@ -55,16 +75,18 @@ def powerdown_deck(setting, root):
 .include "{KIT_CELLS}"
 .include "{root}/build/rtl/sequencer_cells.spice"
 {sources()}
-{blocks()}
+{blocks(root)}
 Vpd PD 0 pwl(0 0 1u {{vdd}})
 Xsequencer phi1 phi2 rstb {PINS} {SELECTS_DOWN} park trk1 trk2 share codeq3 codeq2 codeq1 codeq0 VDDL 0 sequencer_cells
 
-* Start from zero with uic after a 1 us supply ramp, as the generator benches do
+* Start from zero with uic after a 1 us supply ramp, as the generator benches do.
+* Average over 16 to 20 us, since the power-on reset capacitor charges for about
+* 10 us and its slow inverter draws a few uA until then.
 .control
 set num_threads=1
-tran 20n 4u 0 20n uic
-{measures("3u", "4u")}
-meas tran vref_ua avg i(Vref) from=3u to=4u
+tran 20n 20u 0 100n uic
+{measures("16u", "20u")}
+meas tran vref_ua avg i(Vref) from=16u to=20u
 let vref_na = -vref_ua * 1e9
 print vref_na
 .endc
@@ -87,7 +109,7 @@ def active_deck(setting, root):
 .include "{setting['SIGNOFF_HEADER']}"
 .include "{setting['SIGNOFF_NETLIST']}"
 {sources()}
-{blocks()}
+{blocks(root)}
 Vpd pd_source 0 pwl(0 0 1u {{vdd}} 2u {{vdd}} 2.002u 0)
 Rpd pd_source PD 50
 
@@ -99,11 +121,13 @@ Asequencer [d{COSIM_PINS.replace(' ', ' d')} drstb dphi2 dphi1] [d{SELECTS_DOWN.
 Adrive [d{SELECTS_DOWN.replace(' ', ' d')} dcodeq3 dcodeq2 dcodeq1 dcodeq0 dshare dtrk2 dtrk1 dpark] [{SELECTS_DOWN} codeq3 codeq2 codeq1 codeq0 share trk2 trk1 park] drive
 .model drive dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd / 2}} t_rise=150p t_fall=150p
 
-* Start from zero with uic after a 1 us supply ramp, as the generator benches do
+* Start from zero with uic after a 1 us supply ramp, as the generator benches do.
+* Average over one period that starts after the wake-up park, which ends
+* between 29 and 34 us over the corners.
 .control
 set num_threads=1
-tran 20n 132u 0 20n uic
-{measures("31u", "131u")}
+tran 20n 135u 0 100n uic
+{measures("35u", "135u")}
 .endc
 .end
 """

@@ -82,6 +82,10 @@ def wake_deck(corner, code):
 vpd pd 0 PWL(0 {{vdd}} {RELEASE} {{vdd}} {RELEASE + 1e-9} 0)
 vpdb pdb 0 PWL(0 0 {RELEASE} 0 {RELEASE + 1e-9} {{vdd}})
 xdac VREF code0 code1 code2 code3 VDACQ VDACL pd pdb VDD 0 string_dac
+
+* Tie every node to ground through 1 TOhm, since VDACQ and the tree nodes float
+* in power-down and the operating point fails at ss_cold without it
+.option rshunt=1e12
 .save v(VDACQ) v(VDACL)
 .tran 10n {stop:.6e}
 .control
@@ -181,6 +185,9 @@ def main():
     parser.add_argument("--bench", nargs="+", default=["static", "wake", "noise", "powerdown"])
     arguments = parser.parse_args()
     RUN.mkdir(exist_ok=True)
+
+    # Copy the kit's start-up file, which loads the compiled device models
+    (RUN / ".spiceinit").write_text((Path(MODELS).parent / ".spiceinit").read_text())
 
     jobs = []
     for corner in arguments.corner:

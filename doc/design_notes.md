@@ -36,7 +36,7 @@ The first sign-off run lost the sine run at ss_cold and five of the twelve misma
 
 ## Second harmonic from the string's load
 
-With the park tracking in place the sine run at typical still reads -42 dBc of second harmonic. The output steps by about 4 mV when both CUs start tracking at p = 96, and its mean then settles some 3 mV lower until they stop. The likely cause, read from the waveform and the netlist but not yet shown by a run of its own, is the string's load. Tracking CUs carry C dV/dt of OUT through their bottom plates into VDACL, about 30 nA near the mean crossing. VDACL is a tap of the same 175 kOhm string that VDACQ reads, so the tap moves by about 1.5 mV, and the integrator doubles that at OUT. The MIM decoupling cannot absorb a 10 kHz current from a tap of some 40 kOhm. A fix needs VDACL off the string that feeds VDACQ, or a buffer on VDACL, and either costs supply current against the string's 6 uA budget. It is not made yet, and the harmonics row stays open on the schematic.
+With the park tracking in place the sine run at typical still read -42 dBc of second harmonic. Tracking CUs carry C dV/dt of OUT through their bottom plates into VDACL, about 30 nA near the mean crossing, and VDACL was a tap of the same 175 kOhm string that VDACQ reads. The tap moved by about 1.5 mV, and the integrator doubles that at OUT, since the MIM decoupling cannot absorb a 10 kHz current from a tap of some 40 kOhm. A run of the typical sine with VDACL taken from an ideal 0.55 V source read -78.9 dBc, which confirmed the cause. `string_dac` now has two strings from VREF. The load string of 257 kOhm feeds the VDACL tree, and the quiet string of 484 kOhm feeds the VDACQ tree and carries no load current. VDACQ's decoupling went from 26 pF to 13 pF so that it still settles to 1 mV within 20 clocks at ss_cold (16.9 clocks in `sim/string_dac/dac.py`). Both strings draw 5.4 uA at tt and 5.9 uA at ff_hot, inside the plan's 6 uA. The typical sine then read -79.0 dBc.
 
 ## Output dip at wake-up
 
@@ -44,4 +44,12 @@ The sine run at typical shows OUT falling from 0.49 V to about 30 mV within 1 us
 
 ## Noise bench held at a saturated output
 
-The first noise run read 0.5 uV from the OTA and DAC, far too low. Its operating point came from a 1 TOhm resistor from VG to OUT, and VG's junction leakage of a few picoamperes across that resistor drove OUT to 1.2 V. The resistor is now 1 GOhm and noiseless, which holds OUT within about 11 mV of VG at typical and puts its pole at 20 Hz. At ss_cold the operating point still does not converge, and that corner stays open in signoff/pending.
+The first noise run read 0.5 uV from the OTA and DAC, far too low. Its operating point came from a 1 TOhm resistor from VG to OUT, and VG's junction leakage of a few picoamperes across that resistor drove OUT to 1.2 V. The resistor is now 1 GOhm and noiseless, which holds OUT within about 11 mV of VG at typical and puts its pole at 20 Hz. At ss_cold the operating point then returned NaN, because the loop capacitors sit between open switches in hold and their leakage at -20 C is too small for Newton. The noise deck now adds ngspice's rshunt of 1 TOhm from every node to ground. It gives no noise source, and the typical figure stayed at 65.08 uV with it.
+
+## Power-down current read during the power-on reset
+
+The first supply runs read 3.44 uA in power-down at ff_hot, 3.30 uA of it in the clock_bias supply. The deck averaged 3 to 4 us after a zero start, while the power-on reset capacitor was still charging and its slow inverter conducted. A clock_bias run from the same ramp read 3.39 uA at 3 to 4 us and 0.11 uA at 16 to 20 us. The supply bench now averages the power-down current over 16 to 20 us, and read 0.363 uA at ff_hot.
+
+## Simulation pace
+
+The first whole-generator runs took 10 to 14 s a clock, and the CI run took 136 minutes. clock_bias alone needed about 700 Newton iterations a clock, since every CLK edge sets off a chain of gate transitions and the RC non-overlap delay. Each iteration evaluates every PSP device of the deck, about 1,100 of them. Gear steps with trtol 7 and a 20 ns maximum step rejected a quarter of their time points.
