@@ -13,7 +13,9 @@ SOAVE-STIM mean, whole generator across its first DC-loop correction
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 188u 0 100n uic
+* Run to 200 us. The record needs 194 steps after park, and the power-on
+* reset ended 6 us later in one mismatch sample than at typical.
+tran 20n 200u 0 100n uic
 let out = v(OUT)
 let park = v(xdut.park)
 let share = v(xdut.share)

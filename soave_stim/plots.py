@@ -36,11 +36,12 @@ def main():
 
     # Draw the spectrum of the last period
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.bar(np.arange(1, 33) * 10, levels, width=4)
+    floor = -120
+    axis.bar(np.arange(1, 33) * 10, levels - floor, bottom=floor, width=4)
     axis.axhline(-50, color="red", linewidth=0.8, label="limit -50 dBc")
     axis.set_xlabel("Frequency (kHz)")
     axis.set_ylabel("Level (dBc)")
-    axis.set_ylim(-120, 5)
+    axis.set_ylim(floor, 5)
     axis.legend(loc="upper right")
     axis.set_title("Output spectrum, last period at typical (schematic)")
     figure.tight_layout()

@@ -85,20 +85,22 @@ Both commands install the Python packages they import first. CI runs `.ci/run`, 
 
 After PD falls the reset synchronizer in `clock_bias` holds the sequencer for two clocks. On its first clock the sequencer takes N and CODE from the pins, and then parks the integrator at VDACQ for 32 clocks with the array at its mean, index 32. Both DC-loop capacitors track OUT during the park, so they start the first period at the mean. Stepping then begins at p = 32. A new N takes effect at the next crest, and a new CODE at the next mean crossing under an 8-clock park. The DC loop shares only crest and trough samples taken in the current run.
 
+The DAC takes VDACQ and VDACL from two resistor strings on VREF, which draw 5.4 uA at typical. The DC-loop capacitors load only the VDACL string, so their tracking current does not reach the integrator's reference.
+
 ## Benches
 
 | Bench | Kind | Rows |
 |---|---|---|
 | `sine` | deck, whole generator from a supply ramp and park, DFT of the last 128 steps | amplitude, amplitude_typ, harmonics |
 | `mean` | deck, whole generator, mean of the first period and the mean fitted over 32 steps after the first dump, extrapolated with alpha = 0.25 | mean_offset |
-| `wakeup` | deck, whole generator from PD release | wakeup |
+| `wakeup` | deck, whole generator from PD release at 12 us, after the power-on reset | wakeup |
 | `noise` | command, `.noise` of the core in hold plus the sampled terms | noise, noise_low |
 | `loop` | deck, integrator loop in hold, share and park | phase_margin |
 | `bias` | deck, `clock_bias` from a supply ramp and from PD release | bias_startup |
 | `supply` | command, power-down with the sequencer as kit cells behind its header, and one period of generation | supply_active, supply_powerdown |
 | `logic` | command, the sequencer's Icarus testbench | logic_bench, logic_reset |
 
-The whole-generator decks run every block as transistors with the sequencer in Icarus. ngspice starts them from zero with `uic` after a 1 us supply ramp, because the operating point in power-down does not converge at every corner. The planted fault tests/faults/miller_halved.patch halves the integrator's Miller capacitors, and the loop bench must then miss the phase margin.
+The whole-generator decks run every block as transistors with the sequencer in Icarus. ngspice starts them from zero with `uic` after a 1 us supply ramp, because the operating point in power-down does not converge at every corner. They run trapezoidal steps of at most 100 ns, and a step guide, benches/step_guide.inc written by `python3 -m soave_stim.guide`, holds the step to 10 ns through the ramp and the power-down release, where larger steps stalled ngspice. The planted fault tests/faults/miller_halved.patch halves the integrator's Miller capacitors, and the loop bench must then miss the phase margin.
 
 ## Run times
 

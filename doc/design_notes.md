@@ -52,4 +52,14 @@ The first supply runs read 3.44 uA in power-down at ff_hot, 3.30 uA of it in the
 
 ## Simulation pace
 
-The first whole-generator runs took 10 to 14 s a clock, and the CI run took 136 minutes. clock_bias alone needed about 700 Newton iterations a clock, since every CLK edge sets off a chain of gate transitions and the RC non-overlap delay. Each iteration evaluates every PSP device of the deck, about 1,100 of them. Gear steps with trtol 7 and a 20 ns maximum step rejected a quarter of their time points.
+The first whole-generator runs took 10 to 14 s a clock, and the CI run took 136 minutes. clock_bias alone needed about 700 Newton iterations a clock, since every CLK edge sets off a chain of gate transitions and the RC non-overlap delay. Each iteration evaluates every PSP device of the deck, about 1,100 of them. Gear steps with trtol 7 and a 20 ns maximum step rejected a quarter of their time points. Trapezoidal steps with trtol 14 and a 100 ns maximum step took clock_bias through 26 us in 9,929 iterations against 22,996, and the typical sine ran in 856 s on one core, where the gear sine of the CI run of 23 December had taken about 35 minutes. Its amplitude moved by 0.002 mV and its second harmonic by 0.005 dB against the gear run.
+
+Those larger steps then stalled some runs with 'timestep too small', at ss_cold in the supply ramp near 0.5 V and at typical and in mismatch samples some 50 ns after the power-down release, where the bias starts and the OTA wakes. Gear steps with trtol 14 or 50 and an rshunt of 1 TOhm stalled too. The generator benches now include a step guide, a source into 1 kOhm with a corner every 10 ns over the first 3.5 us and around a later release. The corners hold the step to 10 ns through both events. With the guide, all nine start-up runs tried to 5 us passed (three corners and five mismatch samples with the present DAC, one ss_cold run with the former one), and so did the wake-up deck to 16 us at tt and ss_cold. The references also rise with the supply, since a trapezoidal run with them up before the supply stalled in the ramp.
+
+## Wake-up count that held the power-on reset
+
+The wake-up bench released PD at 2 us, while the power-on reset of the supply ramp still held the sequencer until about 4 us at tt and 5.7 us at ss_cold, so the count from the release carried up to five clocks of the reset. The bench now releases PD at 12 us.
+
+## Mean record cut short in a mismatch sample
+
+In the CI run of 23 December at 07:14 one of the twelve mean samples gave no figure, because its record ended 193 steps after park where the measurement needs 194. That sample's park ended at 36.7 us against 30.5 to 31.3 us in the samples read, and PD is released at 2 us in every sample, so its power-on reset ended about 6 us later. The mean bench now runs to 200 us.
