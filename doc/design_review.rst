@@ -29,17 +29,17 @@ Findings of the first review
      - serious
      - Phase margin planned in hold alone. Share raises the feedback factor and park sets it to one with 12 pF more on OUT.
      - Unity loop gain 1.0 to 1.5 MHz over corners, park switches in extra compensation.
-     - Bench ``loop`` prints the worst of hold, share and park at every corner (row phase_margin). Its ``signoff sim`` run in the work tree gave 70.3 deg worst, at ss_cold in park.
+     - Bench ``loop`` prints the worst of hold, share and park at every corner (row phase_margin). The CI run of 23 December at 08:05 read 70.3 deg worst, at ss_cold in park.
    * - DR4
      - serious
      - The first timing estimate put CI near 3 hours.
-     - A 20 ns maximum step, a 12-transistor array cell, and benches that start from park and stop after the shortest record that each figure needs. The sine bench reads the last 128 steps turned to start at the crest, so it ends one period after park. ngspice runs at reltol 1e-3 with xtrtol 7.
-     - The first whole-generator sine run at typical took about 40 minutes for 173 clocks, near 14 s a clock and 30 minutes a period. A 4 us run of the whole deck took 4341 iterations for 5 clocks, and ``clock_bias`` alone takes 680 iterations a clock, most of them on the edges of its non-overlap delays. The README records the time of the longest bench and of the whole CI run.
+     - A 12-transistor array cell, and benches that start from park and stop after the shortest record that each figure needs. The sine bench reads the last 128 steps turned to start at the crest, so it ends one period after park. ngspice runs trapezoidal steps of at most 100 ns at reltol 1e-3 with xtrtol 14, and a step guide holds 10 ns steps through the supply ramp and the power-down release.
+     - The first whole-generator sine run at typical took about 40 minutes for 173 clocks, near 14 s a clock and 30 minutes a period. A 4 us run of the whole deck took 4341 iterations for 5 clocks, and ``clock_bias`` alone takes 680 iterations a clock, most of them on the edges of its non-overlap delays. With the faster steps, the CI run of 23 December at 08:05 took 15 to 17 minutes for a sine run, 22 to 24 minutes for a mean sample and 25 to 26 minutes for a wake-up run, and the whole CI run took 73 minutes on 8 cores. The README records these times.
    * - DR5
      - serious
      - Kit-cell drivers in the array cells leak about 1.1 uA at ff_hot.
      - Drivers drawn in ``array_switch`` with long-channel pull-ups and stacked pull-downs.
-     - Bench ``supply`` prints power-down current per block (row supply_powerdown). The CI run of 23 December read 3.44 uA at ff_hot, 3.30 uA of it in the ``clock_bias`` supply, against 2 uA. It stands in signoff/pending.
+     - Bench ``supply`` prints power-down current per block (row supply_powerdown). The CI run of 23 December at 08:05 read 0.364 uA at ff_hot, averaged over 16 to 20 us after the supply ramp, once the power-on reset has charged (doc/design_notes.md).
    * - DR6
      - serious
      - A CODE step moves VDACQ and VG at once and throws OUT by 2.6 times the step.
@@ -54,7 +54,7 @@ Findings of the first review
      - serious
      - The sampling capacitors take OUT's noise over the whole loop bandwidth.
      - OUT sampled through a 250 kOhm rppd, and the noise bench adds and prints the sampled terms.
-     - Bench ``noise`` prints each term at every corner (rows noise and noise_low). The CI run of 23 December read 65.1 uV at tt and 78.2 uV at ff_hot. At ss_cold the operating point did not converge, and that corner stands in signoff/pending.
+     - Bench ``noise`` prints each term at every corner (rows noise and noise_low). The CI run of 23 December at 08:05 read 69.8 uV at tt, 64.1 uV at ss_cold and 82.9 uV at ff_hot, with a 1 TOhm rshunt that lets the hold operating point converge at ss_cold.
    * - DR9
      - moderate
      - An off park switch leaks across CF, which matters at large N.

@@ -31,24 +31,26 @@ Three schematics are written by scripts beside their design benches, and say so 
 
 ## Results
 
-All figures are on the schematic netlists, with every block as transistors and the sequencer in Icarus. The run named "CI" is `.ci/run` on a clean clone of the commit "Start the generator benches from a supply ramp", started on 23 December at 00:17. That run ended in SIGNOFF FAIL after 136 minutes, because its pending list did not yet hold the noise and supply_powerdown rows that signoff/pending now holds. The rows named "signoff sim" come from `signoff sim` runs of the same benches in the work tree, with the same netlists, before that commit.
+All figures are on the schematic netlists, with every block as transistors and the sequencer in Icarus. The run named "CI" is `.ci/run` on a clean clone of the commit "Run the mean bench to 200 us, draw the spectrum from its floor, and note the start-up fixes", started on 23 December at 08:05. It ran every bench and ended in SIGNOFF FAIL after 73 minutes, for one reason only. signoff judged the harmonics row met on the schematic, so the pending row kept for it had nothing failing under it, and signoff fails such a row. The row was then removed, and every other failure of that run stands in signoff/pending. No whole CI run has been made since that change.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| amplitude_typ | 196 to 204 mV, tt | 200.62 | | | CI | met |
-| amplitude | 190 to 210 mV | 200.62 | 200.64 | 200.83 | CI | met |
-| harmonics | at most -50 dBc, drawn array extracted | -42.0 | -40.1 | -44.4 | CI | missed on the schematic, array not drawn |
-| mean_offset | at most 2 mV, 12 mismatch samples at tt | 0.16 to 0.94 | | | CI | met in all 12 samples |
-| noise | at most 100 uV | 65.1 | no operating point | 78.2 | CI | open at ss_cold |
-| noise_low | at most 50 uV, stretch | 65.1 | | 78.2 | CI | missed, gates nothing |
-| wakeup | at most 256 clocks | 250 | 253 | 244 | CI | met |
-| bias_startup | at most 10 us | 0.197 | 0.248 | 0.165 | signoff sim | met |
-| phase_margin | at least 55 deg, worst of hold, share and park | 76.0 | 70.3 | 77.1 | signoff sim | met |
+| amplitude_typ | 196 to 204 mV, tt | 199.93 | | | CI | met |
+| amplitude | 190 to 210 mV | 199.93 | 199.70 | 200.30 | CI | met |
+| harmonics | at most -50 dBc, drawn array extracted | -79.0 | -79.6 | -67.4 | CI | met on the schematic, array not drawn |
+| mean_offset | at most 2 mV, 12 mismatch samples at tt | 0.01 to 1.32 | | | CI | met in all 12 samples |
+| noise | at most 100 uV | 69.8 | 64.1 | 82.9 | CI | met |
+| noise_low | at most 50 uV, stretch | 69.8 | 64.1 | 82.9 | CI | missed, gates nothing |
+| wakeup | at most 256 clocks | 98 | 98 | 98 | CI | met |
+| bias_startup | at most 10 us | 0.198 | 0.249 | 0.169 | CI | met |
+| phase_margin | at least 55 deg, worst of hold, share and park | 76.0 | 70.3 | 77.1 | CI | met |
 | supply_active | at most 140 uA, tt | 61.0 | | 95.8 (not judged) | CI | met |
-| supply_powerdown | at most 2 uA, ff_hot | 0.78 (not judged) | | 3.44 | CI | missed |
+| supply_powerdown | at most 2 uA, ff_hot | 0.041 (not judged) | | 0.364 | CI | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | `make test` in CI | met |
 | model_amplitude, model_harmonics | | | | | | model not built |
 | flow_setup, flow_hold, flow_violations | | | | | | flow not built |
+
+The harmonics row asks for the drawn array extracted. signoff judges it on the schematic netlists, with a note that no layout is extracted. The drawn array stands in signoff/pending as sine_array_layout.
 
 `make weights` lists the schematic array's weight errors at 0.0049 fF common and 0.0269 fF rms, within the 0.4 fF and 0.7 fF of the array's error budget.
 
@@ -104,7 +106,7 @@ The whole-generator decks run every block as transistors with the sequencer in I
 
 ## Run times
 
-The whole-generator benches are slow. In the CI run above a sine run took about 33 minutes, a mean sample about 47 minutes and a wake-up run about 55 minutes, each on one core. `clock_bias` sets the pace. Its non-overlap delays take about 680 Newton iterations a clock, and every iteration evaluates all 1,115 transistors. The whole CI run took 136 minutes on 8 cores, which is over the 120 minutes that CI allows and far over the 30 minutes aimed at. That time is an open item in signoff/pending.
+In the CI run above a sine run took 15 to 17 minutes, a mean sample 22 to 24 minutes, a wake-up run 25 to 26 minutes and the supply bench 26 to 27 minutes a corner, each on one core. For its first 10 minutes of simulation that run shared the machine with the run before it, where a sine run took 13 minutes. The whole CI run took 73 minutes on 8 cores, within the 120 minutes that CI allows but over the 30 minutes aimed at. `clock_bias` sets the pace. Every CLK edge sets off a chain of gate transitions and its RC non-overlap delay, and every Newton iteration evaluates all of the deck's PSP devices. Trapezoidal steps with trtol 14 and a 100 ns maximum step need about 2.3 times fewer iterations than the gear steps of the first runs, which took 136 minutes for the whole CI. The time stays an open item in signoff/pending.
 
 ## Open items
 

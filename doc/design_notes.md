@@ -63,3 +63,7 @@ The wake-up bench released PD at 2 us, while the power-on reset of the supply ra
 ## Mean record cut short in a mismatch sample
 
 In the CI run of 23 December at 07:14 one of the twelve mean samples gave no figure, because its record ended 193 steps after park where the measurement needs 194. That sample's park ended at 36.7 us against 30.5 to 31.3 us in the samples read, and PD is released at 2 us in every sample, so its power-on reset ended about 6 us later. The mean bench now runs to 200 us.
+
+## Pending row left under a met row
+
+The CI run of 23 December at 08:05 ended in SIGNOFF FAIL with every bench run and every other failure pending. signoff judged the harmonics row met on the schematic netlists, with a note that no layout is extracted, and failed the pending row kept for it, since nothing failed under it. The row was removed. The missing drawn array stays listed as sine_array_layout.
