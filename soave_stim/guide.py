@@ -5,7 +5,8 @@ from pathlib import Path
 SPACING = 10e-9
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
-# Windows after the supply ramp and around a power-down release
+# Windows after the supply ramp and around a power-down release. The late
+# window brackets the release at 12 us that benches/wakeup.sp sets.
 RAMP = (0.0, 3.5e-6)
 EARLY = (RAMP,)
 LATE = (RAMP, (11.5e-6, 13.5e-6))
