@@ -34,316 +34,338 @@ C {lab_pin.sym} -420 -500 0 0 {name=l10 lab=trk1}
 C {lab_pin.sym} -380 -530 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} -380 -500 0 1 {name=l12 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=ISLOW1N1 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l13 lab=trk1_late}
+C {lab_pin.sym} 20 -330 0 1 {name=l13 lab=trk1_ramp}
 C {lab_pin.sym} -20 -300 0 0 {name=l14 lab=trk1_b}
 C {lab_pin.sym} 20 -270 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 -300 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=ISLOW1P1 l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -470 0 1 {name=l17 lab=trk1_late}
+C {lab_pin.sym} 20 -470 0 1 {name=l17 lab=trk1_ramp}
 C {lab_pin.sym} -20 -500 0 0 {name=l18 lab=trk1_b}
 C {lab_pin.sym} 20 -530 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 20 -500 0 1 {name=l20 lab=VDD}
 T {L = 8u: a few ns of delay so the VDACL side opens first} 140 -420 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=ILATE1N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=IRESTORE1N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 1 {name=l21 lab=trk1_late_b}
-C {lab_pin.sym} 580 -300 0 0 {name=l22 lab=trk1_late}
+C {lab_pin.sym} 580 -300 0 0 {name=l22 lab=trk1_ramp}
 C {lab_pin.sym} 620 -270 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 620 -300 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=ILATE1P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=IRESTORE1P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -470 0 1 {name=l25 lab=trk1_late_b}
-C {lab_pin.sym} 580 -500 0 0 {name=l26 lab=trk1_late}
+C {lab_pin.sym} 580 -500 0 0 {name=l26 lab=trk1_ramp}
 C {lab_pin.sym} 620 -530 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 620 -500 0 1 {name=l28 lab=VDD}
+T {Restores the slow edge, so no switch gate sees it} 740 -420 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=ILATE1N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -330 0 1 {name=l29 lab=trk1_late}
+C {lab_pin.sym} 980 -300 0 0 {name=l30 lab=trk1_late_b}
+C {lab_pin.sym} 1020 -270 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 1020 -300 0 1 {name=l32 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=ILATE1P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -470 0 1 {name=l33 lab=trk1_late}
+C {lab_pin.sym} 980 -500 0 0 {name=l34 lab=trk1_late_b}
+C {lab_pin.sym} 1020 -530 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 1020 -500 0 1 {name=l36 lab=VDD}
 C {sg13g2_pr/rppd.sym} 1200 -700 0 0 {name=R1 w=0.5e-6 l=47.97e-6 model=rppd body=sub! spiceprefix=X b=9 m=1}
-C {lab_pin.sym} 1200 -730 0 1 {name=l29 lab=OUT}
-C {lab_pin.sym} 1200 -670 0 1 {name=l30 lab=tail1}
+C {lab_pin.sym} 1200 -730 0 1 {name=l37 lab=OUT}
+C {lab_pin.sym} 1200 -670 0 1 {name=l38 lab=tail1}
 T {250 kOhm: 300 kHz sampled noise band, 0.5 us lag at crest and trough alike} 1280 -720 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -700 0 0 {name=MTRACK1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -730 0 1 {name=l31 lab=tail1}
-C {lab_pin.sym} 1480 -700 0 0 {name=l32 lab=trk1_late}
-C {lab_pin.sym} 1520 -670 0 1 {name=l33 lab=top1}
-C {lab_pin.sym} 1520 -700 0 1 {name=l34 lab=VSS}
+C {lab_pin.sym} 1520 -730 0 1 {name=l39 lab=tail1}
+C {lab_pin.sym} 1480 -700 0 0 {name=l40 lab=trk1_late}
+C {lab_pin.sym} 1520 -670 0 1 {name=l41 lab=top1}
+C {lab_pin.sym} 1520 -700 0 1 {name=l42 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -700 0 0 {name=MTRACK1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 -670 0 1 {name=l35 lab=tail1}
-C {lab_pin.sym} 1640 -700 0 0 {name=l36 lab=trk1_late_b}
-C {lab_pin.sym} 1680 -730 0 1 {name=l37 lab=top1}
-C {lab_pin.sym} 1680 -700 0 1 {name=l38 lab=VDD}
+C {lab_pin.sym} 1680 -670 0 1 {name=l43 lab=tail1}
+C {lab_pin.sym} 1640 -700 0 0 {name=l44 lab=trk1_late_b}
+C {lab_pin.sym} 1680 -730 0 1 {name=l45 lab=top1}
+C {lab_pin.sym} 1680 -700 0 1 {name=l46 lab=VDD}
 T {OUT side: small against 250 kOhm at crest and trough} 1800 -720 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 -700 0 0 {name=CU1 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 -730 0 1 {name=l39 lab=top1}
-C {lab_pin.sym} 2100 -670 0 1 {name=l40 lab=bottom1}
+C {lab_pin.sym} 2100 -730 0 1 {name=l47 lab=top1}
+C {lab_pin.sym} 2100 -670 0 1 {name=l48 lab=bottom1}
 T {2 pF unit, top plate on the node that is shared} 2180 -720 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MBOTTOM1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -430 0 1 {name=l41 lab=VDACL}
-C {lab_pin.sym} 1480 -400 0 0 {name=l42 lab=trk1}
-C {lab_pin.sym} 1520 -370 0 1 {name=l43 lab=bottom1}
-C {lab_pin.sym} 1520 -400 0 1 {name=l44 lab=VSS}
+C {lab_pin.sym} 1520 -430 0 1 {name=l49 lab=VDACL}
+C {lab_pin.sym} 1480 -400 0 0 {name=l50 lab=trk1}
+C {lab_pin.sym} 1520 -370 0 1 {name=l51 lab=bottom1}
+C {lab_pin.sym} 1520 -400 0 1 {name=l52 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -400 0 0 {name=MBOTTOM1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 -370 0 1 {name=l45 lab=VDACL}
-C {lab_pin.sym} 1640 -400 0 0 {name=l46 lab=trk1_b}
-C {lab_pin.sym} 1680 -430 0 1 {name=l47 lab=bottom1}
-C {lab_pin.sym} 1680 -400 0 1 {name=l48 lab=VDACL}
+C {lab_pin.sym} 1680 -370 0 1 {name=l53 lab=VDACL}
+C {lab_pin.sym} 1640 -400 0 0 {name=l54 lab=trk1_b}
+C {lab_pin.sym} 1680 -430 0 1 {name=l55 lab=bottom1}
+C {lab_pin.sym} 1680 -400 0 1 {name=l56 lab=VDACL}
 T {VDACL side: gate straight from the input, opens first} 1800 -420 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=MREST1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -180 0 1 {name=l49 lab=VDACL}
-C {lab_pin.sym} 1480 -150 0 0 {name=l50 lab=rest_on}
-C {lab_pin.sym} 1520 -120 0 1 {name=l51 lab=bottom1}
-C {lab_pin.sym} 1520 -150 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 1520 -180 0 1 {name=l57 lab=VDACL}
+C {lab_pin.sym} 1480 -150 0 0 {name=l58 lab=rest_on}
+C {lab_pin.sym} 1520 -120 0 1 {name=l59 lab=bottom1}
+C {lab_pin.sym} 1520 -150 0 1 {name=l60 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -150 0 0 {name=MREST1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 -120 0 1 {name=l53 lab=VDACL}
-C {lab_pin.sym} 1640 -150 0 0 {name=l54 lab=rest_on_b}
-C {lab_pin.sym} 1680 -180 0 1 {name=l55 lab=bottom1}
-C {lab_pin.sym} 1680 -150 0 1 {name=l56 lab=VDACL}
+C {lab_pin.sym} 1680 -120 0 1 {name=l61 lab=VDACL}
+C {lab_pin.sym} 1640 -150 0 0 {name=l62 lab=rest_on_b}
+C {lab_pin.sym} 1680 -180 0 1 {name=l63 lab=bottom1}
+C {lab_pin.sym} 1680 -150 0 1 {name=l64 lab=VDACL}
 T {Bottom plate on VDACL while sharing, and until the top plate has left} 1800 -170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -400 0 0 {name=MSHARE1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -430 0 1 {name=l57 lab=top1}
-C {lab_pin.sym} 2380 -400 0 0 {name=l58 lab=share_on}
-C {lab_pin.sym} 2420 -370 0 1 {name=l59 lab=transfer}
-C {lab_pin.sym} 2420 -400 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} 2420 -430 0 1 {name=l65 lab=top1}
+C {lab_pin.sym} 2380 -400 0 0 {name=l66 lab=share_on}
+C {lab_pin.sym} 2420 -370 0 1 {name=l67 lab=transfer}
+C {lab_pin.sym} 2420 -400 0 1 {name=l68 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -400 0 0 {name=MSHARE1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2580 -370 0 1 {name=l61 lab=top1}
-C {lab_pin.sym} 2540 -400 0 0 {name=l62 lab=share_on_b}
-C {lab_pin.sym} 2580 -430 0 1 {name=l63 lab=transfer}
-C {lab_pin.sym} 2580 -400 0 1 {name=l64 lab=VDACL}
+C {lab_pin.sym} 2580 -370 0 1 {name=l69 lab=top1}
+C {lab_pin.sym} 2540 -400 0 0 {name=l70 lab=share_on_b}
+C {lab_pin.sym} 2580 -430 0 1 {name=l71 lab=transfer}
+C {lab_pin.sym} 2580 -400 0 1 {name=l72 lab=VDACL}
 T {2u: the share settles in under 100 ns at ss_cold, where this TG is 36 kOhm um at worst} 2700 -420 0 0 0.25 0.25 {}
 T {Sampling branch 2: CU2 tracks OUT while trk2 is high} -400 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=MCLAMP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 170 0 1 {name=l65 lab=trk2}
-C {lab_pin.sym} -420 200 0 0 {name=l66 lab=pd}
-C {lab_pin.sym} -380 230 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} -380 200 0 1 {name=l68 lab=VSS}
+C {lab_pin.sym} -380 170 0 1 {name=l73 lab=trk2}
+C {lab_pin.sym} -420 200 0 0 {name=l74 lab=pd}
+C {lab_pin.sym} -380 230 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} -380 200 0 1 {name=l76 lab=VSS}
 T {Holds the input low in power-down, so a floating input draws no current} -320 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 600 0 0 {name=IFAST2N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 570 0 1 {name=l69 lab=trk2_b}
-C {lab_pin.sym} -420 600 0 0 {name=l70 lab=trk2}
-C {lab_pin.sym} -380 630 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} -380 600 0 1 {name=l72 lab=VSS}
+C {lab_pin.sym} -380 570 0 1 {name=l77 lab=trk2_b}
+C {lab_pin.sym} -420 600 0 0 {name=l78 lab=trk2}
+C {lab_pin.sym} -380 630 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} -380 600 0 1 {name=l80 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 400 0 0 {name=IFAST2P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 430 0 1 {name=l73 lab=trk2_b}
-C {lab_pin.sym} -420 400 0 0 {name=l74 lab=trk2}
-C {lab_pin.sym} -380 370 0 1 {name=l75 lab=VDD}
-C {lab_pin.sym} -380 400 0 1 {name=l76 lab=VDD}
+C {lab_pin.sym} -380 430 0 1 {name=l81 lab=trk2_b}
+C {lab_pin.sym} -420 400 0 0 {name=l82 lab=trk2}
+C {lab_pin.sym} -380 370 0 1 {name=l83 lab=VDD}
+C {lab_pin.sym} -380 400 0 1 {name=l84 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=ISLOW2N1 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l77 lab=trk2_late}
-C {lab_pin.sym} -20 600 0 0 {name=l78 lab=trk2_b}
-C {lab_pin.sym} 20 630 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 20 600 0 1 {name=l80 lab=VSS}
+C {lab_pin.sym} 20 570 0 1 {name=l85 lab=trk2_ramp}
+C {lab_pin.sym} -20 600 0 0 {name=l86 lab=trk2_b}
+C {lab_pin.sym} 20 630 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 20 600 0 1 {name=l88 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=ISLOW2P1 l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 430 0 1 {name=l81 lab=trk2_late}
-C {lab_pin.sym} -20 400 0 0 {name=l82 lab=trk2_b}
-C {lab_pin.sym} 20 370 0 1 {name=l83 lab=VDD}
-C {lab_pin.sym} 20 400 0 1 {name=l84 lab=VDD}
+C {lab_pin.sym} 20 430 0 1 {name=l89 lab=trk2_ramp}
+C {lab_pin.sym} -20 400 0 0 {name=l90 lab=trk2_b}
+C {lab_pin.sym} 20 370 0 1 {name=l91 lab=VDD}
+C {lab_pin.sym} 20 400 0 1 {name=l92 lab=VDD}
 T {L = 8u: a few ns of delay so the VDACL side opens first} 140 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=ILATE2N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 1 {name=l85 lab=trk2_late_b}
-C {lab_pin.sym} 580 600 0 0 {name=l86 lab=trk2_late}
-C {lab_pin.sym} 620 630 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 620 600 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=ILATE2P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 430 0 1 {name=l89 lab=trk2_late_b}
-C {lab_pin.sym} 580 400 0 0 {name=l90 lab=trk2_late}
-C {lab_pin.sym} 620 370 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 620 400 0 1 {name=l92 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=IRESTORE2N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l93 lab=trk2_late_b}
+C {lab_pin.sym} 580 600 0 0 {name=l94 lab=trk2_ramp}
+C {lab_pin.sym} 620 630 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 620 600 0 1 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=IRESTORE2P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 430 0 1 {name=l97 lab=trk2_late_b}
+C {lab_pin.sym} 580 400 0 0 {name=l98 lab=trk2_ramp}
+C {lab_pin.sym} 620 370 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 620 400 0 1 {name=l100 lab=VDD}
+T {Restores the slow edge, so no switch gate sees it} 740 480 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=ILATE2N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 570 0 1 {name=l101 lab=trk2_late}
+C {lab_pin.sym} 980 600 0 0 {name=l102 lab=trk2_late_b}
+C {lab_pin.sym} 1020 630 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 1020 600 0 1 {name=l104 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=ILATE2P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 430 0 1 {name=l105 lab=trk2_late}
+C {lab_pin.sym} 980 400 0 0 {name=l106 lab=trk2_late_b}
+C {lab_pin.sym} 1020 370 0 1 {name=l107 lab=VDD}
+C {lab_pin.sym} 1020 400 0 1 {name=l108 lab=VDD}
 C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=R2 w=0.5e-6 l=47.97e-6 model=rppd body=sub! spiceprefix=X b=9 m=1}
-C {lab_pin.sym} 1200 170 0 1 {name=l93 lab=OUT}
-C {lab_pin.sym} 1200 230 0 1 {name=l94 lab=tail2}
+C {lab_pin.sym} 1200 170 0 1 {name=l109 lab=OUT}
+C {lab_pin.sym} 1200 230 0 1 {name=l110 lab=tail2}
 T {250 kOhm: 300 kHz sampled noise band, 0.5 us lag at crest and trough alike} 1280 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MTRACK2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 1 {name=l95 lab=tail2}
-C {lab_pin.sym} 1480 200 0 0 {name=l96 lab=trk2_late}
-C {lab_pin.sym} 1520 230 0 1 {name=l97 lab=top2}
-C {lab_pin.sym} 1520 200 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 1520 170 0 1 {name=l111 lab=tail2}
+C {lab_pin.sym} 1480 200 0 0 {name=l112 lab=trk2_late}
+C {lab_pin.sym} 1520 230 0 1 {name=l113 lab=top2}
+C {lab_pin.sym} 1520 200 0 1 {name=l114 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 200 0 0 {name=MTRACK2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 230 0 1 {name=l99 lab=tail2}
-C {lab_pin.sym} 1640 200 0 0 {name=l100 lab=trk2_late_b}
-C {lab_pin.sym} 1680 170 0 1 {name=l101 lab=top2}
-C {lab_pin.sym} 1680 200 0 1 {name=l102 lab=VDD}
+C {lab_pin.sym} 1680 230 0 1 {name=l115 lab=tail2}
+C {lab_pin.sym} 1640 200 0 0 {name=l116 lab=trk2_late_b}
+C {lab_pin.sym} 1680 170 0 1 {name=l117 lab=top2}
+C {lab_pin.sym} 1680 200 0 1 {name=l118 lab=VDD}
 T {OUT side: small against 250 kOhm at crest and trough} 1800 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 200 0 0 {name=CU2 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 170 0 1 {name=l103 lab=top2}
-C {lab_pin.sym} 2100 230 0 1 {name=l104 lab=bottom2}
+C {lab_pin.sym} 2100 170 0 1 {name=l119 lab=top2}
+C {lab_pin.sym} 2100 230 0 1 {name=l120 lab=bottom2}
 T {2 pF unit, top plate on the node that is shared} 2180 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=MBOTTOM2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 470 0 1 {name=l105 lab=VDACL}
-C {lab_pin.sym} 1480 500 0 0 {name=l106 lab=trk2}
-C {lab_pin.sym} 1520 530 0 1 {name=l107 lab=bottom2}
-C {lab_pin.sym} 1520 500 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} 1520 470 0 1 {name=l121 lab=VDACL}
+C {lab_pin.sym} 1480 500 0 0 {name=l122 lab=trk2}
+C {lab_pin.sym} 1520 530 0 1 {name=l123 lab=bottom2}
+C {lab_pin.sym} 1520 500 0 1 {name=l124 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 500 0 0 {name=MBOTTOM2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 530 0 1 {name=l109 lab=VDACL}
-C {lab_pin.sym} 1640 500 0 0 {name=l110 lab=trk2_b}
-C {lab_pin.sym} 1680 470 0 1 {name=l111 lab=bottom2}
-C {lab_pin.sym} 1680 500 0 1 {name=l112 lab=VDACL}
+C {lab_pin.sym} 1680 530 0 1 {name=l125 lab=VDACL}
+C {lab_pin.sym} 1640 500 0 0 {name=l126 lab=trk2_b}
+C {lab_pin.sym} 1680 470 0 1 {name=l127 lab=bottom2}
+C {lab_pin.sym} 1680 500 0 1 {name=l128 lab=VDACL}
 T {VDACL side: gate straight from the input, opens first} 1800 480 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 750 0 0 {name=MREST2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 720 0 1 {name=l113 lab=VDACL}
-C {lab_pin.sym} 1480 750 0 0 {name=l114 lab=rest_on}
-C {lab_pin.sym} 1520 780 0 1 {name=l115 lab=bottom2}
-C {lab_pin.sym} 1520 750 0 1 {name=l116 lab=VSS}
+C {lab_pin.sym} 1520 720 0 1 {name=l129 lab=VDACL}
+C {lab_pin.sym} 1480 750 0 0 {name=l130 lab=rest_on}
+C {lab_pin.sym} 1520 780 0 1 {name=l131 lab=bottom2}
+C {lab_pin.sym} 1520 750 0 1 {name=l132 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 750 0 0 {name=MREST2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 780 0 1 {name=l117 lab=VDACL}
-C {lab_pin.sym} 1640 750 0 0 {name=l118 lab=rest_on_b}
-C {lab_pin.sym} 1680 720 0 1 {name=l119 lab=bottom2}
-C {lab_pin.sym} 1680 750 0 1 {name=l120 lab=VDACL}
+C {lab_pin.sym} 1680 780 0 1 {name=l133 lab=VDACL}
+C {lab_pin.sym} 1640 750 0 0 {name=l134 lab=rest_on_b}
+C {lab_pin.sym} 1680 720 0 1 {name=l135 lab=bottom2}
+C {lab_pin.sym} 1680 750 0 1 {name=l136 lab=VDACL}
 T {Bottom plate on VDACL while sharing, and until the top plate has left} 1800 730 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=MSHARE2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 470 0 1 {name=l121 lab=top2}
-C {lab_pin.sym} 2380 500 0 0 {name=l122 lab=share_on}
-C {lab_pin.sym} 2420 530 0 1 {name=l123 lab=transfer}
-C {lab_pin.sym} 2420 500 0 1 {name=l124 lab=VSS}
+C {lab_pin.sym} 2420 470 0 1 {name=l137 lab=top2}
+C {lab_pin.sym} 2380 500 0 0 {name=l138 lab=share_on}
+C {lab_pin.sym} 2420 530 0 1 {name=l139 lab=transfer}
+C {lab_pin.sym} 2420 500 0 1 {name=l140 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 500 0 0 {name=MSHARE2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2580 530 0 1 {name=l125 lab=top2}
-C {lab_pin.sym} 2540 500 0 0 {name=l126 lab=share_on_b}
-C {lab_pin.sym} 2580 470 0 1 {name=l127 lab=transfer}
-C {lab_pin.sym} 2580 500 0 1 {name=l128 lab=VDACL}
+C {lab_pin.sym} 2580 530 0 1 {name=l141 lab=top2}
+C {lab_pin.sym} 2540 500 0 0 {name=l142 lab=share_on_b}
+C {lab_pin.sym} 2580 470 0 1 {name=l143 lab=transfer}
+C {lab_pin.sym} 2580 500 0 1 {name=l144 lab=VDACL}
 T {2u: the share settles in under 100 ns at ss_cold, where this TG is 36 kOhm um at worst} 2700 480 0 0 0.25 0.25 {}
 T {Share and dump: CT leaves VG before the CU plates arrive, and returns after they leave} -400 1100 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 1300 0 0 {name=MCLAMP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 1270 0 1 {name=l129 lab=share}
-C {lab_pin.sym} -420 1300 0 0 {name=l130 lab=pd}
-C {lab_pin.sym} -380 1330 0 1 {name=l131 lab=VSS}
-C {lab_pin.sym} -380 1300 0 1 {name=l132 lab=VSS}
+C {lab_pin.sym} -380 1270 0 1 {name=l145 lab=share}
+C {lab_pin.sym} -420 1300 0 0 {name=l146 lab=pd}
+C {lab_pin.sym} -380 1330 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} -380 1300 0 1 {name=l148 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 1700 0 0 {name=IFAST3N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 1670 0 1 {name=l133 lab=share_b}
-C {lab_pin.sym} -420 1700 0 0 {name=l134 lab=share}
-C {lab_pin.sym} -380 1730 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} -380 1700 0 1 {name=l136 lab=VSS}
+C {lab_pin.sym} -380 1670 0 1 {name=l149 lab=share_b}
+C {lab_pin.sym} -420 1700 0 0 {name=l150 lab=share}
+C {lab_pin.sym} -380 1730 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} -380 1700 0 1 {name=l152 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 1500 0 0 {name=IFAST3P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 1530 0 1 {name=l137 lab=share_b}
-C {lab_pin.sym} -420 1500 0 0 {name=l138 lab=share}
-C {lab_pin.sym} -380 1470 0 1 {name=l139 lab=VDD}
-C {lab_pin.sym} -380 1500 0 1 {name=l140 lab=VDD}
+C {lab_pin.sym} -380 1530 0 1 {name=l153 lab=share_b}
+C {lab_pin.sym} -420 1500 0 0 {name=l154 lab=share}
+C {lab_pin.sym} -380 1470 0 1 {name=l155 lab=VDD}
+C {lab_pin.sym} -380 1500 0 1 {name=l156 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=ISLOW3N1 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1670 0 1 {name=l141 lab=share_late}
-C {lab_pin.sym} -20 1700 0 0 {name=l142 lab=share_b}
-C {lab_pin.sym} 20 1730 0 1 {name=l143 lab=VSS}
-C {lab_pin.sym} 20 1700 0 1 {name=l144 lab=VSS}
+C {lab_pin.sym} 20 1670 0 1 {name=l157 lab=share_late}
+C {lab_pin.sym} -20 1700 0 0 {name=l158 lab=share_b}
+C {lab_pin.sym} 20 1730 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} 20 1700 0 1 {name=l160 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=ISLOW3P1 l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l145 lab=share_late}
-C {lab_pin.sym} -20 1500 0 0 {name=l146 lab=share_b}
-C {lab_pin.sym} 20 1470 0 1 {name=l147 lab=VDD}
-C {lab_pin.sym} 20 1500 0 1 {name=l148 lab=VDD}
+C {lab_pin.sym} 20 1530 0 1 {name=l161 lab=share_late}
+C {lab_pin.sym} -20 1500 0 0 {name=l162 lab=share_b}
+C {lab_pin.sym} 20 1470 0 1 {name=l163 lab=VDD}
+C {lab_pin.sym} 20 1500 0 1 {name=l164 lab=VDD}
 T {L = 8u: break-before-make of a few ns} 140 1580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1700 0 0 {name=ILATE3N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1670 0 1 {name=l149 lab=share_late_b}
-C {lab_pin.sym} 580 1700 0 0 {name=l150 lab=share_late}
-C {lab_pin.sym} 620 1730 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 620 1700 0 1 {name=l152 lab=VSS}
+C {lab_pin.sym} 620 1670 0 1 {name=l165 lab=share_late_b}
+C {lab_pin.sym} 580 1700 0 0 {name=l166 lab=share_late}
+C {lab_pin.sym} 620 1730 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} 620 1700 0 1 {name=l168 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=ILATE3P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1530 0 1 {name=l153 lab=share_late_b}
-C {lab_pin.sym} 580 1500 0 0 {name=l154 lab=share_late}
-C {lab_pin.sym} 620 1470 0 1 {name=l155 lab=VDD}
-C {lab_pin.sym} 620 1500 0 1 {name=l156 lab=VDD}
+C {lab_pin.sym} 620 1530 0 1 {name=l169 lab=share_late_b}
+C {lab_pin.sym} 580 1500 0 0 {name=l170 lab=share_late}
+C {lab_pin.sym} 620 1470 0 1 {name=l171 lab=VDD}
+C {lab_pin.sym} 620 1500 0 1 {name=l172 lab=VDD}
+T {Restores the slow edge, so no switch gate sees it} 740 1580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1700 0 0 {name=INORSHAREN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1670 0 1 {name=l157 lab=share_on}
-C {lab_pin.sym} 1180 1700 0 0 {name=l158 lab=share_b}
-C {lab_pin.sym} 1220 1730 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 1220 1700 0 1 {name=l160 lab=VSS}
+C {lab_pin.sym} 1220 1670 0 1 {name=l173 lab=share_on}
+C {lab_pin.sym} 1180 1700 0 0 {name=l174 lab=share_b}
+C {lab_pin.sym} 1220 1730 0 1 {name=l175 lab=VSS}
+C {lab_pin.sym} 1220 1700 0 1 {name=l176 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=INORSHAREP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1530 0 1 {name=l161 lab=INORSHARE_stack1}
-C {lab_pin.sym} 1180 1500 0 0 {name=l162 lab=share_b}
-C {lab_pin.sym} 1220 1470 0 1 {name=l163 lab=VDD}
-C {lab_pin.sym} 1220 1500 0 1 {name=l164 lab=VDD}
+C {lab_pin.sym} 1220 1530 0 1 {name=l177 lab=INORSHARE_stack1}
+C {lab_pin.sym} 1180 1500 0 0 {name=l178 lab=share_b}
+C {lab_pin.sym} 1220 1470 0 1 {name=l179 lab=VDD}
+C {lab_pin.sym} 1220 1500 0 1 {name=l180 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1700 0 0 {name=INORSHAREN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1360 1670 0 1 {name=l165 lab=share_on}
-C {lab_pin.sym} 1320 1700 0 0 {name=l166 lab=share_late_b}
-C {lab_pin.sym} 1360 1730 0 1 {name=l167 lab=VSS}
-C {lab_pin.sym} 1360 1700 0 1 {name=l168 lab=VSS}
+C {lab_pin.sym} 1360 1670 0 1 {name=l181 lab=share_on}
+C {lab_pin.sym} 1320 1700 0 0 {name=l182 lab=share_late_b}
+C {lab_pin.sym} 1360 1730 0 1 {name=l183 lab=VSS}
+C {lab_pin.sym} 1360 1700 0 1 {name=l184 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 1430 0 0 {name=INORSHAREP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 1460 0 1 {name=l169 lab=share_on}
-C {lab_pin.sym} 1320 1430 0 0 {name=l170 lab=share_late_b}
-C {lab_pin.sym} 1360 1400 0 1 {name=l171 lab=INORSHARE_stack1}
-C {lab_pin.sym} 1360 1430 0 1 {name=l172 lab=VDD}
+C {lab_pin.sym} 1360 1460 0 1 {name=l185 lab=share_on}
+C {lab_pin.sym} 1320 1430 0 0 {name=l186 lab=share_late_b}
+C {lab_pin.sym} 1360 1400 0 1 {name=l187 lab=INORSHARE_stack1}
+C {lab_pin.sym} 1360 1430 0 1 {name=l188 lab=VDD}
 T {Rises after the slow edge, falls at once} 1480 1580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1700 0 0 {name=ISHAREBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1670 0 1 {name=l173 lab=share_on_b}
-C {lab_pin.sym} 1780 1700 0 0 {name=l174 lab=share_on}
-C {lab_pin.sym} 1820 1730 0 1 {name=l175 lab=VSS}
-C {lab_pin.sym} 1820 1700 0 1 {name=l176 lab=VSS}
+C {lab_pin.sym} 1820 1670 0 1 {name=l189 lab=share_on_b}
+C {lab_pin.sym} 1780 1700 0 0 {name=l190 lab=share_on}
+C {lab_pin.sym} 1820 1730 0 1 {name=l191 lab=VSS}
+C {lab_pin.sym} 1820 1700 0 1 {name=l192 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1500 0 0 {name=ISHAREBP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1530 0 1 {name=l177 lab=share_on_b}
-C {lab_pin.sym} 1780 1500 0 0 {name=l178 lab=share_on}
-C {lab_pin.sym} 1820 1470 0 1 {name=l179 lab=VDD}
-C {lab_pin.sym} 1820 1500 0 1 {name=l180 lab=VDD}
+C {lab_pin.sym} 1820 1530 0 1 {name=l193 lab=share_on_b}
+C {lab_pin.sym} 1780 1500 0 0 {name=l194 lab=share_on}
+C {lab_pin.sym} 1820 1470 0 1 {name=l195 lab=VDD}
+C {lab_pin.sym} 1820 1500 0 1 {name=l196 lab=VDD}
 T {Drives two 1u PMOS gates} 1940 1580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2200 0 0 {name=INANDRESTN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2170 0 1 {name=l181 lab=rest_on}
-C {lab_pin.sym} 1180 2200 0 0 {name=l182 lab=share_b}
-C {lab_pin.sym} 1220 2230 0 1 {name=l183 lab=INANDREST_stack1}
-C {lab_pin.sym} 1220 2200 0 1 {name=l184 lab=VSS}
+C {lab_pin.sym} 1220 2170 0 1 {name=l197 lab=rest_on}
+C {lab_pin.sym} 1180 2200 0 0 {name=l198 lab=share_b}
+C {lab_pin.sym} 1220 2230 0 1 {name=l199 lab=INANDREST_stack1}
+C {lab_pin.sym} 1220 2200 0 1 {name=l200 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=INANDRESTP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2030 0 1 {name=l185 lab=rest_on}
-C {lab_pin.sym} 1180 2000 0 0 {name=l186 lab=share_b}
-C {lab_pin.sym} 1220 1970 0 1 {name=l187 lab=VDD}
-C {lab_pin.sym} 1220 2000 0 1 {name=l188 lab=VDD}
+C {lab_pin.sym} 1220 2030 0 1 {name=l201 lab=rest_on}
+C {lab_pin.sym} 1180 2000 0 0 {name=l202 lab=share_b}
+C {lab_pin.sym} 1220 1970 0 1 {name=l203 lab=VDD}
+C {lab_pin.sym} 1220 2000 0 1 {name=l204 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 2270 0 0 {name=INANDRESTN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1360 2240 0 1 {name=l189 lab=INANDREST_stack1}
-C {lab_pin.sym} 1320 2270 0 0 {name=l190 lab=share_late_b}
-C {lab_pin.sym} 1360 2300 0 1 {name=l191 lab=VSS}
-C {lab_pin.sym} 1360 2270 0 1 {name=l192 lab=VSS}
+C {lab_pin.sym} 1360 2240 0 1 {name=l205 lab=INANDREST_stack1}
+C {lab_pin.sym} 1320 2270 0 0 {name=l206 lab=share_late_b}
+C {lab_pin.sym} 1360 2300 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 1360 2270 0 1 {name=l208 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 2000 0 0 {name=INANDRESTP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 2030 0 1 {name=l193 lab=rest_on}
-C {lab_pin.sym} 1320 2000 0 0 {name=l194 lab=share_late_b}
-C {lab_pin.sym} 1360 1970 0 1 {name=l195 lab=VDD}
-C {lab_pin.sym} 1360 2000 0 1 {name=l196 lab=VDD}
+C {lab_pin.sym} 1360 2030 0 1 {name=l209 lab=rest_on}
+C {lab_pin.sym} 1320 2000 0 0 {name=l210 lab=share_late_b}
+C {lab_pin.sym} 1360 1970 0 1 {name=l211 lab=VDD}
+C {lab_pin.sym} 1360 2000 0 1 {name=l212 lab=VDD}
 T {Rises at once, falls after the slow edge, so the top plates leave first} 1480 2080 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2200 0 0 {name=IRESTBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 2170 0 1 {name=l197 lab=rest_on_b}
-C {lab_pin.sym} 1780 2200 0 0 {name=l198 lab=rest_on}
-C {lab_pin.sym} 1820 2230 0 1 {name=l199 lab=VSS}
-C {lab_pin.sym} 1820 2200 0 1 {name=l200 lab=VSS}
+C {lab_pin.sym} 1820 2170 0 1 {name=l213 lab=rest_on_b}
+C {lab_pin.sym} 1780 2200 0 0 {name=l214 lab=rest_on}
+C {lab_pin.sym} 1820 2230 0 1 {name=l215 lab=VSS}
+C {lab_pin.sym} 1820 2200 0 1 {name=l216 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2000 0 0 {name=IRESTBP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 2030 0 1 {name=l201 lab=rest_on_b}
-C {lab_pin.sym} 1780 2000 0 0 {name=l202 lab=rest_on}
-C {lab_pin.sym} 1820 1970 0 1 {name=l203 lab=VDD}
-C {lab_pin.sym} 1820 2000 0 1 {name=l204 lab=VDD}
+C {lab_pin.sym} 1820 2030 0 1 {name=l217 lab=rest_on_b}
+C {lab_pin.sym} 1780 2000 0 0 {name=l218 lab=rest_on}
+C {lab_pin.sym} 1820 1970 0 1 {name=l219 lab=VDD}
+C {lab_pin.sym} 1820 2000 0 1 {name=l220 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2700 0 0 {name=INORCTN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2670 0 1 {name=l205 lab=ct_on}
-C {lab_pin.sym} 1180 2700 0 0 {name=l206 lab=rest_on}
-C {lab_pin.sym} 1220 2730 0 1 {name=l207 lab=VSS}
-C {lab_pin.sym} 1220 2700 0 1 {name=l208 lab=VSS}
+C {lab_pin.sym} 1220 2670 0 1 {name=l221 lab=ct_on}
+C {lab_pin.sym} 1180 2700 0 0 {name=l222 lab=rest_on}
+C {lab_pin.sym} 1220 2730 0 1 {name=l223 lab=VSS}
+C {lab_pin.sym} 1220 2700 0 1 {name=l224 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2500 0 0 {name=INORCTP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2530 0 1 {name=l209 lab=INORCT_stack1}
-C {lab_pin.sym} 1180 2500 0 0 {name=l210 lab=rest_on}
-C {lab_pin.sym} 1220 2470 0 1 {name=l211 lab=VDD}
-C {lab_pin.sym} 1220 2500 0 1 {name=l212 lab=VDD}
+C {lab_pin.sym} 1220 2530 0 1 {name=l225 lab=INORCT_stack1}
+C {lab_pin.sym} 1180 2500 0 0 {name=l226 lab=rest_on}
+C {lab_pin.sym} 1220 2470 0 1 {name=l227 lab=VDD}
+C {lab_pin.sym} 1220 2500 0 1 {name=l228 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 2700 0 0 {name=INORCTN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1360 2670 0 1 {name=l213 lab=ct_on}
-C {lab_pin.sym} 1320 2700 0 0 {name=l214 lab=pd}
-C {lab_pin.sym} 1360 2730 0 1 {name=l215 lab=VSS}
-C {lab_pin.sym} 1360 2700 0 1 {name=l216 lab=VSS}
+C {lab_pin.sym} 1360 2670 0 1 {name=l229 lab=ct_on}
+C {lab_pin.sym} 1320 2700 0 0 {name=l230 lab=pd}
+C {lab_pin.sym} 1360 2730 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 1360 2700 0 1 {name=l232 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 2430 0 0 {name=INORCTP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 2460 0 1 {name=l217 lab=ct_on}
-C {lab_pin.sym} 1320 2430 0 0 {name=l218 lab=pd}
-C {lab_pin.sym} 1360 2400 0 1 {name=l219 lab=INORCT_stack1}
-C {lab_pin.sym} 1360 2430 0 1 {name=l220 lab=VDD}
+C {lab_pin.sym} 1360 2460 0 1 {name=l233 lab=ct_on}
+C {lab_pin.sym} 1320 2430 0 0 {name=l234 lab=pd}
+C {lab_pin.sym} 1360 2400 0 1 {name=l235 lab=INORCT_stack1}
+C {lab_pin.sym} 1360 2430 0 1 {name=l236 lab=VDD}
 T {CT leaves VG after the bottom plates are on VDACL and returns after they leave; pd opens it} 1480 2580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2700 0 0 {name=ICTBN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 2670 0 1 {name=l221 lab=ct_on_b}
-C {lab_pin.sym} 1780 2700 0 0 {name=l222 lab=ct_on}
-C {lab_pin.sym} 1820 2730 0 1 {name=l223 lab=VSS}
-C {lab_pin.sym} 1820 2700 0 1 {name=l224 lab=VSS}
+C {lab_pin.sym} 1820 2670 0 1 {name=l237 lab=ct_on_b}
+C {lab_pin.sym} 1780 2700 0 0 {name=l238 lab=ct_on}
+C {lab_pin.sym} 1820 2730 0 1 {name=l239 lab=VSS}
+C {lab_pin.sym} 1820 2700 0 1 {name=l240 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2500 0 0 {name=ICTBP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 2530 0 1 {name=l225 lab=ct_on_b}
-C {lab_pin.sym} 1780 2500 0 0 {name=l226 lab=ct_on}
-C {lab_pin.sym} 1820 2470 0 1 {name=l227 lab=VDD}
-C {lab_pin.sym} 1820 2500 0 1 {name=l228 lab=VDD}
+C {lab_pin.sym} 1820 2530 0 1 {name=l241 lab=ct_on_b}
+C {lab_pin.sym} 1780 2500 0 0 {name=l242 lab=ct_on}
+C {lab_pin.sym} 1820 2470 0 1 {name=l243 lab=VDD}
+C {lab_pin.sym} 1820 2500 0 1 {name=l244 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1600 0 0 {name=MCTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1570 0 1 {name=l229 lab=VG}
-C {lab_pin.sym} 2380 1600 0 0 {name=l230 lab=ct_on}
-C {lab_pin.sym} 2420 1630 0 1 {name=l231 lab=transfer}
-C {lab_pin.sym} 2420 1600 0 1 {name=l232 lab=VSS}
+C {lab_pin.sym} 2420 1570 0 1 {name=l245 lab=VG}
+C {lab_pin.sym} 2380 1600 0 0 {name=l246 lab=ct_on}
+C {lab_pin.sym} 2420 1630 0 1 {name=l247 lab=transfer}
+C {lab_pin.sym} 2420 1600 0 1 {name=l248 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 1600 0 0 {name=MCTP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2580 1630 0 1 {name=l233 lab=VG}
-C {lab_pin.sym} 2540 1600 0 0 {name=l234 lab=ct_on_b}
-C {lab_pin.sym} 2580 1570 0 1 {name=l235 lab=transfer}
-C {lab_pin.sym} 2580 1600 0 1 {name=l236 lab=VDACL}
+C {lab_pin.sym} 2580 1630 0 1 {name=l249 lab=VG}
+C {lab_pin.sym} 2540 1600 0 0 {name=l250 lab=ct_on_b}
+C {lab_pin.sym} 2580 1570 0 1 {name=l251 lab=transfer}
+C {lab_pin.sym} 2580 1600 0 1 {name=l252 lab=VDACL}
 T {CT to VG: PMOS twice the NMOS, so their gate currents cancel while closed at ff_hot} 2700 1580 0 0 0.25 0.25 {}
 T {PMOS wells of the switches at VG and VDACL levels sit on VDACL: no junction leakage into the node that dumps into VG, and a lower threshold at 0.48 to 0.63 V} 2400 1350 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 2100 0 0 {name=CT1 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 2070 0 1 {name=l237 lab=transfer}
-C {lab_pin.sym} 2600 2130 0 1 {name=l238 lab=VSS}
+C {lab_pin.sym} 2600 2070 0 1 {name=l253 lab=transfer}
+C {lab_pin.sym} 2600 2130 0 1 {name=l254 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2800 2100 0 0 {name=CT2 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 2070 0 1 {name=l239 lab=transfer}
-C {lab_pin.sym} 2800 2130 0 1 {name=l240 lab=VSS}
+C {lab_pin.sym} 2800 2070 0 1 {name=l255 lab=transfer}
+C {lab_pin.sym} 2800 2130 0 1 {name=l256 lab=VSS}
 T {CT = 4 pF as two CU units, so alpha = 2 CU CT / ((2 CU + CT) CF) = 0.25 is a unit ratio} 2600 2200 0 0 0.25 0.25 {}
-T {Generated by sim/dc_loop/draw.py; edit the generator, not this file.} -400 -1150 0 0 0.25 0.25 {}

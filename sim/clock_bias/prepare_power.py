@@ -9,7 +9,7 @@ HERE = Path(__file__).resolve().parent
 SOURCE = HERE.parents[1] / "build" / "netlist" / "clock_bias.spice"
 TARGET = HERE / "run" / "clock_bias_split.spice"
 
-# Instance name prefixes of each block, as drawn in sim/clock_bias/schematic.py
+# Instance name prefixes of each block, as named on cells/clock_bias.sch
 BLOCKS = {"XMB": "VDD_BIAS", "XRB": "VDD_BIAS", "XCB": "VDD_BIAS",
           "XMC": "VDD_CLOCK", "XRC": "VDD_CLOCK", "XCC": "VDD_CLOCK",
           "XMR": "VDD_RESET", "XRR": "VDD_RESET", "XCR": "VDD_RESET",

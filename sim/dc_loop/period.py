@@ -4,6 +4,7 @@
 import argparse
 import math
 import re
+import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -197,6 +198,9 @@ def main():
     arguments = parser.parse_args()
     RUN.mkdir(exist_ok=True)
     cf = 8e-12
+
+    # Load the kit's device models, which ngspice reads from the run folder's start-up file
+    shutil.copy(Path(MODELS).parents[0] / ".spiceinit", RUN / ".spiceinit")
 
     for corner in arguments.corner:
         cases = [(0.01, None), (-0.01, None), (0.0, None)]

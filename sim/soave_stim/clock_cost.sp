@@ -1,0 +1,38 @@
+SOAVE-STIM clock cost, whole generator over 20 stepping clocks
+
+.include corner.inc
+
+* Sign-off simulator settings
+.options reltol=1e-3 method=trap xtrtol=14
+.include ../../../build/netlist/array_switch.spice
+.include ../../../build/netlist/integrator.spice
+.include ../../../build/netlist/dc_loop.spice
+.include ../../../build/netlist/string_dac.spice
+.include ../../../build/netlist/clock_bias.spice
+.include ../../../spice/sine_array.spice
+.include soave_stim.spice
+.include ../../../benches/generator.inc
+
+* Release power-down at 2 us, as the sine bench does
+.param release=2u
+.include ../../../benches/step_guide.inc
+
+.save v(OUT)
+
+* Count Newton iterations over 20 clocks of stepping, from 40 us
+.control
+set num_threads=1
+stop when time > 40u
+tran 20n 60u 0 100n uic
+rusage traniter
+let start_iterations = 0
+print time[length(time)-1]
+delete all
+stop when time > 55.625u
+resume
+rusage traniter
+print time[length(time)-1]
+delete all
+.endc
+
+.end

@@ -67,3 +67,13 @@ In the CI run of 23 December at 07:14 one of the twelve mean samples gave no fig
 ## Pending row left under a met row
 
 The CI run of 23 December at 08:05 ended in SIGNOFF FAIL with every bench run and every other failure pending. signoff judged the harmonics row met on the schematic netlists, with a note that no layout is extracted, and failed the pending row kept for it, since nothing failed under it. The row was removed. The missing drawn array stays listed as sine_array_layout.
+
+## Non-overlap delay that set the simulation pace
+
+A whole-generator clock cost 331 Newton iterations at typical (sim/soave_stim/clock_cost.sp, 20 clocks of stepping), and `clock_bias` alone 446 (sim/soave_stim/block_cost.sp). The RC delays and the 0.5 um clock inverter left slow edges behind every CLK edge, and the step grew back slowly through each half clock. `clock_bias` now delays each phase with one ramp stage (MCJP 0.3/3 um, MCJN 0.15/6 um and a 38 fF MIM) restored by one minimum inverter, and the synchronizer's clock is NOR(clock_low, rstb), so its flops stand still once rstb is high. The block alone then took 357 iterations a clock and the whole generator 245. The non-overlap is 8.34 ns at tt, 11.26 ns at ss_cold and 6.86 ns at ff_hot on the bias bench. A first ramp of 0.15/2 um and 25 fF gave only 1.1 to 2.9 ns and was too small. Dropping clock_high and taking CLK straight into a three-input NAND raised the cost to 265 to 270 iterations against 232 to 237, so clock_high stays.
+
+The ramp is nearly linear, so ngspice grows its step to about 5 ns before the restoring inverter flips, and the phase edge then lands inside one trapezoidal step and rings for about ten steps. The block decks also ran at trtol 7 where the generator runs at 14, because xtrtol applies only with XSPICE devices present, which is why the same cell read 446 alone against 331 in the generator.
+
+## DC-loop strobes with slow gates
+
+The 8 um inverters of `dc_loop` drove switch gates directly, so those gates moved slowly. Each slow inverter now drives one restoring inverter (IRESTORE1, IRESTORE2, 0.3/0.6 um), and the late strobes come from the restored copies. The one-period bench (sim/dc_loop/period.py) could not run at first because its run folder had no start-up file and ngspice did not know the PSP model. It now copies the kit's .spiceinit into the folder.
