@@ -74,12 +74,13 @@ C {lab_pin.sym} 1520 -730 0 1 {name=l39 lab=tail1}
 C {lab_pin.sym} 1480 -700 0 0 {name=l40 lab=trk1_late}
 C {lab_pin.sym} 1520 -670 0 1 {name=l41 lab=top1}
 C {lab_pin.sym} 1520 -700 0 1 {name=l42 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -700 0 0 {name=MTRACK1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -700 0 0 {name=MTRACK1P l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 -670 0 1 {name=l43 lab=tail1}
 C {lab_pin.sym} 1640 -700 0 0 {name=l44 lab=trk1_late_b}
 C {lab_pin.sym} 1680 -730 0 1 {name=l45 lab=top1}
 C {lab_pin.sym} 1680 -700 0 1 {name=l46 lab=VDD}
-T {OUT side: small against 250 kOhm at crest and trough} 1800 -720 0 0 0.25 0.25 {}
+T {OUT side: small against 250 kOhm at crest and trough. PMOS 0.75 um against NMOS 0.5 um balances
+the two channel charges on the shared plate within 0.12 mV of mean over the corners (sim/dc_loop/period.py)} 1800 -720 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 -700 0 0 {name=CU1 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -730 0 1 {name=l47 lab=top1}
 C {lab_pin.sym} 2100 -670 0 1 {name=l48 lab=bottom1}
@@ -175,7 +176,7 @@ C {lab_pin.sym} 1520 170 0 1 {name=l111 lab=tail2}
 C {lab_pin.sym} 1480 200 0 0 {name=l112 lab=trk2_late}
 C {lab_pin.sym} 1520 230 0 1 {name=l113 lab=top2}
 C {lab_pin.sym} 1520 200 0 1 {name=l114 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 200 0 0 {name=MTRACK2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 200 0 0 {name=MTRACK2P l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 230 0 1 {name=l115 lab=tail2}
 C {lab_pin.sym} 1640 200 0 0 {name=l116 lab=trk2_late_b}
 C {lab_pin.sym} 1680 170 0 1 {name=l117 lab=top2}
@@ -350,7 +351,7 @@ C {lab_pin.sym} 1820 2530 0 1 {name=l241 lab=ct_on_b}
 C {lab_pin.sym} 1780 2500 0 0 {name=l242 lab=ct_on}
 C {lab_pin.sym} 1820 2470 0 1 {name=l243 lab=VDD}
 C {lab_pin.sym} 1820 2500 0 1 {name=l244 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1600 0 0 {name=MCTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1600 0 0 {name=MCTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1570 0 1 {name=l245 lab=VG}
 C {lab_pin.sym} 2380 1600 0 0 {name=l246 lab=ct_on}
 C {lab_pin.sym} 2420 1630 0 1 {name=l247 lab=transfer}
@@ -360,7 +361,8 @@ C {lab_pin.sym} 2580 1630 0 1 {name=l249 lab=VG}
 C {lab_pin.sym} 2540 1600 0 0 {name=l250 lab=ct_on_b}
 C {lab_pin.sym} 2580 1570 0 1 {name=l251 lab=transfer}
 C {lab_pin.sym} 2580 1600 0 1 {name=l252 lab=VDACL}
-T {CT to VG: PMOS twice the NMOS, so their gate currents cancel while closed at ff_hot} 2700 1580 0 0 0.25 0.25 {}
+T {CT to VG: NMOS and PMOS both 1 um, so their channel charges into VG nearly cancel. With the NMOS at 0.5 um
+the switch put 0.18 fC a period into VG at tt. Gate current of either device is far below the input pair's} 2700 1580 0 0 0.25 0.25 {}
 T {PMOS wells of the switches at VG and VDACL levels sit on VDACL: no junction leakage into the node that dumps into VG, and a lower threshold at 0.48 to 0.63 V} 2400 1350 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 2100 0 0 {name=CT1 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 2070 0 1 {name=l253 lab=transfer}

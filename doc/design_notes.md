@@ -77,3 +77,7 @@ The ramp is nearly linear, so ngspice grows its step to about 5 ns before the re
 ## DC-loop strobes with slow gates
 
 The 8 um inverters of `dc_loop` drove switch gates directly, so those gates moved slowly. Each slow inverter now drives one restoring inverter (IRESTORE1, IRESTORE2, 0.3/0.6 um), and the late strobes come from the restored copies. The one-period bench (sim/dc_loop/period.py) could not run at first because its run folder had no start-up file and ngspice did not know the PSP model. It now copies the kit's .spiceinit into the folder.
+
+## Charge that the DC loop put into its own mean
+
+The 12 settled means of the clean-clone run lay 0.57 mV above 0.55 V on average, and every first correction moved the mean up. The one-period bench of `dc_loop` with an ideal integrator (sim/dc_loop/period.py --groups, tt) put 0.54 fC a period into VG at a mean equal to VG, which settles the mean 0.28 mV high, and 0.39 mV high at ff_hot. The CT switch (-0.18 fC) and the track switches (-0.16 fC) carried most of it. The CT switch had its PMOS twice its NMOS, which left the PMOS channel charge uncancelled. Both CT devices are now 1 um, and the track PMOS went from 0.5 to 0.75 um against its 0.5 um NMOS. The bench then read settled shifts of +0.092, -0.085 and -0.120 mV at tt, ss_cold and ff_hot, against +0.281, +0.059 and +0.388 mV before. A CT NMOS of 1.5 or 2 um cancelled the charge at tt but overshot to -0.5 and -0.96 mV at ff_hot.
