@@ -1,14 +1,18 @@
 # SOAVE-STIM build
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CELLS := array_switch integrator dc_loop string_dac clock_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIG := signoff/soave_stim.toml
+, := ,
 
-.PHONY: all setup netlists rtl cells array logic test signoff typical weights clean
+.PHONY: all setup netlists rtl cells array logic test signoff typical weights clean layout weights-extracted \
+	design-runs crossings sine-codes sine-precise code-steps sine-long wakeup-pulse mean-long
 
-all: netlists rtl cells array
+all: netlists rtl cells array layout
 
 # Netlist leaf cells from xschem
 netlists: $(NETLISTS)
@@ -71,3 +75,66 @@ clean:
 # Design-review runs
 weights:
 	$(PYTHON) tools/weights.py
+
+# Design runs outside CI, each kept in build/design/NAME with its log
+DESIGN := sim/design.toml
+CROSSINGS := ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+design = mkdir -p build/design && signoff sim $(DESIGN) $(1) --out build/design/$(2) 2>&1 | tee build/design/$(2).log
+
+design-runs: crossings sine-codes sine-precise code-steps sine-long wakeup-pulse mean-long
+
+# Block benches at the crossings of the specified ranges
+crossings: all
+	$(call design,bias loop noise --corner $(CROSSINGS),crossings)
+
+# Sine at the lowest and highest CODE, extreme corners
+sine-codes: all
+	$(call design,sine --corner ss_cold$(,)ff_hot --at code=0,sine_code0)
+	$(call design,sine --corner ss_cold$(,)ff_hot --at code=15,sine_code15)
+
+# Typical sine at a tenfold tighter tolerance
+sine-precise: all
+	$(call design,sine_precise --corner tt,sine_precise)
+
+# CODE steps, and the release from CODE 8 to CODE 7
+code-steps: all
+	$(call design,code_step --corner tt$(,)ss_cold --at code=7 --at code_next=8,code_step_7_8)
+	$(call design,code_step --corner tt$(,)ss_cold --at code=0 --at code_next=15,code_step_0_15)
+	$(call design,code_step --corner tt --at code=8 --at code_next=7,code_step_8_7)
+
+# Longest step that a run affords, at the leakiest corner
+sine-long: all
+	$(call design,sine_long --corner ff_hot --at steps=4,sine_long)
+
+# Wake-up after power-down pulsed while the CUs hold samples
+wakeup-pulse: all
+	$(call design,wakeup_pulse --corner tt,wakeup_pulse)
+
+# Mean over five corrections against the extrapolated mean
+mean-long: all
+	$(call design,mean_long --corner tt,mean_long)
+
+# Draw the sine array in Magic, and write the switch netlist that LVS reads
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/netlist/array_switch.spice
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sine_array.tcl </dev/null >magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@grep -E "^(array_switch|sine_array):" build/layout/magic.log
+	@test -f build/layout/sine_array.mag
+	grep -v "^XCWIRE_\|^\* Estimated wire loads" build/netlist/array_switch.spice > build/layout/array_switch.spice
+
+# Weight listing and top-plate coupling of the extracted array. To resize the
+# MIMs against a new coupling, copy build/extracted/top_coupling.txt over
+# layout/top_coupling.txt, run tools/sine_array.py and then make layout.
+weights-extracted:
+	signoff extract signoff/sine_array.toml sine_array
+	$(PYTHON) tools/weights.py --extracted build/extracted/sine_array.spice \
+		--write-coupling build/extracted/top_coupling.txt
+
+# Picture of the drawn array for the documents
+.PHONY: picture
+picture:
+	signoff extract signoff/sine_array.toml sine_array
+	klayout -zz -r layout/picture.py -rd gds=build/extracted/sine_array.gds -rd out=doc/sine_array_layout.png
