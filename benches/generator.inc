@@ -12,32 +12,49 @@ Rva va_source VA 100
 Vb vb_source 0 pwl(0 0 1u {0.75 + 0})
 Rvb vb_source VB 100
 
-* Clock at 1.28 MHz with 2 ns edges, power-down held with the supply ramp and
-* released at the deck's parameter release
-Vclk clk_source 0 pulse(0 {vdd} 0 2n 2n 388.625n 781.25n)
+* Clock at 1.28 MHz from an oscillator, squared by a bench buffer of two
+* inverters on a supply of its own, through 50 Ohm. A pulse source puts a
+* time-step breakpoint at each of its four corners, and ngspice then grows
+* its step back from a tenth of the edge. With this source a whole-generator
+* clock took 177 Newton iterations at typical against 282 with the pulse.
+Vclock_supply clock_supply 0 pwl(0 0 1u {vdd})
+Vclk clk_sine 0 sin({vdd / 2} {vdd / 2} 1.28meg 0 0 -90)
+Xclock_first_p clk_inverted clk_sine clock_supply clock_supply sg13_lv_pmos w=2u l=0.13u
+Xclock_first_n clk_inverted clk_sine 0 0 sg13_lv_nmos w=1u l=0.13u
+Xclock_second_p clk_source clk_inverted clock_supply clock_supply sg13_lv_pmos w=4u l=0.13u
+Xclock_second_n clk_source clk_inverted 0 0 sg13_lv_nmos w=2u l=0.13u
 Rclk clk_source CLK 50
-Vpd pd_source 0 pwl(0 0 1u {vdd} {release} {vdd} {release + 2n} 0)
+
+* Power-down held with the supply ramp and released at the deck's parameter
+* release. A design run may pulse PD again.
+Vpd pd_source 0 pwl(0 0 1u {vdd} {release} {vdd} {release + 2n} 0 {pd_pulse_at} 0 {pd_pulse_at + 2n} {vdd}
++ {pd_pulse_at + pd_pulse_length} {vdd} {pd_pulse_at + pd_pulse_length + 2n} 0)
 Rpd pd_source PD 50
 
-* Step length N = 1 and CODE 7
-Vn0 N0 0 {vdd}
-Vn1 N1 0 0
-Vn2 N2 0 0
-Vn3 N3 0 0
-Vn4 N4 0 0
-Vn5 N5 0 0
-Vn6 N6 0 0
-Vn7 N7 0 0
-Vn8 N8 0 0
-Vn9 N9 0 0
-Vn10 N10 0 0
-Vn11 N11 0 0
-Vn12 N12 0 0
-Vn13 N13 0 0
-Vcode0 CODE0 0 {vdd}
-Vcode1 CODE1 0 {vdd}
-Vcode2 CODE2 0 {vdd}
-Vcode3 CODE3 0 0
+* Step length N and CODE, 1 and 7 unless a run sets them. A design run may
+* step CODE to code_next at code_time.
+.param steps=1 code=7 code_next=-1 code_time=1
+.param pd_pulse_at=1 pd_pulse_length=10u
+.func bit(value, place) {floor(value / 2 ** place) - 2 * floor(value / 2 ** (place + 1))}
+.func later(place) {bit(code_next < 0 ? code : code_next, place)}
+Vn0 N0 0 {vdd * bit(steps, 0)}
+Vn1 N1 0 {vdd * bit(steps, 1)}
+Vn2 N2 0 {vdd * bit(steps, 2)}
+Vn3 N3 0 {vdd * bit(steps, 3)}
+Vn4 N4 0 {vdd * bit(steps, 4)}
+Vn5 N5 0 {vdd * bit(steps, 5)}
+Vn6 N6 0 {vdd * bit(steps, 6)}
+Vn7 N7 0 {vdd * bit(steps, 7)}
+Vn8 N8 0 {vdd * bit(steps, 8)}
+Vn9 N9 0 {vdd * bit(steps, 9)}
+Vn10 N10 0 {vdd * bit(steps, 10)}
+Vn11 N11 0 {vdd * bit(steps, 11)}
+Vn12 N12 0 {vdd * bit(steps, 12)}
+Vn13 N13 0 {vdd * bit(steps, 13)}
+Vcode0 CODE0 0 pwl(0 {vdd * bit(code, 0)} {code_time} {vdd * bit(code, 0)} {code_time + 2n} {vdd * later(0)})
+Vcode1 CODE1 0 pwl(0 {vdd * bit(code, 1)} {code_time} {vdd * bit(code, 1)} {code_time + 2n} {vdd * later(1)})
+Vcode2 CODE2 0 pwl(0 {vdd * bit(code, 2)} {code_time} {vdd * bit(code, 2)} {code_time + 2n} {vdd * later(2)})
+Vcode3 CODE3 0 pwl(0 {vdd * bit(code, 3)} {code_time} {vdd * bit(code, 3)} {code_time + 2n} {vdd * later(3)})
 
 * Generator
 Xdut VDD 0 VREF VA VB CLK PD N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 CODE0 CODE1 CODE2 CODE3 OUT soave_stim

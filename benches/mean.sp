@@ -1,4 +1,4 @@
-SOAVE-STIM mean, whole generator across its first DC-loop correction
+SOAVE-STIM mean, whole generator across two DC-loop corrections
 
 .include ../spice/soave_stim.spice
 .include generator.inc
@@ -7,19 +7,28 @@ SOAVE-STIM mean, whole generator across its first DC-loop correction
 .param release=2u
 .include step_guide.inc
 
-.save v(OUT) v(xdut.park) v(xdut.share)
+* Push 80 fC into VG at 66 us, after park has ended in every sample, so that
+* the first correction acts on an error of about 10 mV. The two corrections
+* that follow give the loop gain alpha of this sample, and with it the mean
+* that the loop settles to, which does not depend on the charge.
+Iinject 0 xdut.xcore.VG pwl(0 0 66u 0 66.01u 200n 66.4u 200n 66.41u 0)
+Vinject inject 0 pwl(0 0 66u 0 66.01u {vdd} 66.4u {vdd} 66.41u 0)
+
+.save v(OUT) v(xdut.park) v(xdut.share) v(inject)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Run to 200 us. The record needs 194 steps after park, and the power-on
-* reset ended 6 us later in one mismatch sample than at typical.
-tran 20n 200u 0 100n uic
+* Run to 320 us. The record needs 32 steps past the second dump, which comes
+* 290 steps after park, and the power-on reset ended 6 us later in one
+* mismatch sample than at typical.
+tran 20n 320u 0 100n uic
 let out = v(OUT)
 let park = v(xdut.park)
 let share = v(xdut.share)
-wrdata record.txt out park share
+let inject = v(inject)
+wrdata record.txt out park share inject
 .endc
 
 .end

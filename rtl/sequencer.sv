@@ -10,6 +10,7 @@ module sequencer (
     input  logic [3:0]  code_pin,
     output logic [64:1] sel,
     output logic        park,
+    output logic        drive,
     output logic        trk1,
     output logic        trk2,
     output logic        share,
@@ -22,7 +23,8 @@ module sequencer (
     localparam logic [6:0] SHARE = 7'd65;
     localparam logic [6:0] DUMP = 7'd66;
     localparam logic [6:0] TRACK = 7'd96;
-    localparam logic [5:0] WAKE_PARK = 6'd32;
+    localparam logic [4:0] WAKE_SETTLE = 5'd24;
+    localparam logic [5:0] WAKE_PARK = 6'd40;
     localparam logic [5:0] CODE_PARK = 6'd8;
 
     // Step state, advanced on phi1
@@ -30,6 +32,7 @@ module sequencer (
     logic [13:0] count;
     logic [13:0] length;
     logic [5:0]  park_left;
+    logic [4:0]  settle_left;
     logic        loaded;
     logic        code_epoch;
 
@@ -44,11 +47,13 @@ module sequencer (
     always_ff @(posedge phi1 or negedge rstb) begin
         if (!rstb) begin
             position <= START;
-            sel <= {32'd0, {32{1'b1}}};
+            sel <= '0;
             count <= '0;
             length <= 14'd1;
             code <= 4'd7;
             park <= 1'b1;
+            drive <= 1'b0;
+            settle_left <= WAKE_SETTLE;
             park_left <= WAKE_PARK;
             loaded <= 1'b0;
             code_epoch <= 1'b0;
@@ -57,9 +62,17 @@ module sequencer (
             length <= n_pin;
             code <= code_pin;
             loaded <= 1'b1;
+        end else if (!drive) begin
+            // Keep OUT high impedance while the bias and VDACQ settle
+            settle_left <= settle_left - 5'd1;
+            if (settle_left == 5'd1) drive <= 1'b1;
         end else if (park) begin
             park_left <= park_left - 6'd1;
             if (park_left == 6'd1) park <= 1'b0;
+
+            // Walk the array from index 0 to 32, one cell a clock, while the
+            // integrator holds OUT, so that no top plate moves while OUT is undriven
+            if (!sel[32]) sel <= {sel[63:1], 1'b1};
         end else if (last_clock) begin
             count <= '0;
             position <= next_position;

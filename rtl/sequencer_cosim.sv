@@ -15,7 +15,8 @@ module sequencer_cosim (
     output logic [7:0]  sel_byte3,
     output logic [7:0]  sel_byte2,
     output logic [7:0]  sel_byte1,
-    output logic [7:0]  control
+    output logic [7:0]  control,
+    output logic [7:0]  wake
 );
 
     // Inputs, first node first: code[3:0], n[13:0], rstb, phi2, phi1
@@ -27,10 +28,14 @@ module sequencer_cosim (
         .code_pin(in[20:17]),
         .sel({sel_byte8, sel_byte7, sel_byte6, sel_byte5, sel_byte4, sel_byte3, sel_byte2, sel_byte1}),
         .park(control[0]),
+        .drive(wake[0]),
         .trk1(control[1]),
         .trk2(control[2]),
         .share(control[3]),
         .code(control[7:4])
     );
+
+    // Spare bits of the wake-up byte
+    assign wake[7:1] = '0;
 
 endmodule

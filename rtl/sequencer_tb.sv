@@ -8,7 +8,7 @@ module sequencer_tb;
     logic [13:0] n_pin = 14'd1;
     logic [3:0]  code_pin = 4'd7;
     logic [64:1] sel;
-    logic        park, trk1, trk2, share;
+    logic        park, drive, trk1, trk2, share;
     logic [3:0]  code;
 
     int failures = 0;
@@ -45,9 +45,9 @@ module sequencer_tb;
     endfunction
 
     task automatic count_unknown(input string when);
-        if ((^{sel, park, trk1, trk2, share, code}) === 1'bx) begin
+        if ((^{sel, park, drive, trk1, trk2, share, code}) === 1'bx) begin
             unknown++;
-            $display("UNKNOWN output %s at clock %0d: sel %h park %b trk %b%b share %b code %b", when, clocks, sel, park, trk1, trk2, share, code);
+            $display("UNKNOWN output %s at clock %0d: sel %h park %b drive %b trk %b%b share %b code %b", when, clocks, sel, park, drive, trk1, trk2, share, code);
         end
     endtask
 
@@ -59,29 +59,48 @@ module sequencer_tb;
     // Corrupt the state in power-down, then run two clocks in reset as the synchronizer does
     task automatic wake(input int n_value, input int code_value);
         int parked = 0;
+        int settled = 0;
         #100 rstb = 0;
         n_pin = 14'bx;
         code_pin = 4'bx;
         force dut.position = 7'bx;
         force dut.count = 14'bx;
         force dut.park = 1'bx;
+        force dut.drive = 1'bx;
         #100 release dut.position;
         release dut.count;
         release dut.park;
+        release dut.drive;
         n_pin = 14'(n_value);
         code_pin = 4'(code_value);
         clock_once();
         clock_once();
         count_unknown("in reset");
-        check(ones(sel) == 32 && park && !trk1 && !trk2 && !share, "reset state is not k = 32 in park");
+        check(ones(sel) == 0 && park && !drive && !trk1 && !trk2 && !share, "reset state is not k = 0 in park with OUT undriven");
         #100 rstb = 1;
+
+        // Hold OUT undriven while the bias and VDACQ settle
+        while (!drive && settled < 100) begin
+            check(park, "no park while OUT is undriven");
+            check(ones(sel) == 0, "the array moved while OUT is undriven");
+            if (settled >= 2) check(trk1 && trk2, "the CUs do not track OUT while OUT is undriven");
+            clock_once();
+            settled++;
+        end
+        check(settled == 25, $sformatf("OUT undriven for %0d clocks, not 1 + 24", settled));
+
+        // Park with the integrator driving OUT
         while (park && parked < 100) begin
-            if (parked >= 2) check(trk1 && trk2, "the CUs do not track OUT during the wake-up park");
+            check(drive, "drive fell during the wake-up park");
+            check(thermometer(sel) && ones(sel) == ((parked < 32) ? parked : 32),
+                  $sformatf("index %0d in clock %0d of the wake-up park", ones(sel), parked));
+            check(trk1 && trk2, "the CUs do not track OUT during the wake-up park");
             clock_once();
             parked++;
         end
         count_unknown("after reset");
-        check(parked == 33, $sformatf("wake-up park lasted %0d clocks, not 1 + 32", parked));
+        check(parked == 40, $sformatf("wake-up park lasted %0d clocks, not 40", parked));
+        check(ones(sel) == 32, "the wake-up park ended away from index 32");
         check(code == 4'(code_value), "CODE was not taken from the pins at wake-up");
     endtask
 
@@ -121,6 +140,7 @@ module sequencer_tb;
         check(ones(sel) == 32, $sformatf("CODE park at index %0d, not at the mean", ones(sel)));
         check(code == 4'(code_value), "CODE not applied with its park");
         while (park && parked < 100) begin
+            check(drive, "OUT left undriven in a CODE park");
             clock_once();
             parked++;
         end

@@ -66,6 +66,22 @@ def settled_mean(before, after, alpha):
     return (after - (1 - alpha) * before) / alpha
 
 
+def loop_gain(first, second, third):
+    """Loop gain per period from three means, each taken one correction after the last.
+
+    Each correction leaves (1 - alpha) of the error, whatever the level that
+    the loop settles to, so the ratio of two successive moves gives alpha.
+    """
+    move = second - first
+    if abs(move) < 1e-4:
+        raise RecordError(f"the first correction moved the mean by {move * 1e3:.3f} mV, too little to read a loop gain")
+    alpha = 1 - (third - second) / move
+    if not 0 < alpha < 1:
+        raise RecordError(f"the means {first:.5f}, {second:.5f} and {third:.5f} V give a loop gain of {alpha:.3f}, "
+                          "outside 0 to 1")
+    return alpha
+
+
 def fitted_mean(samples, positions):
     """Mean of a part of a period, fitted with the cosine that the steps follow."""
     samples = np.asarray(samples, dtype=float)

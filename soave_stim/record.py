@@ -42,21 +42,33 @@ def falling_edge(time, signal, level, after=0.0):
     return time[i] + (time[i + 1] - time[i]) * (signal[i] - level) / (signal[i] - signal[i + 1])
 
 
-def clock_samples(time, output, start, count):
-    """Sample the output at the end of each clock after the edge at start."""
-    moments = start + (np.arange(count) + 1) * CLOCK_PERIOD - SAMPLE_LEAD
+def largest_distance(time, signal, level, start, stop):
+    """The largest distance of a signal from a level between two moments."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise RecordError(f"the window {start * 1e6:.2f} to {stop * 1e6:.2f} us lies outside the record "
+                          f"({time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us)")
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, signal)
+    return float(np.max(np.abs(np.concatenate([signal[inside], ends]) - level)))
+
+
+def clock_samples(time, output, start, count, clocks_per_step=1):
+    """Sample the output at the end of each step after the edge at start."""
+    moments = start + (np.arange(count) + 1) * clocks_per_step * CLOCK_PERIOD - SAMPLE_LEAD
     if moments[-1] > time[-1]:
         raise RecordError(f"the record ends at {time[-1] * 1e6:.1f} us, before its last clock at "
                           f"{moments[-1] * 1e6:.1f} us: it is truncated")
     return np.interp(moments, time, output)
 
 
-def stepping(time, output, park, level):
-    """Clock samples from the end of the wake-up park, with the step position of each."""
+def stepping(time, output, park, level, clocks_per_step=1):
+    """Step samples from the end of the wake-up park, with the step position of each."""
+    if clocks_per_step < 1:
+        raise RecordError(f"a step of {clocks_per_step} clocks")
     start = falling_edge(time, park, level)
-    count = int((time[-1] - start) / CLOCK_PERIOD)
+    count = int((time[-1] - start) / (clocks_per_step * CLOCK_PERIOD))
     positions = (32 + np.arange(count)) % STEPS
-    return clock_samples(time, output, start, count), positions
+    return clock_samples(time, output, start, count, clocks_per_step), positions
 
 
 def last_period(samples, positions):

@@ -10,10 +10,7 @@ from . import measure, record
 
 TARGET_MEAN = 0.55
 
-# Loop gain per period, 2 CU CT / ((2 CU + CT) CF) with CU = 2 pF, CT = 4 pF, CF = 8 pF
-LOOP_GAIN = 0.25
-
-# Clocks after the first dump over which the corrected mean is fitted
+# Clocks after a dump over which the corrected mean is fitted
 AFTER_DUMP = 32
 
 
@@ -28,9 +25,14 @@ def threshold():
     return float(os.environ.get("SIGNOFF_VDD", "1.2")) / 2
 
 
+def clocks_per_step():
+    """The run's step length N, which a design run may set, and 1 otherwise."""
+    return max(1, int(float(os.environ.get("SIGNOFF_STEPS", "1"))))
+
+
 def sine(path):
     time, vectors = record.read(path, ["out", "park"])
-    samples, positions = record.stepping(time, vectors["out"], vectors["park"], threshold())
+    samples, positions = record.stepping(time, vectors["out"], vectors["park"], threshold(), clocks_per_step())
     period = record.last_period(samples, positions)
     worst, order = measure.worst_harmonic(period)
     return {
@@ -41,39 +43,68 @@ def sine(path):
     }
 
 
+def dumps(time, share, start, positions, level):
+    """Clock indices of the dumps, each at p = 66 after a share."""
+    indices, after = [], start
+    while True:
+        try:
+            shared = record.falling_edge(time, share, level, after=after)
+        except measure.RecordError:
+            return indices
+        first = int(np.ceil((shared - start) / record.CLOCK_PERIOD)) - 1
+        later = [i for i in np.flatnonzero(positions == 66) if i >= first]
+        if later:
+            indices.append(int(later[0]))
+        after = shared + record.CLOCK_PERIOD
+
+
 def mean(path):
-    time, vectors = record.read(path, ["out", "park", "share"])
-    samples, positions = record.stepping(time, vectors["out"], vectors["park"], threshold())
+    time, vectors = record.read(path, ["out", "park", "share", "inject"])
+    level = threshold()
+    samples, positions = record.stepping(time, vectors["out"], vectors["park"], level)
+    start = record.falling_edge(time, vectors["park"], level)
 
-    # Find the first dump, the clock at p = 66 after the first share
-    shared = record.falling_edge(time, vectors["share"], threshold())
-    start = record.falling_edge(time, vectors["park"], threshold())
-    after_share = int(np.ceil((shared - start) / record.CLOCK_PERIOD)) - 1
-    dumps = [i for i in np.flatnonzero(positions == 66) if i >= after_share]
-    if not dumps:
-        raise measure.RecordError("the record holds no dump after the first share")
-    dump = dumps[0]
-    if dump < measure.STEPS:
-        raise measure.RecordError(f"the first dump comes {dump} clocks after park, before a whole period")
-    if dump + AFTER_DUMP > len(samples):
-        raise measure.RecordError(f"the record ends less than {AFTER_DUMP} clocks after the first dump")
+    # Start the first period after the bench's charge has reached VG
+    injected = record.falling_edge(time, vectors["inject"], level)
+    if injected <= start:
+        raise measure.RecordError(f"the bench's charge reached VG at {injected * 1e6:.1f} us, before park "
+                                  f"ended at {start * 1e6:.1f} us, so park absorbed it")
+    first = int(np.floor((injected - start + record.SAMPLE_LEAD) / record.CLOCK_PERIOD)) + 1
 
-    # Mean of the first whole period, and the mean fitted just after the dump
-    before = float(np.mean(samples[:measure.STEPS]))
-    after = measure.fitted_mean(samples[dump:dump + AFTER_DUMP], positions[dump:dump + AFTER_DUMP])
-    settled = measure.settled_mean(before, after, LOOP_GAIN)
+    # Take the means before the first dump and after the first two
+    found = dumps(time, vectors["share"], start, positions, level)
+    if len(found) < 2:
+        raise measure.RecordError(f"the record holds {len(found)} dumps, the bench needs two")
+    if first + measure.STEPS > found[0]:
+        raise measure.RecordError(f"the first dump comes {found[0] - first} clocks after the charge, "
+                                  "before a whole period")
+    if found[1] + AFTER_DUMP > len(samples):
+        raise measure.RecordError(f"the record ends less than {AFTER_DUMP} clocks after the second dump")
+    before = float(np.mean(samples[first:first + measure.STEPS]))
+    after = [measure.fitted_mean(samples[dump:dump + AFTER_DUMP], positions[dump:dump + AFTER_DUMP])
+             for dump in found[:2]]
+
+    # Extrapolate with the loop gain that the two corrections show
+    alpha = measure.loop_gain(before, *after)
+    settled = measure.settled_mean(after[0], after[1], alpha)
     return {
         "offset_mv": abs(settled - TARGET_MEAN) * 1e3,
+        "alpha": alpha,
         "mean_before_mv": before * 1e3,
-        "mean_after_mv": after * 1e3,
+        "mean_first_dump_mv": after[0] * 1e3,
+        "mean_second_dump_mv": after[1] * 1e3,
         "mean_settled_mv": settled * 1e3,
     }
 
 
-def wakeup(path):
+def wakeup(path, releases=1):
     time, vectors = record.read(path, ["out", "park", "pd"])
     level = threshold()
-    release = record.falling_edge(time, vectors["pd"], level)
+
+    # Count from the last of the releases that the run holds
+    release = 0.0
+    for _ in range(releases):
+        release = record.falling_edge(time, vectors["pd"], level, after=release)
     start = record.falling_edge(time, vectors["park"], level, after=release)
 
     # Sample on the array's clock grid from the first clock after release
@@ -89,10 +120,80 @@ def wakeup(path):
     middle = float(np.mean(period))
     index = measure.settle_clocks(samples, positions, middle, peak)
     clocks = (moments[index - 1] - release) / record.CLOCK_PERIOD
-    return {"settle_clocks": float(np.ceil(clocks)), "final_amplitude_mv": peak * 1e3, "final_mean_mv": middle * 1e3}
+
+    # Judge OUT against the mean from release to the end of park
+    excursion = record.largest_distance(time, vectors["out"], TARGET_MEAN, release, start)
+
+    # Take the release glitch before the first array step, one clock after park opens
+    parked_level = float(np.interp(start, time, vectors["out"]))
+    glitch = record.largest_distance(time, vectors["out"], parked_level, start,
+                                     start + record.CLOCK_PERIOD - record.SAMPLE_LEAD)
+    return {
+        "settle_clocks": float(np.ceil(clocks)),
+        "excursion_mv": excursion * 1e3,
+        "release_glitch_mv": glitch * 1e3,
+        "final_amplitude_mv": peak * 1e3,
+        "final_mean_mv": middle * 1e3,
+    }
 
 
-BENCHES = {"sine": sine, "mean": mean, "wakeup": wakeup}
+def mean_long(path):
+    """The extrapolated mean against the means after every later dump."""
+    figures = mean(path)
+    time, vectors = record.read(path, ["out", "park", "share"])
+    level = threshold()
+    samples, positions = record.stepping(time, vectors["out"], vectors["park"], level)
+    start = record.falling_edge(time, vectors["park"], level)
+    found = [dump for dump in dumps(time, vectors["share"], start, positions, level)
+             if dump + AFTER_DUMP <= len(samples)]
+    for k, dump in enumerate(found):
+        fitted = measure.fitted_mean(samples[dump:dump + AFTER_DUMP], positions[dump:dump + AFTER_DUMP])
+        figures[f"dump{k + 1}_mean_mv"] = fitted * 1e3
+    figures["last_minus_settled_mv"] = figures[f"dump{len(found)}_mean_mv"] - figures["mean_settled_mv"]
+    return figures
+
+
+def wakeup_again(path):
+    """Wake-up after a second power-down pulse, which a design run sets."""
+    return wakeup(path, releases=2)
+
+
+def code_step(path):
+    """Mean and excursion around a CODE step, which a design run sets."""
+    time, vectors = record.read(path, ["out", "park"])
+    level = threshold()
+    samples, positions = record.stepping(time, vectors["out"], vectors["park"], level)
+    start = record.falling_edge(time, vectors["park"], level)
+
+    # Find the CODE park after the wake-up park
+    parked = vectors["park"] > level
+    rises = np.flatnonzero(~parked[:-1] & parked[1:] & (time[1:] > start))
+    if not rises.size:
+        raise measure.RecordError("the record holds no CODE park after the wake-up park")
+    park_start = time[rises[0] + 1]
+    park_end = record.falling_edge(time, vectors["park"], level, after=park_start)
+
+    # Compare whole periods before and after the park
+    moments = start + (np.arange(len(samples)) + 1) * record.CLOCK_PERIOD - record.SAMPLE_LEAD
+    before = samples[moments < park_start]
+    after = samples[moments > park_end]
+    periods = len(after) // measure.STEPS
+    if len(before) < measure.STEPS or periods < 1:
+        raise measure.RecordError(f"the record holds {len(before)} steps before the CODE park and "
+                                  f"{len(after)} after it, the bench needs a period on each side")
+    old = float(np.mean(before[-measure.STEPS:]))
+    means = [float(np.mean(after[k * measure.STEPS:(k + 1) * measure.STEPS])) for k in range(periods)]
+    figures = {"mean_before_mv": old * 1e3, "step_mv": (means[0] - old) * 1e3}
+    for k, value in enumerate(means):
+        figures[f"period{k + 1}_mean_mv"] = value * 1e3
+
+    # Judge OUT during the park against the mean it lands on
+    figures["park_distance_mv"] = record.largest_distance(time, vectors["out"], means[0], park_start, park_end) * 1e3
+    return figures
+
+
+BENCHES = {"sine": sine, "mean": mean, "wakeup": wakeup, "wakeup_again": wakeup_again, "code_step": code_step,
+           "mean_long": mean_long}
 
 
 def main():

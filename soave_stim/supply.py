@@ -14,7 +14,7 @@ COSIM_PINS = "code_pin3 code_pin2 code_pin1 code_pin0 " + " ".join(f"n_pin{i}" f
 
 
 def sources():
-    """Pins, references rising with the supply, clock, load and step guide, as in the whole-generator benches."""
+    """Pins, references rising with the supply, buffered clock, load and step guide, as in the whole-generator benches."""
     pins = "\n".join(f"Vn{i} n_pin{i} 0 {{{'vdd' if i == 0 else 0}}}" for i in range(14))
     return f"""Vref vref_source 0 pwl(0 0 1u {{0.9 + 0}})
 Rref vref_source VREF 100
@@ -22,7 +22,12 @@ Va va_source 0 pwl(0 0 1u {{0.35 + 0}})
 Rva va_source VA 100
 Vb vb_source 0 pwl(0 0 1u {{0.75 + 0}})
 Rvb vb_source VB 100
-Vclk clk_source 0 pulse(0 {{vdd}} 0 2n 2n 388.625n 781.25n)
+Vclock_supply clock_supply 0 pwl(0 0 1u {{vdd}})
+Vclk clk_sine 0 sin({{vdd / 2}} {{vdd / 2}} 1.28meg 0 0 -90)
+Xclock_first_p clk_inverted clk_sine clock_supply clock_supply sg13_lv_pmos w=2u l=0.13u
+Xclock_first_n clk_inverted clk_sine 0 0 sg13_lv_nmos w=1u l=0.13u
+Xclock_second_p clk_source clk_inverted clock_supply clock_supply sg13_lv_pmos w=4u l=0.13u
+Xclock_second_n clk_source clk_inverted 0 0 sg13_lv_nmos w=2u l=0.13u
 Rclk clk_source CLK 50
 {pins}
 Vcode0 code_pin0 0 {{vdd}}
@@ -77,7 +82,7 @@ def powerdown_deck(setting, root):
 {sources()}
 {blocks(root)}
 Vpd PD 0 pwl(0 0 1u {{vdd}})
-Xsequencer phi1 phi2 rstb {PINS} {SELECTS_DOWN} park trk1 trk2 share codeq3 codeq2 codeq1 codeq0 VDDL 0 sequencer_cells
+Xsequencer phi1 phi2 rstb {PINS} {SELECTS_DOWN} park drive trk1 trk2 share codeq3 codeq2 codeq1 codeq0 VDDL 0 sequencer_cells
 
 * Start from zero with uic after a 1 us supply ramp, as the generator benches do.
 * Average over 16 to 20 us, since the power-on reset capacitor charges for about
@@ -116,18 +121,18 @@ Rpd pd_source PD 50
 * Sequencer in Icarus, as in soave_stim
 Asense [{COSIM_PINS} rstb phi2 phi1] [d{COSIM_PINS.replace(' ', ' d')} drstb dphi2 dphi1] sense
 .model sense adc_bridge in_low={{vdd / 2}} in_high={{vdd / 2}} rise_delay=50p fall_delay=50p
-Asequencer [d{COSIM_PINS.replace(' ', ' d')} drstb dphi2 dphi1] [d{SELECTS_DOWN.replace(' ', ' d')} dcodeq3 dcodeq2 dcodeq1 dcodeq0 dshare dtrk2 dtrk1 dpark] sequencer
+Asequencer [d{COSIM_PINS.replace(' ', ' d')} drstb dphi2 dphi1] [d{SELECTS_DOWN.replace(' ', ' d')} dcodeq3 dcodeq2 dcodeq1 dcodeq0 dshare dtrk2 dtrk1 dpark dspare7 dspare6 dspare5 dspare4 dspare3 dspare2 dspare1 ddrive] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["./sequencer.vvp"]
-Adrive [d{SELECTS_DOWN.replace(' ', ' d')} dcodeq3 dcodeq2 dcodeq1 dcodeq0 dshare dtrk2 dtrk1 dpark] [{SELECTS_DOWN} codeq3 codeq2 codeq1 codeq0 share trk2 trk1 park] drive
-.model drive dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd / 2}} t_rise=150p t_fall=150p
+Adrive [d{SELECTS_DOWN.replace(' ', ' d')} dcodeq3 dcodeq2 dcodeq1 dcodeq0 dshare dtrk2 dtrk1 dpark ddrive] [{SELECTS_DOWN} codeq3 codeq2 codeq1 codeq0 share trk2 trk1 park drive] bridge
+.model bridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd / 2}} t_rise=150p t_fall=150p
 
 * Start from zero with uic after a 1 us supply ramp, as the generator benches do.
 * Average over one period that starts after the wake-up park, which ends
-* between 29 and 34 us over the corners.
+* between 48 and 53 us over the corners.
 .control
 set num_threads=1
-tran 20n 135u 0 100n uic
-{measures("35u", "135u")}
+tran 20n 155u 0 100n uic
+{measures("55u", "155u")}
 .endc
 .end
 """

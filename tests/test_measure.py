@@ -68,6 +68,24 @@ def test_settled_mean_extrapolates_in_both_directions():
         assert measure.settled_mean(before, after, 0.25) == pytest.approx(final, abs=1e-9)
 
 
+@pytest.mark.parametrize("alpha, start", [(0.25, -0.010), (0.18, 0.010), (0.32, -0.004)])
+def test_loop_gain_read_from_three_means(alpha, start):
+    print(f"measure: loop gain {alpha} from an error of {start * 1e3:+.0f} mV")
+    final = 0.5507
+    means = [final + start * (1 - alpha) ** k for k in range(3)]
+    assert measure.loop_gain(*means) == pytest.approx(alpha, abs=1e-9)
+    assert measure.settled_mean(means[1], means[2], measure.loop_gain(*means)) == pytest.approx(final, abs=1e-9)
+    assert not measure.loop_gain(*means) == pytest.approx(2 * alpha, abs=0.02)
+
+
+def test_loop_gain_needs_a_move_and_a_decay():
+    print("measure: means that do not move, and means that grow")
+    with pytest.raises(measure.RecordError):
+        measure.loop_gain(0.55, 0.55, 0.55)
+    with pytest.raises(measure.RecordError):
+        measure.loop_gain(0.550, 0.552, 0.556)
+
+
 def test_settle_clocks_follows_a_shifted_edge():
     print("measure: wake-up settling moved by ten clocks")
     positions = (32 + np.arange(400)) % measure.STEPS
@@ -146,3 +164,46 @@ def test_fitted_mean_needs_enough_steps():
     positions = np.arange(66, 70)
     with pytest.raises(measure.RecordError, match="too few"):
         measure.fitted_mean(np.zeros(4), positions)
+
+
+@pytest.mark.parametrize("first, second", [(0.004, -0.012), (-0.012, 0.004)])
+def test_largest_distance_takes_either_sign_in_both_orders(first, second):
+    print(f"record: excursions of {first * 1e3:+.0f} mV and {second * 1e3:+.0f} mV")
+    time = np.linspace(0, 10e-6, 1001)
+    signal = np.full(time.size, 0.55)
+    signal[200] += first
+    signal[600] += second
+    assert record.largest_distance(time, signal, 0.55, 1e-6, 9e-6) == pytest.approx(0.012)
+    assert record.largest_distance(time, signal, 0.55, 1e-6, 3e-6) == pytest.approx(abs(first))
+
+
+def test_largest_distance_ignores_what_lies_outside_its_window():
+    print("record: a 30 mV dip before the window")
+    time = np.linspace(0, 10e-6, 1001)
+    signal = np.full(time.size, 0.55)
+    signal[50] = 0.52
+    assert record.largest_distance(time, signal, 0.55, 1e-6, 9e-6) == pytest.approx(0.0)
+    assert record.largest_distance(time, signal, 0.55, 0.0, 9e-6) == pytest.approx(0.03)
+
+
+def test_largest_distance_rejects_a_window_beyond_the_record():
+    print("record: a window past the end of the record")
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.RecordError):
+        record.largest_distance(time, np.zeros(time.size), 0.55, 5e-6, 12e-6)
+
+
+@pytest.mark.parametrize("clocks", [1, 3])
+def test_stepping_samples_each_step_of_n_clocks(clocks):
+    print(f"record: a staircase with {clocks} clocks a step")
+    start = 5e-6
+    time = np.arange(0, start + 140 * clocks * record.CLOCK_PERIOD, 10e-9)
+    park = np.where(time < start, 1.2, 0.0)
+    steps_done = np.floor((time - start) / (clocks * record.CLOCK_PERIOD))
+    level = np.where(time < start, 0.55, 0.55 - 0.2 * np.cos(np.pi * (32 + steps_done) / 64))
+    samples, positions = record.stepping(time, level, park, 0.6, clocks)
+    expected = 0.55 - 0.2 * np.cos(np.pi * positions / 64)
+    assert np.allclose(samples, expected, atol=1e-9)
+    if clocks > 1:
+        wrong, _ = record.stepping(time, level, park, 0.6, 1)
+        assert not np.allclose(wrong[:len(expected)], expected[:len(wrong)], atol=1e-3)

@@ -19,16 +19,15 @@ SOAVE-STIM clock cost, whole generator over 20 stepping clocks
 
 .save v(OUT)
 
-* Count Newton iterations over 20 clocks of stepping, from 40 us
+* Count Newton iterations over 20 clocks of stepping, from 70 us
 .control
 set num_threads=1
-stop when time > 40u
-tran 20n 60u 0 100n uic
+stop when time > 70u
+tran 20n 90u 0 100n uic
 rusage traniter
-let start_iterations = 0
 print time[length(time)-1]
 delete all
-stop when time > 55.625u
+stop when time > 85.625u
 resume
 rusage traniter
 print time[length(time)-1]

@@ -1,0 +1,32 @@
+SOAVE-STIM long mean, whole generator across five DC-loop corrections
+
+.include ../../spice/soave_stim.spice
+.include ../../benches/generator.inc
+
+* Release power-down at 2 us, while the power-on reset still holds
+.param release=2u
+.include ../../benches/step_guide.inc
+
+* Push 80 fC into VG at 66 us, after park has ended in every sample, so that
+* the first correction acts on an error of about 10 mV. The two corrections
+* that follow give the loop gain alpha of this sample, and with it the mean
+* that the loop settles to, which does not depend on the charge.
+Iinject 0 xdut.xcore.VG pwl(0 0 66u 0 66.01u 200n 66.4u 200n 66.41u 0)
+Vinject inject 0 pwl(0 0 66u 0 66.01u {vdd} 66.4u {vdd} 66.41u 0)
+
+.save v(OUT) v(xdut.park) v(xdut.share) v(inject)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* Run to 700 us, past the fifth dump
+tran 20n 700u 0 100n uic
+let out = v(OUT)
+let park = v(xdut.park)
+let share = v(xdut.share)
+let inject = v(inject)
+wrdata record.txt out park share inject
+.endc
+
+.end
