@@ -48,8 +48,8 @@ Findings of the first review
    * - DR7
      - serious
      - Sizing by area alone leaves perimeter errors, and straps over VG add coupling, giving HD3 near -49 dBc.
-     - Each weight sized with area and perimeter terms on the 5 nm grid and split in two mirrored halves.
-     - ``make weights`` lists the schematic array's weight errors. Its run on the schematic gave 0.0049 fF common and 0.0269 fF rms, within 0.4 fF and 0.7 fF. The extracted listing waits for the layout.
+     - Each weight sized with area and perimeter terms on the 5 nm grid and split in two mirrored halves. In the drawn array TopMetal1 is only a strap that starts 0.2 um inside each MIM, and each MIM is sized less its extracted top-plate coupling to VG (layout/top_coupling.txt).
+     - ``make weights`` lists the schematic array's weight errors at 0.0049 fF common and 0.0269 fF rms. ``make weights-extracted`` on the drawn array lists 0.0050 fF common and 0.0264 fF rms, within 0.4 fF and 0.7 fF, and a top-plate coupling to VG from 0.454 to 0.549 fF, a spread of 0.095 fF. Before the coupling was subtracted and the strap pulled in, the extracted array read 1.55 fF common and a coupling spread of 1.42 fF.
    * - DR8
      - serious
      - The sampling capacitors take OUT's noise over the whole loop bandwidth.

@@ -81,3 +81,19 @@ The 8 um inverters of `dc_loop` drove switch gates directly, so those gates move
 ## Charge that the DC loop put into its own mean
 
 The 12 settled means of the clean-clone run lay 0.57 mV above 0.55 V on average, and every first correction moved the mean up. The one-period bench of `dc_loop` with an ideal integrator (sim/dc_loop/period.py --groups, tt) put 0.54 fC a period into VG at a mean equal to VG, which settles the mean 0.28 mV high, and 0.39 mV high at ff_hot. The CT switch (-0.18 fC) and the track switches (-0.16 fC) carried most of it. The CT switch had its PMOS twice its NMOS, which left the PMOS channel charge uncancelled. Both CT devices are now 1 um, and the track PMOS went from 0.5 to 0.75 um against its 0.5 um NMOS. The bench then read settled shifts of +0.092, -0.085 and -0.120 mV at tt, ss_cold and ff_hot, against +0.281, +0.059 and +0.388 mV before. A CT NMOS of 1.5 or 2 um cancelled the charge at tt but overshot to -0.5 and -0.96 mV at ff_hot.
+
+## Top-plate coupling of the drawn array
+
+The first extraction of the drawn array read a common weight error of 1.55 fF against the 0.4 fF budget, and a top-plate coupling to VG from 0.48 to 1.90 fF that grew with each plate's perimeter. TopMetal1 covered each MIM from edge to edge, and its edge fringed onto the Metal5 ring around the plate, which is VG. TopMetal1 is now only the 1.64 um strap, starting 0.2 um inside the MIM as the kit's own generator draws it, which left 0.45 to 0.55 fF. tools/sine_array.py then sizes each half from its weight less the extracted coupling (layout/top_coupling.txt, written by `make weights-extracted`), and two passes brought the extracted weights to 0.005 fF common. Weights 1 and 64 keep the contact from edge to edge, because Magic cuts no Vmim under a contact narrower than 1.14 um and their plates then floated in LVS.
+
+## Cell boundary in the wrong units
+
+signoff reported 1.66e7 um2 for the 423 um2 switch cell, and its DRC took 92 to 112 s. The script gave Magic's FIXED_BBOX in internal units, while Magic reads it in the units in use. It is now given in microns, and DRC takes 14 s.
+
+## Array bench charge that depended on the step
+
+The array bench first integrated the saved VG current after the run. At ngspice's first-order steps after each switch edge that integral was off by 2 to 6 fC, the size of the harmonics it measures, and it held ff_hot at -65.9 dBc. A probe now mirrors the VG source's current into 1 pF, which ngspice integrates as it does the array, and maximum steps of 20 and 200 ns then agree within 0.019 fC. The ff_hot figure became -77.2 dBc.
+
+## Array plates that floated in power-down
+
+Every switch opened in power-down, so the top plates floated and leaked to 0.37 to 0.42 V after the supply ramp. At PD release the sequencer's reset put the array at index 32, and the plates threw 2.1 pC (tt) and 2.8 pC (ff_hot) into VG, while the new wake-up order holds OUT undriven (array alone, VG held at 0.55 V, 12 us of power-down). That is 20 to 26 mV on the electrode load. In power-down `array_switch` now clamps sel low (MCLAMP) and holds gate A on (MN3 on VSS, MP4 on VDD), so every top plate rests on VA. The sequencer wakes at index 0 and walks the array to index 32 one cell a clock in the first 32 clocks of a 40-clock park, while the integrator holds OUT. The same array run then read 0.000 pC at release. The array's power-down current rose to 0.50 uA at ff_hot, mostly the off current of MP3.
