@@ -12,17 +12,8 @@ Rva va_source VA 100
 Vb vb_source 0 pwl(0 0 1u {0.75 + 0})
 Rvb vb_source VB 100
 
-* Clock at 1.28 MHz from an oscillator, squared by a bench buffer of two
-* inverters on a supply of its own, through 50 Ohm. A pulse source puts a
-* time-step breakpoint at each of its four corners, and ngspice then grows
-* its step back from a tenth of the edge. With this source a whole-generator
-* clock took 177 Newton iterations at typical against 282 with the pulse.
-Vclock_supply clock_supply 0 pwl(0 0 1u {vdd})
-Vclk clk_sine 0 sin({vdd / 2} {vdd / 2} 1.28meg 0 0 -90)
-Xclock_first_p clk_inverted clk_sine clock_supply clock_supply sg13_lv_pmos w=2u l=0.13u
-Xclock_first_n clk_inverted clk_sine 0 0 sg13_lv_nmos w=1u l=0.13u
-Xclock_second_p clk_source clk_inverted clock_supply clock_supply sg13_lv_pmos w=4u l=0.13u
-Xclock_second_n clk_source clk_inverted 0 0 sg13_lv_nmos w=2u l=0.13u
+* Clock at 1.28 MHz with 2 ns edges
+Vclk clk_source 0 pulse(0 {vdd} 0 2n 2n 388.625n 781.25n)
 Rclk clk_source CLK 50
 
 * Power-down held with the supply ramp and released at the deck's parameter

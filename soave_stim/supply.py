@@ -14,7 +14,7 @@ COSIM_PINS = "code_pin3 code_pin2 code_pin1 code_pin0 " + " ".join(f"n_pin{i}" f
 
 
 def sources():
-    """Pins, references rising with the supply, buffered clock, load and step guide, as in the whole-generator benches."""
+    """Pins, references rising with the supply, clock, load and step guide, as in the whole-generator benches."""
     pins = "\n".join(f"Vn{i} n_pin{i} 0 {{{'vdd' if i == 0 else 0}}}" for i in range(14))
     return f"""Vref vref_source 0 pwl(0 0 1u {{0.9 + 0}})
 Rref vref_source VREF 100
@@ -22,12 +22,7 @@ Va va_source 0 pwl(0 0 1u {{0.35 + 0}})
 Rva va_source VA 100
 Vb vb_source 0 pwl(0 0 1u {{0.75 + 0}})
 Rvb vb_source VB 100
-Vclock_supply clock_supply 0 pwl(0 0 1u {{vdd}})
-Vclk clk_sine 0 sin({{vdd / 2}} {{vdd / 2}} 1.28meg 0 0 -90)
-Xclock_first_p clk_inverted clk_sine clock_supply clock_supply sg13_lv_pmos w=2u l=0.13u
-Xclock_first_n clk_inverted clk_sine 0 0 sg13_lv_nmos w=1u l=0.13u
-Xclock_second_p clk_source clk_inverted clock_supply clock_supply sg13_lv_pmos w=4u l=0.13u
-Xclock_second_n clk_source clk_inverted 0 0 sg13_lv_nmos w=2u l=0.13u
+Vclk clk_source 0 pulse(0 {{vdd}} 0 2n 2n 388.625n 781.25n)
 Rclk clk_source CLK 50
 {pins}
 Vcode0 code_pin0 0 {{vdd}}

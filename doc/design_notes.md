@@ -97,3 +97,7 @@ The array bench first integrated the saved VG current after the run. At ngspice'
 ## Array plates that floated in power-down
 
 Every switch opened in power-down, so the top plates floated and leaked to 0.37 to 0.42 V after the supply ramp. At PD release the sequencer's reset put the array at index 32, and the plates threw 2.1 pC (tt) and 2.8 pC (ff_hot) into VG, while the new wake-up order holds OUT undriven (array alone, VG held at 0.55 V, 12 us of power-down). That is 20 to 26 mV on the electrode load. In power-down `array_switch` now clamps sel low (MCLAMP) and holds gate A on (MN3 on VSS, MP4 on VDD), so every top plate rests on VA. The sequencer wakes at index 0 and walks the array to index 32 one cell a clock in the first 32 clocks of a 40-clock park, while the integrator holds OUT. The same array run then read 0.000 pC at release. The array's power-down current rose to 0.50 uA at ff_hot, mostly the off current of MP3.
+
+## Bench clock from a buffered oscillator
+
+A pulse source puts a time-step breakpoint at each of its four corners a clock, and ngspice then grows its step back from a tenth of the edge. A sine source squared by two bench inverters took a whole-generator clock from 282 to 177 Newton iterations at typical (20 stepping clocks from 70 us). That run then showed the reset synchronizer in `clock_bias` clearing both flops at 54.1 us, 42 us after PD release, with PD low and the power-on reset low at each saved point, so the sequencer restarted its wake-up. The same deck with the pulse clock ran to 56 us without it, and `clock_bias` alone with the pulse clock held rstb high to 70 us. The cause was not found in the time, so the benches keep the pulse clock, and the cost stays at 282 iterations a clock (listed in signoff/pending).
