@@ -10,10 +10,11 @@ C {opin.sym} -300 80 0 0 {name=p3 lab=OUT}
 C {ipin.sym} -300 120 0 0 {name=p4 lab=VDACQ}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=IBIAS}
 C {ipin.sym} -300 200 0 0 {name=p6 lab=park}
-C {ipin.sym} -300 240 0 0 {name=p7 lab=pd}
-C {ipin.sym} -300 280 0 0 {name=p8 lab=pdb}
-C {iopin.sym} -300 320 0 0 {name=p9 lab=VDD}
-C {iopin.sym} -300 360 0 0 {name=p10 lab=VSS}
+C {ipin.sym} -300 240 0 0 {name=p11 lab=drive}
+C {ipin.sym} -300 280 0 0 {name=p7 lab=pd}
+C {ipin.sym} -300 320 0 0 {name=p8 lab=pdb}
+C {iopin.sym} -300 360 0 0 {name=p9 lab=VDD}
+C {iopin.sym} -300 400 0 0 {name=p10 lab=VSS}
 T {integrator: two-stage Miller OTA with NMOS input, class-AB output with minimum selector, CF and park T-switch} -300 -300 0 0 0.8 0.8 {}
 T {Bias} -40 -110 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB0 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -34,7 +35,7 @@ C {lab_pin.sym} -20 340 0 0 {name=l10 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20 370 0 1 {name=l11 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20 340 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {PMOS bias diode at 2.5 uA.} 150 300 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=MT l=2u w=9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=MT l=2u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 480 0 1 {name=l13 sig_type=std_logic lab=T}
 C {lab_pin.sym} -20 510 0 0 {name=l14 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 540 0 1 {name=l15 sig_type=std_logic lab=VSS}
@@ -53,13 +54,13 @@ C {lab_pin.sym} 20 880 0 1 {name=l23 sig_type=std_logic lab=T}
 C {lab_pin.sym} 20 850 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {Long narrow diode on the tail node. VCAS tracks the input common mode and leaves the pair 0.15 to 0.24 V of VDS at every code and corner.} 150 810 0 0 0.22 0.22 {}
 T {Input stage} 1360 -110 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M1 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M1 l=2u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l25 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1380 0 0 0 {name=l26 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1420 30 0 1 {name=l27 sig_type=std_logic lab=T}
 C {lab_pin.sym} 1420 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {Inverting input. 256 um2 for an offset sigma near 0.3 mV. W/L = 16 keeps the pair close to weak inversion (gm/Id about 25).} 1550 -40 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 170 0 0 {name=M2 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 170 0 0 {name=M2 l=2u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 140 0 1 {name=l29 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1380 170 0 0 {name=l30 sig_type=std_logic lab=VDACQ}
 C {lab_pin.sym} 1420 200 0 1 {name=l31 sig_type=std_logic lab=T}
@@ -93,11 +94,11 @@ T {Output stage} 2760 -110 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MP l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2780 0 0 0 {name=l50 sig_type=std_logic lab=X}
-C {lab_pin.sym} 2820 30 0 1 {name=l51 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2820 30 0 1 {name=l51 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 2820 0 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {Output PMOS, 35 uA at rest at 0.11 uA per square (weak inversion, gm/Id about 22).} 2950 -40 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 170 0 0 {name=MN l=0.5u w=60u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 140 0 1 {name=l53 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2820 140 0 1 {name=l53 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 2780 170 0 0 {name=l54 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 2820 200 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 170 0 1 {name=l56 sig_type=std_logic lab=VSS}
@@ -202,59 +203,59 @@ C {lab_pin.sym} 4220 1560 0 1 {name=l119 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 4220 1530 0 1 {name=l120 sig_type=std_logic lab=VDD}
 T {Clamp source for the NMOS side, as MIA.} 4350 1490 0 0 0.22 0.22 {}
 T {Compensation} 5560 -110 0 0 0.5 0.5 {}
-C {sg13g2_pr/rppd.sym} 5600 0 0 0 {name=RZ w=0.5e-6 l=17e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5600 0 0 0 {name=RZ w=0.5e-6 l=15e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5600 -30 0 1 {name=l121 sig_type=std_logic lab=X}
 C {lab_pin.sym} 5600 30 0 1 {name=l122 sig_type=std_logic lab=Z}
-T {9 kOhm: moves the Miller zero into the left half plane near the output pole.} 5750 -40 0 0 0.22 0.22 {}
+T {7.8 kOhm: moves the Miller zero into the left half plane near the output pole. With the 40 um switches MKON and MKOP in series it gives the park loop 64 deg at ss_cold.} 5750 -40 0 0 0.22 0.22 {}
 C {sg13g2_pr/ptap1.sym} 5600 170 0 0 {name=RT model=ptap1 spiceprefix=X w=0.78e-6 l=0.78e-6}
 C {lab_pin.sym} 5600 140 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5600 200 0 1 {name=l124 sig_type=std_logic lab=sub!}
 T {Substrate tap: ties the body node sub! of RZ to VSS inside the cell, which would float otherwise.} 5750 130 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 5600 340 0 0 {name=CC1 model=cap_cmim w=27.03u l=27.03u m=1 spiceprefix=X}
 C {lab_pin.sym} 5600 310 0 1 {name=l125 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 5600 370 0 1 {name=l126 sig_type=std_logic lab=OUT}
-T {Miller capacitor, 6 x 1.1 pF.} 5750 300 0 0 0.22 0.22 {}
+C {lab_pin.sym} 5600 370 0 1 {name=l126 sig_type=std_logic lab=CCB}
+T {Miller capacitor, 6 x 1.1 pF, on CCB.} 5750 300 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 5600 510 0 0 {name=CC2 model=cap_cmim w=27.03u l=27.03u m=1 spiceprefix=X}
 C {lab_pin.sym} 5600 480 0 1 {name=l127 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 5600 540 0 1 {name=l128 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 5600 540 0 1 {name=l128 sig_type=std_logic lab=CCB}
 C {sg13g2_pr/cap_cmim.sym} 5600 680 0 0 {name=CC3 model=cap_cmim w=27.03u l=27.03u m=1 spiceprefix=X}
 C {lab_pin.sym} 5600 650 0 1 {name=l129 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 5600 710 0 1 {name=l130 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 5600 710 0 1 {name=l130 sig_type=std_logic lab=CCB}
 C {sg13g2_pr/cap_cmim.sym} 5600 850 0 0 {name=CC4 model=cap_cmim w=27.03u l=27.03u m=1 spiceprefix=X}
 C {lab_pin.sym} 5600 820 0 1 {name=l131 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 5600 880 0 1 {name=l132 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 5600 880 0 1 {name=l132 sig_type=std_logic lab=CCB}
 C {sg13g2_pr/cap_cmim.sym} 5600 1020 0 0 {name=CC5 model=cap_cmim w=27.03u l=27.03u m=1 spiceprefix=X}
 C {lab_pin.sym} 5600 990 0 1 {name=l133 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 5600 1050 0 1 {name=l134 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 5600 1050 0 1 {name=l134 sig_type=std_logic lab=CCB}
 C {sg13g2_pr/cap_cmim.sym} 5600 1190 0 0 {name=CC6 model=cap_cmim w=27.03u l=27.03u m=1 spiceprefix=X}
 C {lab_pin.sym} 5600 1160 0 1 {name=l135 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 5600 1220 0 1 {name=l136 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 5600 1220 0 1 {name=l136 sig_type=std_logic lab=CCB}
 T {Feedback capacitor} 6960 -110 0 0 0.5 0.5 {}
 C {sg13g2_pr/cap_cmim.sym} 7000 0 0 0 {name=CF1 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 7000 -30 0 1 {name=l137 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 7000 30 0 1 {name=l138 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 7000 30 0 1 {name=l138 sig_type=std_logic lab=CFB}
 T {CF = 8 x 1 pF. Top plate on VG, bottom plate on the driven OUT node, which takes the substrate parasitic.} 7150 -40 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 7000 170 0 0 {name=CF2 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 7000 140 0 1 {name=l139 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 7000 200 0 1 {name=l140 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 7000 200 0 1 {name=l140 sig_type=std_logic lab=CFB}
 C {sg13g2_pr/cap_cmim.sym} 7000 340 0 0 {name=CF3 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 7000 310 0 1 {name=l141 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 7000 370 0 1 {name=l142 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 7000 370 0 1 {name=l142 sig_type=std_logic lab=CFB}
 C {sg13g2_pr/cap_cmim.sym} 7000 510 0 0 {name=CF4 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 7000 480 0 1 {name=l143 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 7000 540 0 1 {name=l144 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 7000 540 0 1 {name=l144 sig_type=std_logic lab=CFB}
 C {sg13g2_pr/cap_cmim.sym} 7000 680 0 0 {name=CF5 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 7000 650 0 1 {name=l145 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 7000 710 0 1 {name=l146 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 7000 710 0 1 {name=l146 sig_type=std_logic lab=CFB}
 C {sg13g2_pr/cap_cmim.sym} 7000 850 0 0 {name=CF6 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 7000 820 0 1 {name=l147 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 7000 880 0 1 {name=l148 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 7000 880 0 1 {name=l148 sig_type=std_logic lab=CFB}
 C {sg13g2_pr/cap_cmim.sym} 7000 1020 0 0 {name=CF7 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 7000 990 0 1 {name=l149 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 7000 1050 0 1 {name=l150 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 7000 1050 0 1 {name=l150 sig_type=std_logic lab=CFB}
 C {sg13g2_pr/cap_cmim.sym} 7000 1190 0 0 {name=CF8 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 7000 1160 0 1 {name=l151 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 7000 1220 0 1 {name=l152 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 7000 1220 0 1 {name=l152 sig_type=std_logic lab=CFB}
 T {Power-down} -40 1290 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MPD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l153 sig_type=std_logic lab=IBIAS}
@@ -307,7 +308,7 @@ C {lab_pin.sym} 1420 1570 0 1 {name=l184 sig_type=std_logic lab=VDD}
 T {RUN = NOR(park, pd).} 1550 1530 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1740 0 0 {name=MNP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1710 0 1 {name=l185 sig_type=std_logic lab=NO}
-C {lab_pin.sym} 1380 1740 0 0 {name=l186 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1380 1740 0 0 {name=l186 sig_type=std_logic lab=driveb}
 C {lab_pin.sym} 1420 1770 0 1 {name=l187 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 1420 1740 0 1 {name=l188 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1910 0 0 {name=MNN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -317,7 +318,7 @@ C {lab_pin.sym} 1420 1940 0 1 {name=l191 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 1910 0 1 {name=l192 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2080 0 0 {name=MNN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 2050 0 1 {name=l193 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 1380 2080 0 0 {name=l194 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1380 2080 0 0 {name=l194 sig_type=std_logic lab=driveb}
 C {lab_pin.sym} 1420 2110 0 1 {name=l195 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 2080 0 1 {name=l196 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2250 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -332,13 +333,13 @@ C {lab_pin.sym} 1380 2420 0 0 {name=l202 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 1420 2450 0 1 {name=l203 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 2420 0 1 {name=l204 sig_type=std_logic lab=VSS}
 T {Park T-switch} 2760 1590 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1700 0 0 {name=MS1N l=0.13u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1700 0 0 {name=MS1N l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1670 0 1 {name=l205 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 2780 1700 0 0 {name=l206 sig_type=std_logic lab=PARKED}
+C {lab_pin.sym} 2780 1700 0 0 {name=l206 sig_type=std_logic lab=PARKEDN}
 C {lab_pin.sym} 2820 1730 0 1 {name=l207 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 2820 1700 0 1 {name=l208 sig_type=std_logic lab=VSS}
-T {VG side, half of the OUT side: its channel charge and gate leakage land on VG.} 2950 1660 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1870 0 0 {name=MS1P l=0.13u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VG side, half of the OUT side: its channel charge and gate leakage land on VG. Its gate is low in power-down, where its gate tunnelling would flow into OUT.} 2950 1660 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1870 0 0 {name=MS1P l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1840 0 1 {name=l209 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 2780 1870 0 0 {name=l210 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 2820 1900 0 1 {name=l211 sig_type=std_logic lab=MID}
@@ -346,24 +347,247 @@ C {lab_pin.sym} 2820 1870 0 1 {name=l212 sig_type=std_logic lab=MID}
 T {Well on MID: no body effect, half the resistance at mid-rail.} 2950 1830 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2040 0 0 {name=MS2N l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 2010 0 1 {name=l213 sig_type=std_logic lab=MID}
-C {lab_pin.sym} 2780 2040 0 0 {name=l214 sig_type=std_logic lab=PARKED}
+C {lab_pin.sym} 2780 2040 0 0 {name=l214 sig_type=std_logic lab=PON}
 C {lab_pin.sym} 2820 2070 0 1 {name=l215 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2820 2040 0 1 {name=l216 sig_type=std_logic lab=VSS}
-T {OUT side. Both halves of the T total about 3 kOhm at ss_cold, small against the park crossover.} 2950 2000 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2210 0 0 {name=MS2P l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 2180 0 1 {name=l217 sig_type=std_logic lab=MID}
-C {lab_pin.sym} 2780 2210 0 0 {name=l218 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 2820 2240 0 1 {name=l219 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2820 2210 0 1 {name=l220 sig_type=std_logic lab=MID}
-T {Well on MID, as MS1P.} 2950 2170 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2380 0 0 {name=MS3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 2350 0 1 {name=l221 sig_type=std_logic lab=MID}
-C {lab_pin.sym} 2780 2380 0 0 {name=l222 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 2820 2410 0 1 {name=l223 sig_type=std_logic lab=VDACQ}
-C {lab_pin.sym} 2820 2380 0 1 {name=l224 sig_type=std_logic lab=VSS}
-T {Holds MID on VDACQ while open, so MS1 has no voltage across it.} 2950 2340 0 0 0.22 0.22 {}
+T {OUT side. Off in power-down, where only MS2P ties MID to OUT: an NMOS gate at VDD tunnels about 2 nA into OUT at ff_hot.} 2950 2000 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2550 0 0 {name=MS3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 2520 0 1 {name=l225 sig_type=std_logic lab=VDACQ}
 C {lab_pin.sym} 2780 2550 0 0 {name=l226 sig_type=std_logic lab=PARKED}
 C {lab_pin.sym} 2820 2580 0 1 {name=l227 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 2820 2550 0 1 {name=l228 sig_type=std_logic lab=VDD}
+T {Holds MID on VDACQ while open, so MS1 has no voltage across it. PMOS only: in power-down MID follows OUT and PARKED is high, so VSG is below -0.49 V.} 2950 2510 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2590 0 0 {name=MDCL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 2560 0 1 {name=l301 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1380 2590 0 0 {name=l302 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1420 2620 0 1 {name=l303 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 2590 0 1 {name=l304 sig_type=std_logic lab=VSS}
+T {Holds drive low in power-down, where its driver may float.} 1550 2550 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2760 0 0 {name=MDIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 2730 0 1 {name=l305 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1380 2760 0 0 {name=l306 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1420 2790 0 1 {name=l307 sig_type=std_logic lab=driveb}
+C {lab_pin.sym} 1420 2760 0 1 {name=l308 sig_type=std_logic lab=VDD}
+T {driveb = NOT drive.} 1550 2720 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2930 0 0 {name=MDIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 2900 0 1 {name=l309 sig_type=std_logic lab=driveb}
+C {lab_pin.sym} 1380 2930 0 0 {name=l310 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 1420 2960 0 1 {name=l311 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 2930 0 1 {name=l312 sig_type=std_logic lab=VSS}
+T {Output switches} 4160 1590 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1700 0 0 {name=MPS l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 1670 0 1 {name=l401 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 4180 1700 0 0 {name=l402 sig_type=std_logic lab=driveb}
+C {lab_pin.sym} 4220 1730 0 1 {name=l403 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 4220 1700 0 1 {name=l404 sig_type=std_logic lab=VDD}
+T {Connects MP to OUT while drive is high. PMOS only: at the crest, where MP carries the load, VSG is largest. DP is pulled to VSS in power-down, so OUT is its source and VSG is below -0.49 V.} 4350 1660 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1870 0 0 {name=MNS l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 1840 0 1 {name=l405 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 4180 1870 0 0 {name=l406 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 4220 1900 0 1 {name=l407 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 4220 1870 0 1 {name=l408 sig_type=std_logic lab=VSS}
+T {Connects MN to OUT while drive is high. DN is pulled to VDD in power-down, so VGS is -OUT, at most -0.28 V.} 4350 1830 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 2040 0 0 {name=MJN l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 2010 0 1 {name=l409 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 4180 2040 0 0 {name=l410 sig_type=std_logic lab=JOIN}
+C {lab_pin.sym} 4220 2070 0 1 {name=l411 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 4220 2040 0 1 {name=l412 sig_type=std_logic lab=VSS}
+T {Joins DP and DN while drive is low: the OTA runs in park on its own output, apart from OUT.} 4350 2000 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 2210 0 0 {name=MJP l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 2180 0 1 {name=l413 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 4180 2210 0 0 {name=l414 sig_type=std_logic lab=JOINB}
+C {lab_pin.sym} 4220 2240 0 1 {name=l415 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 4220 2210 0 1 {name=l416 sig_type=std_logic lab=VDD}
+T {Same as MJN.} 4350 2170 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 2380 0 0 {name=MDPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 2350 0 1 {name=l417 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 4180 2380 0 0 {name=l418 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 4220 2410 0 1 {name=l419 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4220 2380 0 1 {name=l420 sig_type=std_logic lab=VSS}
+T {Holds DP low in power-down.} 4350 2340 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 2550 0 0 {name=MDNU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 2520 0 1 {name=l421 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4180 2550 0 0 {name=l422 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 4220 2580 0 1 {name=l423 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 4220 2550 0 1 {name=l424 sig_type=std_logic lab=VDD}
+T {Holds DN high in power-down.} 4350 2510 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 2720 0 0 {name=MRN l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 2690 0 1 {name=l425 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 4180 2720 0 0 {name=l426 sig_type=std_logic lab=JOIN}
+C {lab_pin.sym} 4220 2750 0 1 {name=l427 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 4220 2720 0 1 {name=l428 sig_type=std_logic lab=VSS}
+T {Closes the park loop on DN while drive is low, apart from OUT. NMOS only: in power-down DN is high and MID follows OUT, so VGS is below -0.28 V.} 4350 2680 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1700 0 0 {name=MJP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5620 1670 0 1 {name=l433 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5580 1700 0 0 {name=l434 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 5620 1730 0 1 {name=l435 sig_type=std_logic lab=NJ}
+C {lab_pin.sym} 5620 1700 0 1 {name=l436 sig_type=std_logic lab=VDD}
+T {JOIN = NOR(drive, pd).} 5750 1660 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1870 0 0 {name=MJP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5620 1840 0 1 {name=l437 sig_type=std_logic lab=NJ}
+C {lab_pin.sym} 5580 1870 0 0 {name=l438 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 5620 1900 0 1 {name=l439 sig_type=std_logic lab=JOIN}
+C {lab_pin.sym} 5620 1870 0 1 {name=l440 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 2040 0 0 {name=MJN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 2010 0 1 {name=l441 sig_type=std_logic lab=JOIN}
+C {lab_pin.sym} 5580 2040 0 0 {name=l442 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 5620 2070 0 1 {name=l443 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5620 2040 0 1 {name=l444 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 2210 0 0 {name=MJN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 2180 0 1 {name=l445 sig_type=std_logic lab=JOIN}
+C {lab_pin.sym} 5580 2210 0 0 {name=l446 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 5620 2240 0 1 {name=l447 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5620 2210 0 1 {name=l448 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 2380 0 0 {name=MJIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5620 2350 0 1 {name=l449 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5580 2380 0 0 {name=l450 sig_type=std_logic lab=JOIN}
+C {lab_pin.sym} 5620 2410 0 1 {name=l451 sig_type=std_logic lab=JOINB}
+C {lab_pin.sym} 5620 2380 0 1 {name=l452 sig_type=std_logic lab=VDD}
+T {JOINB = NOT JOIN.} 5750 2340 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 2550 0 0 {name=MJIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 2520 0 1 {name=l453 sig_type=std_logic lab=JOINB}
+C {lab_pin.sym} 5580 2550 0 0 {name=l454 sig_type=std_logic lab=JOIN}
+C {lab_pin.sym} 5620 2580 0 1 {name=l455 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5620 2550 0 1 {name=l456 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 2720 0 0 {name=MOP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5620 2690 0 1 {name=l457 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5580 2720 0 0 {name=l458 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 5620 2750 0 1 {name=l459 sig_type=std_logic lab=NP}
+C {lab_pin.sym} 5620 2720 0 1 {name=l460 sig_type=std_logic lab=VDD}
+T {PO = NOR(RUN, JOIN): the park switch reaches OUT only while parked and driving.} 5750 2680 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 2890 0 0 {name=MOP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5620 2860 0 1 {name=l461 sig_type=std_logic lab=NP}
+C {lab_pin.sym} 5580 2890 0 0 {name=l462 sig_type=std_logic lab=JOIN}
+C {lab_pin.sym} 5620 2920 0 1 {name=l463 sig_type=std_logic lab=PO}
+C {lab_pin.sym} 5620 2890 0 1 {name=l464 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 3060 0 0 {name=MON1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 3030 0 1 {name=l465 sig_type=std_logic lab=PO}
+C {lab_pin.sym} 5580 3060 0 0 {name=l466 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 5620 3090 0 1 {name=l467 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5620 3060 0 1 {name=l468 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 3230 0 0 {name=MON2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 3200 0 1 {name=l469 sig_type=std_logic lab=PO}
+C {lab_pin.sym} 5580 3230 0 0 {name=l470 sig_type=std_logic lab=JOIN}
+C {lab_pin.sym} 5620 3260 0 1 {name=l471 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5620 3230 0 1 {name=l472 sig_type=std_logic lab=VSS}
+T {Feedback capacitor switches} 6960 1590 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 1700 0 0 {name=MCON l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 1670 0 1 {name=l501 sig_type=std_logic lab=CFB}
+C {lab_pin.sym} 6980 1700 0 0 {name=l502 sig_type=std_logic lab=CFON}
+C {lab_pin.sym} 7020 1730 0 1 {name=l503 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 7020 1700 0 1 {name=l504 sig_type=std_logic lab=VSS}
+T {Puts CF on OUT while drive is high. Off in power-down, as MS2N.} 7150 1660 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 1870 0 0 {name=MCOP l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 1840 0 1 {name=l505 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 6980 1870 0 0 {name=l506 sig_type=std_logic lab=JOIN}
+C {lab_pin.sym} 7020 1900 0 1 {name=l507 sig_type=std_logic lab=CFB}
+C {lab_pin.sym} 7020 1870 0 1 {name=l508 sig_type=std_logic lab=VDD}
+T {Same as MCON, on in power-down.} 7150 1830 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 2040 0 0 {name=MCJN l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 2010 0 1 {name=l509 sig_type=std_logic lab=CFB}
+C {lab_pin.sym} 6980 2040 0 0 {name=l510 sig_type=std_logic lab=JOIN}
+C {lab_pin.sym} 7020 2070 0 1 {name=l511 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 7020 2040 0 1 {name=l512 sig_type=std_logic lab=VSS}
+T {Shorts CF through MID and MS1 while drive is low, so that VG moves without coupling into OUT.} 7150 2000 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 2210 0 0 {name=MCJP l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 2180 0 1 {name=l513 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 6980 2210 0 0 {name=l514 sig_type=std_logic lab=JOINB}
+C {lab_pin.sym} 7020 2240 0 1 {name=l515 sig_type=std_logic lab=CFB}
+C {lab_pin.sym} 7020 2210 0 1 {name=l516 sig_type=std_logic lab=VDD}
+T {Same as MCJN.} 7150 2170 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 2380 0 0 {name=MS2P l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 2350 0 1 {name=l517 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 6980 2380 0 0 {name=l518 sig_type=std_logic lab=POB}
+C {lab_pin.sym} 7020 2410 0 1 {name=l519 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 7020 2380 0 1 {name=l520 sig_type=std_logic lab=MID}
+T {Well on MID, as MS1P.} 7150 2340 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 2650 0 0 {name=MPOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 2620 0 1 {name=l521 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6980 2650 0 0 {name=l522 sig_type=std_logic lab=PO}
+C {lab_pin.sym} 7020 2680 0 1 {name=l523 sig_type=std_logic lab=POB}
+C {lab_pin.sym} 7020 2650 0 1 {name=l524 sig_type=std_logic lab=VDD}
+T {POB = NOT PO.} 7150 2610 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 2820 0 0 {name=MPON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 2790 0 1 {name=l525 sig_type=std_logic lab=POB}
+C {lab_pin.sym} 6980 2820 0 0 {name=l526 sig_type=std_logic lab=PO}
+C {lab_pin.sym} 7020 2850 0 1 {name=l527 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7020 2820 0 1 {name=l528 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 2990 0 0 {name=MGAP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 2960 0 1 {name=l529 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6980 2990 0 0 {name=l530 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 7020 3020 0 1 {name=l531 sig_type=std_logic lab=NGA}
+C {lab_pin.sym} 7020 2990 0 1 {name=l532 sig_type=std_logic lab=VDD}
+T {PARKEDN = NOR(RUN, pd), PON = NOR(POB, pd) and CFON = NOR(JOIN, pd) drive the NMOS halves, which are off in power-down.} 7150 2950 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 3160 0 0 {name=MGAP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 3130 0 1 {name=l533 sig_type=std_logic lab=NGA}
+C {lab_pin.sym} 6980 3160 0 0 {name=l534 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 7020 3190 0 1 {name=l535 sig_type=std_logic lab=PARKEDN}
+C {lab_pin.sym} 7020 3160 0 1 {name=l536 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 3330 0 0 {name=MGAN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 3300 0 1 {name=l537 sig_type=std_logic lab=PARKEDN}
+C {lab_pin.sym} 6980 3330 0 0 {name=l538 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 7020 3360 0 1 {name=l539 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7020 3330 0 1 {name=l540 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 3500 0 0 {name=MGAN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 3470 0 1 {name=l541 sig_type=std_logic lab=PARKEDN}
+C {lab_pin.sym} 6980 3500 0 0 {name=l542 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 7020 3530 0 1 {name=l543 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7020 3500 0 1 {name=l544 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 3670 0 0 {name=MGBP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 3640 0 1 {name=l545 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6980 3670 0 0 {name=l546 sig_type=std_logic lab=POB}
+C {lab_pin.sym} 7020 3700 0 1 {name=l547 sig_type=std_logic lab=NGB}
+C {lab_pin.sym} 7020 3670 0 1 {name=l548 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 3840 0 0 {name=MGBP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 3810 0 1 {name=l549 sig_type=std_logic lab=NGB}
+C {lab_pin.sym} 6980 3840 0 0 {name=l550 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 7020 3870 0 1 {name=l551 sig_type=std_logic lab=PON}
+C {lab_pin.sym} 7020 3840 0 1 {name=l552 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 4010 0 0 {name=MGBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 3980 0 1 {name=l553 sig_type=std_logic lab=PON}
+C {lab_pin.sym} 6980 4010 0 0 {name=l554 sig_type=std_logic lab=POB}
+C {lab_pin.sym} 7020 4040 0 1 {name=l555 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7020 4010 0 1 {name=l556 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 4180 0 0 {name=MGBN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 4150 0 1 {name=l557 sig_type=std_logic lab=PON}
+C {lab_pin.sym} 6980 4180 0 0 {name=l558 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 7020 4210 0 1 {name=l559 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7020 4180 0 1 {name=l560 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 4350 0 0 {name=MGCP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 4320 0 1 {name=l561 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6980 4350 0 0 {name=l562 sig_type=std_logic lab=JOIN}
+C {lab_pin.sym} 7020 4380 0 1 {name=l563 sig_type=std_logic lab=NGC}
+C {lab_pin.sym} 7020 4350 0 1 {name=l564 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 4520 0 0 {name=MGCP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 4490 0 1 {name=l565 sig_type=std_logic lab=NGC}
+C {lab_pin.sym} 6980 4520 0 0 {name=l566 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 7020 4550 0 1 {name=l567 sig_type=std_logic lab=CFON}
+C {lab_pin.sym} 7020 4520 0 1 {name=l568 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 4690 0 0 {name=MGCN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 4660 0 1 {name=l569 sig_type=std_logic lab=CFON}
+C {lab_pin.sym} 6980 4690 0 0 {name=l570 sig_type=std_logic lab=JOIN}
+C {lab_pin.sym} 7020 4720 0 1 {name=l571 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7020 4690 0 1 {name=l572 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 4860 0 0 {name=MGCN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 4830 0 1 {name=l573 sig_type=std_logic lab=CFON}
+C {lab_pin.sym} 6980 4860 0 0 {name=l574 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 7020 4890 0 1 {name=l575 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7020 4860 0 1 {name=l576 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1400 0 0 {name=MKON l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 1370 0 1 {name=l601 sig_type=std_logic lab=CCB}
+C {lab_pin.sym} 5580 1400 0 0 {name=l602 sig_type=std_logic lab=CFON}
+C {lab_pin.sym} 5620 1430 0 1 {name=l603 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 5620 1400 0 1 {name=l604 sig_type=std_logic lab=VSS}
+T {Puts the Miller capacitor on OUT while drive is high. Off in power-down, as MS2N.} 5750 1360 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1570 0 0 {name=MKOP l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5620 1540 0 1 {name=l605 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 5580 1570 0 0 {name=l606 sig_type=std_logic lab=JOIN}
+C {lab_pin.sym} 5620 1600 0 1 {name=l607 sig_type=std_logic lab=CCB}
+C {lab_pin.sym} 5620 1570 0 1 {name=l608 sig_type=std_logic lab=VDD}
+T {Same as MKON, on in power-down.} 5750 1530 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1740 0 0 {name=MKJN l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 1710 0 1 {name=l609 sig_type=std_logic lab=CCB}
+C {lab_pin.sym} 5580 1740 0 0 {name=l610 sig_type=std_logic lab=JOIN}
+C {lab_pin.sym} 5620 1770 0 1 {name=l611 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 5620 1740 0 1 {name=l612 sig_type=std_logic lab=VSS}
+T {Compensates the park loop on DN while drive is low. Without it X coupled 30 mV into OUT as the bias started.} 5750 1700 0 0 0.22 0.22 {}

@@ -12,7 +12,7 @@ vpdb pdb 0 {vdd}
 vq vdacq 0 0.55
 
 * inverting gain of ten about VDACQ holds OUT while vd sweeps
-xdut inn vg out vdacq ibias park pd pdb vdd 0 integrator
+xdut inn vg out vdacq ibias park pdb pd pdb vdd 0 integrator
 vd in vdacq 0
 rin in inn 100k
 rfb inn out 1meg

@@ -12,7 +12,7 @@ vpdb pdb 0 {vdd}
 vq vdacq 0 0.55
 
 * probe source in series with INN, so its transfer refers OUT noise to the input
-xdut inn vg out vdacq ibias park pd pdb vdd 0 integrator
+xdut inn vg out vdacq ibias park pdb pd pdb vdd 0 integrator
 vprobe inn vg dc 0 ac 1
 
 * full load, array and transfer capacitor on VG

@@ -12,7 +12,7 @@ vpdb pdb 0 {vdd}
 vq vdacq 0 0.55
 
 * unity feedback at DC through a noiseless 50 MOhm, full load
-xdut vg vg out vdacq ibias park pd pdb vdd 0 integrator
+xdut vg vg out vdacq ibias park pdb pd pdb vdd 0 integrator
 gdc vg out vg out 2e-8
 rload out ld 10k
 vld ld 0 0.55

@@ -14,7 +14,7 @@ vpdb pdb 0 pwl(0 0 10u 0 10.002u {vdd})
 vpark park 0 pwl(0 0 10u 0 10.002u {vdd} 30u {vdd} 30.002u 0)
 
 * integrator with its loads, array top plates on VA
-xdut vg vg out vdacq ibias park pd pdb vdd 0 integrator
+xdut vg vg out vdacq ibias park pdb pd pdb vdd 0 integrator
 rload out ld 10k
 vld ld 0 0.55
 cload out 0 100p

@@ -27,8 +27,11 @@ CORNERS = {
     "ff_hot_wcs": ("ff", "wcs", "wcs", 85, 1.32),
 }
 SIGNOFF_CORNERS = ["tt", "ss_cold", "ff_hot"]
-BENCHES = ["gain", "quiescent", "noise", "park_release", "offset"]
-SIGNOFF_DECKS = {"loop": HERE.parents[1] / "benches/loop.sp"}
+BENCHES = ["gain", "quiescent", "noise", "park_release", "offset", "wake", "clamp"]
+ROOT = HERE.parents[1]
+SIGNOFF_DECKS = {"loop": ROOT / "benches/loop.sp"}
+CORE_DECKS = {"powerdown_output": ROOT / "benches/powerdown_output.sp", "drift": ROOT / "benches/drift.sp"}
+CORE_NETLISTS = [ROOT / f"build/netlist/{cell}.spice" for cell in ("array_switch", "integrator", "dc_loop", "string_dac", "clock_bias")] + [ROOT / "spice/sine_array.spice"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)(?:\s+(?:at|from|to)=.*)?$")
 FAILURE = re.compile(r"(?i)\b(error|failed|no convergence|timestep too small)\b")
 
@@ -58,6 +61,12 @@ def run_deck(bench, corner, seed=None):
         # give the sign-off deck the models and the netlist that signoff would supply
         title, _, body = SIGNOFF_DECKS[bench].read_text().partition("\n")
         (folder / f"{bench}.sp").write_text(f"{title}\n.include setup.spice\n.include {NETLIST}\n{body}")
+    elif bench in CORE_DECKS:
+        # give a whole-core deck every block netlist, and its includes from benches/
+        title, _, body = CORE_DECKS[bench].read_text().partition("\n")
+        includes = "\n".join(f".include {path}" for path in CORE_NETLISTS)
+        body = body.replace(".include ../", f".include {ROOT}/")
+        (folder / f"{bench}.sp").write_text(f"{title}\n.include setup.spice\n{includes}\n{body}")
     else:
         shutil.copy(HERE / f"{bench}.sp", folder / f"{bench}.sp")
 
@@ -83,7 +92,7 @@ def run_deck(bench, corner, seed=None):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("benches", nargs="*", default=BENCHES, choices=BENCHES + list(SIGNOFF_DECKS))
+    parser.add_argument("benches", nargs="*", default=BENCHES, choices=BENCHES + list(SIGNOFF_DECKS) + list(CORE_DECKS))
     parser.add_argument("--corners", nargs="+", default=SIGNOFF_CORNERS, choices=list(CORNERS))
     parser.add_argument("--seeds", type=int, default=40, help="mismatch samples of the offset bench")
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2])
