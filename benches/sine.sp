@@ -13,7 +13,7 @@ SOAVE-STIM sine, whole generator from power-down release and park
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 156u 0 100n uic
+tran 20n 175u 0 100n uic
 let out = v(OUT)
 let park = v(xdut.park)
 wrdata record.txt out park

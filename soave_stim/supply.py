@@ -123,11 +123,11 @@ Adrive [d{SELECTS_DOWN.replace(' ', ' d')} dcodeq3 dcodeq2 dcodeq1 dcodeq0 dshar
 
 * Start from zero with uic after a 1 us supply ramp, as the generator benches do.
 * Average over one period that starts after the wake-up park, which ends
-* between 48 and 53 us over the corners.
+* between 56 and 59 us over the corners.
 .control
 set num_threads=1
-tran 20n 155u 0 100n uic
-{measures("55u", "155u")}
+tran 20n 160u 0 100n uic
+{measures("60u", "160u")}
 .endc
 .end
 """
