@@ -42,6 +42,7 @@ Vpd PD 0 0
 * Hold at index 32, CODE 7
 {levels}
 Vpark park 0 0
+Vdrive drive 0 {{vdd}}
 Vtrk1 trk1 0 0
 Vtrk2 trk2 0 0
 Vshare share 0 0
@@ -50,7 +51,7 @@ Vcode1 codeq1 0 {{vdd}}
 Vcode2 codeq2 0 {{vdd}}
 Vcode3 codeq3 0 0
 
-Xcore VDD 0 VREF VA VB CLK PD OUT phi1 phi2 rstb {selects} park trk1 trk2 share codeq0 codeq1 codeq2 codeq3 VDDL soave_stim_core
+Xcore VDD 0 VREF VA VB CLK PD OUT phi1 phi2 rstb {selects} park drive trk1 trk2 share codeq0 codeq1 codeq2 codeq3 VDDL soave_stim_core
 
 * Give the held integrator a DC path for its operating point only. The
 * resistor is noiseless and puts a pole at 20 Hz with CF. A larger one loses
