@@ -101,3 +101,22 @@ Every switch opened in power-down, so the top plates floated and leaked to 0.37 
 ## Bench clock from a buffered oscillator
 
 A pulse source puts a time-step breakpoint at each of its four corners a clock, and ngspice then grows its step back from a tenth of the edge. A sine source squared by two bench inverters took a whole-generator clock from 282 to 177 Newton iterations at typical (20 stepping clocks from 70 us). That run then showed the reset synchronizer in `clock_bias` clearing both flops at 54.1 us, 42 us after PD release, with PD low and the power-on reset low at each saved point, so the sequencer restarted its wake-up. The same deck with the pulse clock ran to 56 us without it, and `clock_bias` alone with the pulse clock held rstb high to 70 us. The cause was not found in the time, so the benches keep the pulse clock, and the cost stays at 282 iterations a clock (listed in signoff/pending).
+
+## Output dip at wake-up, mended
+
+The wake-up dip of the first generator (OUT down to about 30 mV for 2 us after PD release) came from the parked integrator following VDACQ up from 0 V. The sequencer now holds a new `drive` input of the integrator low for 24 clocks after reset, while the bias and the strings settle, and the integrator keeps OUT undriven in that time. Four attempts led to the present cell (sim/integrator/wake.sp at the three corners, electrode load on OUT):
+
+- Output stage off while drive is low, with X pulled to VDD. OUT dipped 215 mV when drive rose, because the NMOS current (48 I0 less 3 Ip) turns on at full strength before MP conducts.
+- Output devices with live gates and open drains. MP's gate charge jumps as it leaves triode, which gave 9 to 12 mV, and drive edges slowed to 1 to 3 us made it worse (up to 159 mV).
+- X tied to the joined output node missed by MP's output conductance, up to 12 mV at ff_hot, since its drain then sat at X.
+- VG following VDACQ through CF and X settling through CC coupled 80 mV and 30 mV into OUT at PD release.
+
+In the present cell the output devices run at their quiescent current on their own joined drains (DP, DN) while drive is low, the park loop closes from DN through MID to VG, and CF and the Miller capacitors sit on MID and DN, off OUT. When drive rises, switches join all of them to OUT at once, so no node starts saturated. With CF loading DN directly that loop ran into a 12 MHz limit cycle at ss_cold, so CF is shorted through MID instead. The excursion from drive to the end of park read 2.30, 5.47 and 1.30 mV at tt, ss_cold and ff_hot at integrator level. NMOS switches on OUT with their gates at VDD tunnelled 1 to 2.4 nA each into OUT at ff_hot in power-down, so their gates are now low there and PMOS halves alone tie MID and CFB to OUT.
+
+## Drift within a period
+
+The last ff_hot period of the first generator held a ramp of 0.58 mV. The drift bench (benches/drift.sp) put 46.9 pA a period into VG at ff_hot, 69.1 pA of it the input pair's gate current, which is channel tunnelling in the PSP model. That current follows the inversion charge, roughly as I_D L2, not the gate area, so halving the pair's area (32/4 um) only took it to 65.4 pA. A pair of 128/2 um at the same area gave 20.2 pA but left 54.9 deg of park phase margin at ss_cold. With the tail at 9 uA the margin came back to at least 67.5 deg, and with the park switch's VG half at 8 um instead of 15 the sum fell to 1.66 pA, 0.207 mV/ms. That figure rests on the off switches' overlap currents flowing the other way, which is not a designed balance: the input gate alone would give 1.7 mV/ms, and tt and ss_cold read 1.12 and 0.94 mV/ms. Offset sigma over 40 seeds stayed at 0.318 to 0.432 mV and the OTA noise at 7.3 to 9.5 uV.
+
+## Current into OUT in power-down
+
+The power-down output bench read 75.5 nA into OUT at 0.83 V at ff_hot. Nearly all of it leaves through VG into `dc_loop`, whose CT switch PMOS (MCTP) has its well on VDACL. VDACL falls to 0 V in power-down while the park switch ties VG to OUT, so the drain junction at VG is forward biased. A trial with that well on VDD removed the path but raised the drift at ff_hot to 0.98 mV/ms (14.4 pA from the CT switch), so the well stays on VDACL and the row stays open.
