@@ -19,7 +19,7 @@ Findings of the first review
      - critical
      - Plates that tracked OUT moved to VDACL at share add alpha (mean - VG) each period, so the mean runs away by 1 + alpha a period.
      - At share the plates that tracked OUT go to the CT top plate and the others stay on VDACL. The mean settles to VG, the park level.
-     - The run that parks at CODE 8, releases at CODE 7 and prints each period's mean is not built yet. It stands in signoff/pending.
+     - ``make code-steps`` includes the step from CODE 8 to CODE 7 at tt and prints each period's mean after it. It has not been run on this design yet (pending design_runs). The mean bench measures alpha with its sign in every sample: 0.212 to 0.236 in the CI run of 23 December at 16:29.
    * - DR2
      - serious
      - A reset synchronizer behind the logic header leaves the flops in arbitrary states when VDDL rises, and a VDD ramp with PD low gives no reset.
@@ -44,7 +44,7 @@ Findings of the first review
      - serious
      - A CODE step moves VDACQ and VG at once and throws OUT by 2.6 times the step.
      - The sequencer applies a new CODE at p = 32 or 96 under an 8-clock park.
-     - ``make logic`` checks the park and its position. The CODE-step runs at tt and ss_cold are not built yet and stand in signoff/pending.
+     - ``make logic`` checks the park and its position. ``make code-steps`` runs the steps 7 to 8 and 0 to 15 at tt and ss_cold and prints the mean step, each period's mean and OUT's distance from the new mean during the park. It has not been run on this design yet (pending design_runs).
    * - DR7
      - serious
      - Sizing by area alone leaves perimeter errors, and straps over VG add coupling, giving HD3 near -49 dBc.
@@ -59,7 +59,7 @@ Findings of the first review
      - moderate
      - An off park switch leaks across CF, which matters at large N.
      - Park as a T-switch with its middle node on VDACQ.
-     - The sine run at the largest N at ff_hot is not built yet and stands in signoff/pending.
+     - ``make sine-long`` runs the sine at N = 4 at ff_hot. It has not been run on this design yet (pending design_runs). Bench ``drift`` holds the operating-point drift at ff_hot (row drift_hot).
    * - DR10
      - moderate
      - A quasi-floating-gate class-AB stage keeps its power-down charge for too long.
@@ -80,11 +80,11 @@ Cases of the second review
    * - R2-1
      - The mean bench ended after one loop correction, which hides most of the error that the loop injects.
      - Fixed. The mean bench takes the mean of the first period and the mean fitted over 32 steps after the first dump, and extrapolates to the settled mean with alpha = 0.25.
-     - Bench ``mean`` prints both means and the settled one (row mean_offset). The long confirming run is not built yet and stands in signoff/pending.
+     - Bench ``mean`` now prints the mean before the first correction and after the first two, alpha and the settled mean (row mean_offset). ``make mean-long`` runs through five corrections and compares the last with the extrapolated mean. It has not been run on this design yet (pending design_runs).
    * - R2-2
      - The first share and dump after wake-up used samples left from before power-down.
      - Fixed. The sequencer shares only crest and trough samples that both CUs took since reset or since the last CODE change. Both CUs also track OUT at the mean during every park.
-     - ``make logic`` checks that no share comes before tracking and that both CUs track during the wake-up park. A whole-generator wake-up with PD pulsed at p = 120 is not built yet and stands in signoff/pending.
+     - ``make logic`` checks that no share comes before tracking and that both CUs track during the wake-up park. ``make wakeup-pulse`` wakes the whole generator after PD pulsed near p = 120. It has not been run on this design yet and stands in signoff/pending.
    * - R2-3
      - No run checked that the kit-cell sequencer wakes behind its header and that OUT then follows the sine.
      - Not built yet.
@@ -93,3 +93,98 @@ Cases of the second review
      - N and CODE were taken from the pins only at the next crest or mean crossing after wake-up.
      - Fixed. The sequencer loads N and CODE on the first clock after reset, before the wake-up park is counted.
      - ``make logic`` wakes at CODE 15 and N = 3 and checks both.
+
+Review of the changed clocking and wake-up
+------------------------------------------
+
+The clocking and the wake-up order changed together, so both went to one fresh reviewer, who had only the specification and the changed plan and worked concrete cases through them with hand calculation and small decks of single devices and gate chains. The review ran while the blocks were being redesigned, not before, and its findings were taken into the design as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run, result
+   * - C-1
+     - critical
+     - A chain of fast inverters long enough for 5 ns of non-overlap at ff_hot (25 stages of 60 fF) costs about 1,300 Newton iterations a clock at tt, since each inverter edge is an event of its own.
+     - No inverter chain. Each phase is delayed by one ramp stage restored by one inverter, as the reviewer proposed.
+     - ``sim/soave_stim/block_cost.sp``: ``clock_bias`` alone 446 iterations a clock before, 357 after. The whole generator stays above the 110 aimed at (pending clock_cost).
+   * - C-2
+     - serious
+     - With C-1 the longest whole-generator run would take 48 to 55 minutes, and the plan's own figures disagreed on the cost of a clock.
+     - Re-budgeted from the measured cost of a clock.
+     - ``sim/soave_stim/clock_cost.sp`` at tt. The run times are in the README.
+   * - C-3
+     - serious
+     - The array preset to index 32 at PD release throws up to 1.6 pC into VG (PD entered at the crest), and more from plates that floated, while OUT is undriven: about 15 mV on the electrode load.
+     - In power-down every top plate rests on VA (``array_switch``), the sequencer wakes at index 0 and walks the array to index 32 in park, one cell a clock, while the integrator drives OUT. While drive is low the integrator ties VG to VDACQ and leaves OUT undriven.
+     - Array alone after 12 us of power-down: 2.1 pC (tt) and 2.8 pC (ff_hot) into VG at release before, 0.000 pC after. Whole generator at tt: OUT within 0.37 mV of 0.55 V from release to drive and within 2.0 mV from drive to 62 us. Row wakeup_excursion at every corner.
+   * - C-4
+     - serious
+     - If stepping starts at p = 32, the first share would average two trough values.
+     - None needed in the design. The sequencer shares only samples that both CUs took in the current run, so the first share waits for the crest at p = 0 and the trough at p = 64 after the tracking at p = 96. The changed plan had left that rule out.
+     - ``make logic`` checks that no share comes before both CUs tracked.
+   * - C-5
+     - serious
+     - If the bottom plates followed only the track strobes, both would float at share and alpha would fall near zero.
+     - None needed in the design. The rest switches put both bottom plates back on VDACL after each sample and hold them there through the share. The changed plan had left them out.
+     - ``sim/dc_loop/period.py``: alpha 0.2403, 0.2380 and 0.2415 at tt, ss_cold and ff_hot. The mean bench measures alpha in every sample.
+   * - C-6
+     - moderate
+     - Early and late copies made by equal inverters order one edge only, so one switch makes before it breaks on the other edge.
+     - Harmless here by the reviewer's own working, since that charge is proportional to the error and changes alpha by under 1%.
+     - ``sim/dc_loop/period.py`` prints the order of every switch edge.
+   * - C-7
+     - moderate
+     - The OTA's start into the park loop has no stated mechanism, and an output-stage imbalance above 6.8 uA or a Miller node moving 0.5 V would break 10 mV.
+     - The OTA wakes with VG held on VDACQ and OUT undriven, so its first stage starts balanced.
+     - Row wakeup_excursion at every corner.
+
+Cases of the third review
+-------------------------
+
+The landed generator's netlists and waveforms were read at the typical and both extreme corners, and the findings became rows of the project's own configuration or runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 28 30 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, result
+   * - R3-1
+     - serious
+     - After PD release OUT fell from 0.55 V to about 30 mV for 2 us, because the parked integrator followed VDACQ up from 0 V.
+     - The sequencer holds ``drive`` low for 24 clocks, and the integrator keeps OUT undriven with VG on VDACQ until then. The array rests on VA in power-down and walks to index 32 in park.
+     - Row wakeup_excursion in bench ``wakeup``, which also prints the park release glitch as release_glitch_mv. In the CI run of 23 December at 16:29 the excursion read 1.95, 4.38 and 1.58 mV at tt, ss_cold and ff_hot, and the wake-up took 130 clocks at each corner. The release glitch read 24.9, 20.3 and 29.1 mV. It is not mended, and the integrator's own share of it is 0.2 to 0.6 mV (sim/integrator/park_release.sp).
+   * - R3-2
+     - serious
+     - No run showed that OUT is high impedance in power-down.
+     - The integrator's output switches isolate OUT, and their NMOS gates are low in power-down.
+     - Row powerdown_output in bench ``powerdown_output``: 75.5 nA at ff_hot in the CI run of 23 December at 16:29 against 1 nA, through MCTP's forward-biased well junction in ``dc_loop``. Listed in signoff/pending.
+   * - R3-3
+     - serious
+     - The 12 settled means lay 0.57 mV high on average, and the bench assumed alpha = 0.25.
+     - The CT switch and the track switches were balanced (doc/design_notes.md). The mean bench pushes 80 fC into VG after park and measures alpha from the next two corrections.
+     - sim/dc_loop/period.py: the loop's own shift of the mean fell from +0.281, +0.059 and +0.388 mV to +0.092, -0.085 and -0.120 mV at tt, ss_cold and ff_hot. In the CI run of 23 December at 16:29 the 12 settled means lay from 549.64 to 551.18 mV (average +0.49 mV, sigma 0.50 mV, worst 1.18 mV against the 1 mV aimed at) with alpha measured from 0.212 to 0.236.
+   * - R3-4
+     - serious
+     - The last ff_hot period held a 0.58 mV ramp, the input pair's gate current integrated on CF.
+     - Input pair 128/2 um with a 9 uA tail, park switch's VG half 8 um.
+     - Row drift_hot in bench ``drift``: 0.207 mV/ms at ff_hot in the CI run of 23 December at 16:29, from 5.86. The figure leans on opposite leakage of the off switches. The reltol 1e-5 and N = 2 runs were not made, since the operating point shows the current directly.
+   * - R3-5
+     - serious
+     - Phase margin was shown with OUT at 0.55 V only, and the class-AB clamp loops were not shown stable.
+     - Bench ``loop`` builds hold, share and park at the trough (0.28 V), the mean and the crest (0.83 V), each with 28 uA in the load, and takes the worst. sim/integrator/clamp.sp steps the load by 4 and 20 uA at both extremes.
+     - Row phase_margin: 74.3, 68.6 and 74.4 deg at tt, ss_cold and ff_hot in the CI run of 23 December at 16:29. The clamp steps settled to 2% in 0.33 to 3.65 us with at most 0.8 mV of overshoot (``python3 sim/integrator/run.py clamp``).
+   * - R3-6
+     - moderate
+     - Five sheets had no wire, three were written by Python, and ``array_switch`` had no text.
+     - The three writers are gone and the sheets are the sources. ``array_switch`` has a title and a reason beside each device. The integrator is redrawn with wires in signal-flow order, with the same netlist.
+     - ``make netlists``.

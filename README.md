@@ -18,47 +18,49 @@ SOAVE-STIM is a switched-capacitor sine stimulus generator for an electrochemica
 
 | Block | Form | Source |
 |---|---|---|
-| `array_switch` | xschem leaf cell, 12 transistors | cells/array_switch.sch |
+| `array_switch` | xschem leaf cell, 13 transistors, drawn inside the array | cells/array_switch.sch |
 | `integrator` | xschem leaf cell | cells/integrator.sch |
 | `dc_loop` | xschem leaf cell | cells/dc_loop.sch |
 | `string_dac` | xschem leaf cell | cells/string_dac.sch |
 | `clock_bias` | xschem leaf cell | cells/clock_bias.sch |
-| `sine_array` | SPICE, written by tools/sine_array.py | spice/sine_array.spice |
+| `sine_array` | SPICE written by tools/sine_array.py, drawn with its switch cells by layout/sine_array.tcl | spice/sine_array.spice, layout/sine_array.tcl |
 | `soave_stim` | SPICE top level | spice/soave_stim.spice |
 | `sequencer` | SystemVerilog, run in ngspice through d_cosim | rtl/sequencer.sv |
 
-Three schematics are written by scripts beside their design benches, and say so in a text on the sheet: `clock_bias` by sim/clock_bias/schematic.py, `dc_loop` by sim/dc_loop/draw.py and `string_dac` by sim/string_dac/draw.py. Edit the script and run it again rather than the sheet.
+Every sheet is a source, edited in xschem. `sine_array` is drawn in Magic by one Tcl script, `make layout`, as 128 half plates mirrored about the array's centre on Metal5 islands joined by a Metal4 VG spine, with TopMetal1 straps over a VSS shield, a dummy row and the 64 switch cells along the strap side. Each MIM is sized less its extracted top-plate coupling to VG (layout/top_coupling.txt, written by `make weights-extracted`). doc/sine_array_layout.png, made by `make picture`, shows the whole array on top and its west end below.
+
+![Drawn sine array](doc/sine_array_layout.png)
 
 ## Results
 
-All figures are on the schematic netlists, with every block as transistors and the sequencer in Icarus. The run named "CI" is `.ci/run` on a clean clone of the commit "Run the mean bench to 200 us, draw the spectrum from its floor, and note the start-up fixes", started on 23 December at 08:05. It ran every bench and ended in SIGNOFF FAIL after 73 minutes, for one reason only. signoff judged the harmonics row met on the schematic, so the pending row kept for it had nothing failing under it, and signoff fails such a row. The row was then removed, and every other failure of that run stands in signoff/pending. No whole CI run has been made since that change.
+The generator runs every analog block as transistors and the sequencer in Icarus, with the drawn array extracted wherever it appears. The run named "CI" is `.ci/run` on a clean clone of commit e6100cb ("Redraw the integrator in signal-flow order, give the noise deck the drive pin, and list what stays open"), with an empty HOME, started on 23 December at 16:29. Commits after it change documents and a text on the string DAC's sheet, and the netlists they build are the same. The "Source" column says whether a figure comes from the extracted array or the schematic.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| amplitude_typ | 196 to 204 mV, tt | 199.93 | | | CI | met |
-| amplitude | 190 to 210 mV | 199.93 | 199.70 | 200.30 | CI | met |
-| harmonics | at most -50 dBc, drawn array extracted | -79.0 | -79.6 | -67.4 | CI | met on the schematic, array not drawn |
-| mean_offset | at most 2 mV, 12 mismatch samples at tt | 0.01 to 1.32 | | | CI | met in all 12 samples |
-| noise | at most 100 uV | 69.8 | 64.1 | 82.9 | CI | met |
-| noise_low | at most 50 uV, stretch | 69.8 | 64.1 | 82.9 | CI | missed, gates nothing |
-| wakeup | at most 256 clocks | 98 | 98 | 98 | CI | met |
-| bias_startup | at most 10 us | 0.198 | 0.249 | 0.169 | CI | met |
-| phase_margin | at least 55 deg, worst of hold, share and park | 76.0 | 70.3 | 77.1 | CI | met |
-| supply_active | at most 140 uA, tt | 61.0 | | 95.8 (not judged) | CI | met |
-| supply_powerdown | at most 2 uA, ff_hot | 0.041 (not judged) | | 0.364 | CI | met |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | `make test` in CI | met |
+| harmonics | at most -50 dBc | -93.1 | -78.9 | -74.9 | extracted array in the whole generator | met |
+| array_harmonics | at most -50 dBc | -96.1 | -81.6 | -77.2 | extracted array alone | met |
+| amplitude_typ | 196 to 204 mV, tt | 199.89 | | | extracted array in the whole generator | met |
+| amplitude | 190 to 210 mV | 199.89 | 199.64 | 200.20 | extracted array in the whole generator | met |
+| mean_offset | at most 2 mV, 12 mismatch samples at tt | 0.11 to 1.18 | | | extracted array in the whole generator | met in all 12 samples |
+| noise | at most 100 uV | 68.9 | 64.2 | 77.7 | schematic | met |
+| noise_low | at most 50 uV, stretch | | | | schematic | missed, gates nothing |
+| wakeup | at most 256 clocks | 130 | 130 | 130 | extracted array in the whole generator | met |
+| wakeup_excursion | at most 10 mV | 1.95 | 4.38 | 1.58 | extracted array in the whole generator | met |
+| bias_startup | at most 10 us | 0.198 | 0.249 | 0.168 | schematic | met |
+| phase_margin | at least 55 deg, worst of hold, share and park at the trough, mean and crest | 74.3 | 68.6 | 74.4 | schematic | met |
+| supply_active | at most 140 uA, tt | 57.9 | | | extracted array in the whole generator | met |
+| supply_powerdown | at most 2 uA, ff_hot | | | 1.679 | extracted array in the whole generator | met |
+| powerdown_output | at most 1 nA, ff_hot | | | 75.5 | extracted array in the whole generator | missed, listed |
+| drift_hot | at most 0.6 mV/ms, ff_hot | | | 0.207 | extracted array in the whole generator | met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | Icarus | met |
 | model_amplitude, model_harmonics | | | | | | model not built |
 | flow_setup, flow_hold, flow_violations | | | | | | flow not built |
 
-The harmonics row asks for the drawn array extracted. signoff judges it on the schematic netlists, with a note that no layout is extracted. The drawn array stands in signoff/pending as sine_array_layout.
-
-`make weights` lists the schematic array's weight errors at 0.0049 fF common and 0.0269 fF rms, within the 0.4 fF and 0.7 fF of the array's error budget.
-
-The plots doc/spectrum.png and doc/waveform.png are drawn from the CI run's sine record at typical.
+The array_harmonics row comes from `signoff run signoff/sine_array.toml` in the same CI run, which ended in SIGNOFF PASS with DRC, LVS and the planted layout fault. `make weights-extracted` lists the drawn array's weights at 0.0050 fF common and 0.0264 fF rms, within the 0.4 fF and 0.7 fF of the array's error budget, with a top-plate coupling to VG from 0.454 to 0.549 fF. The wake-up bench also prints the step of OUT in the clock after park opens: 24.9, 20.3 and 29.1 mV at tt, ss_cold and ff_hot, no better than the first generator's 20 mV, and not yet traced. The mean bench measured alpha between 0.212 and 0.236 in the 12 samples, against 0.25 by the capacitor ratio. The 12 settled means lie from 549.64 to 551.18 mV, on average 0.49 mV above 0.55 V with a sigma of 0.50 mV, so 3 sigma reaches about 2.0 mV. The balanced CT and track switches took the loop's own shift of the mean at tt from +0.28 to +0.09 mV in the one-period bench, and the rest of the average lies outside the loop, which has not been traced yet. The aim of a worst sample within 1 mV is not reached.
 
 ## Getting started
 
-The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus Verilog's libvvp, xschem, Yosys with read_slang and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus Verilog's libvvp, xschem, Yosys with read_slang, Magic, Netgen, KLayout and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
 Run the generator at typical and write its spectrum and waveform plots to doc/:
 
@@ -68,7 +70,7 @@ Run the tests, the sequencer's testbench and the measurement code's pytest cases
 
     make test
 
-Both commands install the Python packages they import first. CI runs `.ci/run`, which installs the system packages, builds every netlist and the sequencer from source, runs `make test` and then `signoff run` on each configuration in signoff/.
+Both commands install the Python packages they import first. CI runs `.ci/run`, which installs the system packages, builds every netlist, the drawn array and the sequencer from source, runs `make test` and then `signoff run` on each configuration in signoff/: signoff/sine_array.toml for the drawn array alone and signoff/soave_stim.toml for the generator.
 
 ## Ports
 
@@ -85,28 +87,46 @@ Both commands install the Python packages they import first. CI runs `.ci/run`, 
 
 ## Operation
 
-After PD falls the reset synchronizer in `clock_bias` holds the sequencer for two clocks. On its first clock the sequencer takes N and CODE from the pins, and then parks the integrator at VDACQ for 32 clocks with the array at its mean, index 32. Both DC-loop capacitors track OUT during the park, so they start the first period at the mean. Stepping then begins at p = 32. A new N takes effect at the next crest, and a new CODE at the next mean crossing under an 8-clock park. The DC loop shares only crest and trough samples taken in the current run.
+After PD falls the reset synchronizer in `clock_bias` holds the sequencer for two clocks. On its first clock the sequencer takes N and CODE from the pins. For the next 24 clocks it holds `drive` low, so the integrator stays in its power-down state with OUT undriven and VG held on VDACQ, while the bias and the DAC strings settle. Drive then rises and the integrator parks OUT at VDACQ for 40 clocks. In the first 32 of them the array walks from index 0 to index 32, one cell a clock, so the integrator absorbs each plate's charge. Stepping then begins at p = 32, so the sine starts at its mean. Both DC-loop capacitors track OUT during the whole wake-up, and the loop shares only crest and trough samples taken in the current run. A new N takes effect at the next crest, and a new CODE at the next mean crossing under an 8-clock park.
 
-The DAC takes VDACQ and VDACL from two resistor strings on VREF, which draw 5.4 uA at typical. The DC-loop capacitors load only the VDACL string, so their tracking current does not reach the integrator's reference.
+In power-down every array switch holds its top plate on VA, the integrator's output stage is off and the park switch ties VG to OUT. OUT is then high impedance. The DAC takes VDACQ and VDACL from two resistor strings on VREF. The DC-loop capacitors load only the VDACL string, so their tracking current does not reach the integrator's reference.
 
 ## Benches
 
 | Bench | Kind | Rows |
 |---|---|---|
 | `sine` | deck, whole generator from a supply ramp and park, DFT of the last 128 steps | amplitude, amplitude_typ, harmonics |
-| `mean` | deck, whole generator, mean of the first period and the mean fitted over 32 steps after the first dump, extrapolated with alpha = 0.25 | mean_offset |
-| `wakeup` | deck, whole generator from PD release at 12 us, after the power-on reset | wakeup |
+| `mean` | deck, whole generator, 80 fC pushed into VG after park, then the mean before the first correction and fitted after the first two, alpha from the three and the settled mean from alpha | mean_offset |
+| `wakeup` | deck, whole generator from PD release at 12 us, after the power-on reset | wakeup, wakeup_excursion |
 | `noise` | command, `.noise` of the core in hold plus the sampled terms | noise, noise_low |
-| `loop` | deck, integrator loop in hold, share and park | phase_margin |
+| `loop` | deck, integrator loop in hold, share and park with OUT at the mean and at both swing extremes | phase_margin |
 | `bias` | deck, `clock_bias` from a supply ramp and from PD release | bias_startup |
 | `supply` | command, power-down with the sequencer as kit cells behind its header, and one period of generation | supply_active, supply_powerdown |
+| `powerdown_output` | deck, whole core in power-down with OUT held at 0.28 V and 0.83 V | powerdown_output |
+| `drift` | deck, operating point of the core in hold at index 32, currents into VG | drift_hot |
 | `logic` | command, the sequencer's Icarus testbench | logic_bench, logic_reset |
+| `array` | deck, the extracted array alone over one period of 128 steps into a held VG (signoff/sine_array.toml) | array_harmonics |
 
-The whole-generator decks run every block as transistors with the sequencer in Icarus. ngspice starts them from zero with `uic` after a 1 us supply ramp, because the operating point in power-down does not converge at every corner. They run trapezoidal steps of at most 100 ns, and a step guide, benches/step_guide.inc written by `python3 -m soave_stim.guide`, holds the step to 10 ns through the ramp and the power-down release, where larger steps stalled ngspice. The planted fault tests/faults/miller_halved.patch halves the integrator's Miller capacitors, and the loop bench must then miss the phase margin.
+The rows wakeup_excursion, powerdown_output and drift_hot are the project's own, added from the third review of the design. The whole-generator decks run every block as transistors, the drawn array as extracted, and the sequencer in Icarus. ngspice starts them from zero with `uic` after a 1 us supply ramp, because the operating point in power-down does not converge at every corner. They run trapezoidal steps of at most 100 ns, and a step guide, benches/step_guide.inc written by `python3 -m soave_stim.guide`, holds the step to 10 ns through the ramp and the power-down release. The planted faults are tests/faults/miller_halved.patch, which halves the integrator's Miller capacitors so the loop bench misses its phase margin, and tests/faults/vg_via_dropped.patch, which leaves one half plate's island off the VG spine so LVS of the drawn array fails.
+
+## Design runs
+
+Longer runs are make targets that call `signoff sim` on sim/design.toml, which adds the crossings of the specified ranges as corners (slow process at 85 C, fast process at 1.08 V, and passives against transistors) and the long decks of sim/generator as benches. Each keeps its log in build/design.
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | bias, loop and noise at the four crossing corners |
+| `make sine-codes` | the sine at CODE 0 and 15 at ss_cold and ff_hot |
+| `make sine-precise` | the typical sine at reltol 1e-4 |
+| `make code-steps` | CODE steps 7 to 8 and 0 to 15 at tt and ss_cold, and 8 to 7 at tt |
+| `make sine-long` | the sine at N = 4 at ff_hot |
+| `make wakeup-pulse` | a wake-up after PD pulsed near p = 120 |
+| `make mean-long` | the mean over five corrections against the extrapolated one |
+| `make weights`, `make weights-extracted` | the weight listing of the schematic and of the drawn array |
 
 ## Run times
 
-In the CI run above a sine run took 15 to 17 minutes, a mean sample 22 to 24 minutes, a wake-up run 25 to 26 minutes and the supply bench 26 to 27 minutes a corner, each on one core. For its first 10 minutes of simulation that run shared the machine with the run before it, where a sine run took 13 minutes. The whole CI run took 73 minutes on 8 cores, within the 120 minutes that CI allows but over the 30 minutes aimed at. `clock_bias` sets the pace. Every CLK edge sets off a chain of gate transitions and its RC non-overlap delay, and every Newton iteration evaluates all of the deck's PSP devices. Trapezoidal steps with trtol 14 and a 100 ns maximum step need about 2.3 times fewer iterations than the gear steps of the first runs, which took 136 minutes for the whole CI. The time stays an open item in signoff/pending.
+In the CI run above a sine run took about 10 minutes and a mean sample about 19 minutes a corner, each on one core, and the whole run took 55 minutes on 8 cores (354 core-minutes). It ended in SIGNOFF PASS for the drawn array and in SIGNOFF OPEN for the generator, with every failure in signoff/pending. The time is within the 120 minutes that CI allows but over the 35 minutes aimed at, and it stays an open item in signoff/pending. A whole-generator clock cost 282 Newton iterations at typical in a copy of sim/soave_stim/clock_cost.sp run on 23 December at 13:40 (20 clocks of stepping, with the integrator of that time), against 331 before `clock_bias` took one ramp stage per phase in place of its RC delays. The bench's pulse clock alone costs 82 iterations a clock into a resistor, since ngspice grows its step back after each of the pulse's four corners. The mean bench's 12 samples set the run's length, because each runs through two loop corrections to measure alpha.
 
 ## Open items
 
