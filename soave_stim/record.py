@@ -52,9 +52,14 @@ def largest_distance(time, signal, level, start, stop):
     return float(np.max(np.abs(np.concatenate([signal[inside], ends]) - level)))
 
 
+def sample_moments(start, steps, clocks_per_step=1):
+    """The moments at the end of the given steps after the edge at start."""
+    return start + (np.asarray(steps) + 1) * clocks_per_step * CLOCK_PERIOD - SAMPLE_LEAD
+
+
 def clock_samples(time, output, start, count, clocks_per_step=1):
     """Sample the output at the end of each step after the edge at start."""
-    moments = start + (np.arange(count) + 1) * clocks_per_step * CLOCK_PERIOD - SAMPLE_LEAD
+    moments = sample_moments(start, np.arange(count), clocks_per_step)
     if moments[-1] > time[-1]:
         raise RecordError(f"the record ends at {time[-1] * 1e6:.1f} us, before its last clock at "
                           f"{moments[-1] * 1e6:.1f} us: it is truncated")

@@ -58,21 +58,27 @@ def dumps(time, share, start, positions, level):
         after = shared + record.CLOCK_PERIOD
 
 
-def mean(path):
+def corrections(path):
+    """The mean bench's record sampled on the step grid, with the clock index of every dump."""
     time, vectors = record.read(path, ["out", "park", "share", "inject"])
     level = threshold()
     samples, positions = record.stepping(time, vectors["out"], vectors["park"], level)
     start = record.falling_edge(time, vectors["park"], level)
+    found = dumps(time, vectors["share"], start, positions, level)
+    return time, vectors, samples, positions, start, found
+
+
+def mean(path, taken=None):
+    time, vectors, samples, positions, start, found = taken or corrections(path)
 
     # Start the first period after the bench's charge has reached VG
-    injected = record.falling_edge(time, vectors["inject"], level)
+    injected = record.falling_edge(time, vectors["inject"], threshold())
     if injected <= start:
         raise measure.RecordError(f"the bench's charge reached VG at {injected * 1e6:.1f} us, before park "
                                   f"ended at {start * 1e6:.1f} us, so park absorbed it")
     first = int(np.floor((injected - start + record.SAMPLE_LEAD) / record.CLOCK_PERIOD)) + 1
 
     # Take the means before the first dump and after the first two
-    found = dumps(time, vectors["share"], start, positions, level)
     if len(found) < 2:
         raise measure.RecordError(f"the record holds {len(found)} dumps, the bench needs two")
     if first + measure.STEPS > found[0]:
@@ -111,7 +117,7 @@ def wakeup(path, releases=1):
     first = -int(np.floor((start - release) / record.CLOCK_PERIOD))
     count = int((time[-1] - start) / record.CLOCK_PERIOD)
     steps = np.arange(first, count)
-    moments = start + (steps + 1) * record.CLOCK_PERIOD - record.SAMPLE_LEAD
+    moments = record.sample_moments(start, steps)
     samples = np.interp(moments, time, vectors["out"])
     positions = np.where(steps < 0, -1, (32 + steps) % measure.STEPS)
 
@@ -126,8 +132,7 @@ def wakeup(path, releases=1):
 
     # Take the release glitch before the first array step, one clock after park opens
     parked_level = float(np.interp(start, time, vectors["out"]))
-    glitch = record.largest_distance(time, vectors["out"], parked_level, start,
-                                     start + record.CLOCK_PERIOD - record.SAMPLE_LEAD)
+    glitch = record.largest_distance(time, vectors["out"], parked_level, start, record.sample_moments(start, 0))
     return {
         "settle_clocks": float(np.ceil(clocks)),
         "excursion_mv": excursion * 1e3,
@@ -139,13 +144,10 @@ def wakeup(path, releases=1):
 
 def mean_long(path):
     """The extrapolated mean against the means after every later dump."""
-    figures = mean(path)
-    time, vectors = record.read(path, ["out", "park", "share"])
-    level = threshold()
-    samples, positions = record.stepping(time, vectors["out"], vectors["park"], level)
-    start = record.falling_edge(time, vectors["park"], level)
-    found = [dump for dump in dumps(time, vectors["share"], start, positions, level)
-             if dump + AFTER_DUMP <= len(samples)]
+    taken = corrections(path)
+    figures = mean(path, taken)
+    samples, positions, found = taken[2], taken[3], taken[5]
+    found = [dump for dump in found if dump + AFTER_DUMP <= len(samples)]
     for k, dump in enumerate(found):
         fitted = measure.fitted_mean(samples[dump:dump + AFTER_DUMP], positions[dump:dump + AFTER_DUMP])
         figures[f"dump{k + 1}_mean_mv"] = fitted * 1e3
@@ -174,7 +176,7 @@ def code_step(path):
     park_end = record.falling_edge(time, vectors["park"], level, after=park_start)
 
     # Compare whole periods before and after the park
-    moments = start + (np.arange(len(samples)) + 1) * record.CLOCK_PERIOD - record.SAMPLE_LEAD
+    moments = record.sample_moments(start, np.arange(len(samples)))
     before = samples[moments < park_start]
     after = samples[moments > park_end]
     periods = len(after) // measure.STEPS
