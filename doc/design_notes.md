@@ -120,3 +120,7 @@ The last ff_hot period of the first generator held a ramp of 0.58 mV. The drift 
 ## Current into OUT in power-down
 
 The power-down output bench read 75.5 nA into OUT at 0.83 V at ff_hot. Nearly all of it leaves through VG into `dc_loop`, whose CT switch PMOS (MCTP) has its well on VDACL. VDACL falls to 0 V in power-down while the park switch ties VG to OUT, so the drain junction at VG is forward biased. A trial with that well on VDD removed the path but raised the drift at ff_hot to 0.98 mV/ms (14.4 pA from the CT switch), so the well stays on VDACL and the row stays open.
+
+## Sine record cut short by the longer wake-up
+
+The first clean-clone run after the wake-up change lost the sine figures at tt and ss_cold, whose records held 126 and 127 clocks of stepping where a period needs 128. The deck still stopped at 156 us, sized for a 32-clock park, while the wake-up now spends 24 settling clocks and a 40-clock park. The sine bench runs to 175 us, and the active supply window moved from 55 to 155 us to 60 to 160 us, after the park has ended at every corner.
