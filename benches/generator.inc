@@ -13,6 +13,9 @@ Vb vb_source 0 pwl(0 0 1u {0.75 + 0})
 Rvb vb_source VB 100
 
 * Clock at 1.28 MHz with 2 ns edges
+* Keep the pulse source. Its corners are time-step breakpoints, which hold
+* ngspice to short steps at every clock edge. A smooth clock without them
+* let some of OUT's steps start 30 ns before their clock edge at ss_cold.
 Vclk clk_source 0 pulse(0 {vdd} 0 2n 2n 388.625n 781.25n)
 Rclk clk_source CLK 50
 

@@ -3,16 +3,17 @@ SOAVE-STIM mean, whole generator across two DC-loop corrections
 .include ../spice/soave_stim.spice
 .include generator.inc
 
-* Release power-down at 2 us, while the power-on reset still holds
-.param release=2u
-.include step_guide.inc
+* Release power-down at 12 us, after the power-on reset of the supply ramp
+* has ended at every corner and in every sample
+.param release=12u
+.include step_guide_late.inc
 
-* Push 80 fC into VG at 66 us, after park has ended in every sample, so that
+* Push 80 fC into VG at 76 us, after park has ended in every sample, so that
 * the first correction acts on an error of about 10 mV. The two corrections
 * that follow give the loop gain alpha of this sample, and with it the mean
 * that the loop settles to, which does not depend on the charge.
-Iinject 0 xdut.xcore.VG pwl(0 0 66u 0 66.01u 200n 66.4u 200n 66.41u 0)
-Vinject inject 0 pwl(0 0 66u 0 66.01u {vdd} 66.4u {vdd} 66.41u 0)
+Iinject 0 xdut.xcore.VG pwl(0 0 76u 0 76.01u 200n 76.4u 200n 76.41u 0)
+Vinject inject 0 pwl(0 0 76u 0 76.01u {vdd} 76.4u {vdd} 76.41u 0)
 
 .save v(OUT) v(xdut.park) v(xdut.share) v(inject)
 
@@ -20,10 +21,9 @@ Vinject inject 0 pwl(0 0 66u 0 66.01u {vdd} 66.4u {vdd} 66.41u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Run to 320 us. The record needs 32 steps past the second dump, which comes
-* 290 steps after park, and the power-on reset ended 6 us later in one
-* mismatch sample than at typical.
-tran 20n 320u 0 100n uic
+* Run to 330 us. The record needs 32 steps past the second dump, which comes
+* 290 steps after park, and park ends near 64 us.
+tran 20n 330u 0 100n uic
 let out = v(OUT)
 let park = v(xdut.park)
 let share = v(xdut.share)

@@ -13,7 +13,7 @@ PINS = " ".join(f"n_pin{i}" for i in range(13, -1, -1)) + " code_pin3 code_pin2 
 COSIM_PINS = "code_pin3 code_pin2 code_pin1 code_pin0 " + " ".join(f"n_pin{i}" for i in range(13, -1, -1))
 
 
-def sources():
+def sources(windows=guide.EARLY):
     """Pins, references rising with the supply, clock, load and step guide, as in the whole-generator benches."""
     pins = "\n".join(f"Vn{i} n_pin{i} 0 {{{'vdd' if i == 0 else 0}}}" for i in range(14))
     return f"""Vref vref_source 0 pwl(0 0 1u {{0.9 + 0}})
@@ -32,7 +32,7 @@ Vcode3 code_pin3 0 0
 Cload OUT 0 100p
 Rload OUT load_return 10k
 Vload load_return 0 {{0.55 + 0}}
-{guide.source()}"""
+{guide.source(windows)}"""
 
 
 def blocks(root):
@@ -108,9 +108,9 @@ def active_deck(setting, root):
     return f"""* SOAVE-STIM supply current while generating
 .include "{setting['SIGNOFF_HEADER']}"
 .include "{setting['SIGNOFF_NETLIST']}"
-{sources()}
+{sources(guide.LATE)}
 {blocks(root)}
-Vpd pd_source 0 pwl(0 0 1u {{vdd}} 2u {{vdd}} 2.002u 0)
+Vpd pd_source 0 pwl(0 0 1u {{vdd}} 12u {{vdd}} 12.002u 0)
 Rpd pd_source PD 50
 
 * Sequencer in Icarus, as in soave_stim
@@ -121,13 +121,13 @@ Asequencer [d{COSIM_PINS.replace(' ', ' d')} drstb dphi2 dphi1] [d{SELECTS_DOWN.
 Adrive [d{SELECTS_DOWN.replace(' ', ' d')} dcodeq3 dcodeq2 dcodeq1 dcodeq0 dshare dtrk2 dtrk1 dpark ddrive] [{SELECTS_DOWN} codeq3 codeq2 codeq1 codeq0 share trk2 trk1 park drive] bridge
 .model bridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd / 2}} t_rise=150p t_fall=150p
 
-* Start from zero with uic after a 1 us supply ramp, as the generator benches do.
-* Average over one period that starts after the wake-up park, which ends
-* between 56 and 59 us over the corners.
+* Start from zero with uic after a 1 us supply ramp, and release power-down
+* at 12 us, as the generator benches do. Average over one period that starts
+* after the wake-up park, which ends near 64 us.
 .control
 set num_threads=1
-tran 20n 160u 0 100n uic
-{measures("60u", "160u")}
+tran 20n 170u 0 100n uic
+{measures("70u", "170u")}
 .endc
 .end
 """

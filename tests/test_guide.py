@@ -9,9 +9,17 @@ def test_includes_match_their_generator():
         assert (guide.BENCHES / name).read_text() == guide.text(windows), f"{name} is stale: run python3 -m soave_stim.guide"
 
 
-def test_corners_are_ten_nanoseconds_apart_inside_each_window():
-    # Check the late guide's two windows
+def test_corners_follow_each_window_spacing():
+    # Check the late guide's ramp, release and clock-edge windows
+    print("guide: 10 ns corners in the ramp, 1 ns corners at the release and the next clock edges")
     times = guide.corners(guide.LATE)
-    assert times[0] == 0 and times[-1] == 13500
-    inside = [b - a for a, b in zip(times, times[1:]) if b <= 3500 or a >= 11500]
-    assert set(inside) == {10}
+    assert times[0] == 0 and times[-1] == 13_600_000
+
+    def gaps(start, stop):
+        return {b - a for a, b in zip(times, times[1:]) if a >= start and b <= stop}
+
+    assert gaps(0, 3_500_000) == {10_000}
+    assert gaps(11_500_000, 12_000_000) == {10_000}
+    assert gaps(12_000_000, 12_040_000) == {1_000}
+    assert gaps(12_490_000, 12_530_000) == {1_000}
+    assert gaps(13_320_000, 13_600_000) == {10_000}

@@ -3,10 +3,10 @@ SOAVE-STIM CODE step, whole generator from park through a CODE park
 .include ../../spice/soave_stim.spice
 .include ../../benches/generator.inc
 
-* Release power-down at 2 us and change CODE at 130 us. The sequencer applies
-* it at the next mean crossing, p = 32 near 150 us, under an 8-clock park.
-.param release=2u code_time=130u
-.include ../../benches/step_guide.inc
+* Release power-down at 12 us and change CODE at 140 us. The sequencer applies
+* it at the next mean crossing, p = 32 near 164 us, under an 8-clock park.
+.param release=12u code_time=140u
+.include ../../benches/step_guide_late.inc
 
 .save v(OUT) v(xdut.park)
 
@@ -14,8 +14,8 @@ SOAVE-STIM CODE step, whole generator from park through a CODE park
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Run to 270 us, a whole period after the CODE park
-tran 20n 270u 0 100n uic
+* Run to 280 us, a whole period after the CODE park
+tran 20n 280u 0 100n uic
 let out = v(OUT)
 let park = v(xdut.park)
 wrdata record.txt out park

@@ -3,10 +3,10 @@ SOAVE-STIM sine at a long step, whole generator
 .include ../../spice/soave_stim.spice
 .include ../../benches/generator.inc
 
-* Release power-down at 2 us. The run sets the step length with --at steps=4,
+* Release power-down at 12 us. The run sets the step length with --at steps=4,
 * which the report reads too.
-.param release=2u
-.include ../../benches/step_guide.inc
+.param release=12u
+.include ../../benches/step_guide_late.inc
 
 .save v(OUT) v(xdut.park)
 
@@ -14,8 +14,8 @@ SOAVE-STIM sine at a long step, whole generator
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Run to 470 us, one period of 512 clocks after park at N = 4
-tran 20n 470u 0 100n uic
+* Run to 480 us, one period of 512 clocks after park at N = 4
+tran 20n 480u 0 100n uic
 let out = v(OUT)
 let park = v(xdut.park)
 wrdata record.txt out park

@@ -3,9 +3,10 @@ SOAVE-STIM sine at reltol 1e-4, whole generator from power-down release and park
 .include ../../spice/soave_stim.spice
 .include ../../benches/generator.inc
 
-* Release power-down at 2 us, while the power-on reset still holds
-.param release=2u
-.include ../../benches/step_guide.inc
+* Release power-down at 12 us, after the power-on reset of the supply ramp
+* has ended at every corner and in every sample
+.param release=12u
+.include ../../benches/step_guide_late.inc
 
 * Tighten the tolerance tenfold against the sign-off's setting. This line
 * comes after the sign-off's own options, so ngspice takes it.
@@ -17,7 +18,7 @@ SOAVE-STIM sine at reltol 1e-4, whole generator from power-down release and park
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 175u 0 100n uic
+tran 20n 185u 0 100n uic
 let out = v(OUT)
 let park = v(xdut.park)
 wrdata record.txt out park

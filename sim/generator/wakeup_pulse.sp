@@ -6,7 +6,7 @@ SOAVE-STIM wake-up after a power-down pulse during tracking, whole generator
 * Release power-down at 12 us, then pulse it for 10 us from 126 us, near
 * p = 120 of the first period, while both CUs hold samples of this run
 .param release=12u pd_pulse_at=126u pd_pulse_length=10u
-.include ../../benches/step_guide_late.inc
+.include ../../benches/step_guide_pulsed.inc
 
 .save v(OUT) v(xdut.park) v(PD)
 

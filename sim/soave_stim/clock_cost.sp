@@ -13,21 +13,21 @@ SOAVE-STIM clock cost, whole generator over 20 stepping clocks
 .include soave_stim.spice
 .include ../../../benches/generator.inc
 
-* Release power-down at 2 us, as the sine bench does
-.param release=2u
-.include ../../../benches/step_guide.inc
+* Release power-down at 12 us, as the sine bench does
+.param release=12u
+.include ../../../benches/step_guide_late.inc
 
 .save v(OUT)
 
-* Count Newton iterations over 20 clocks of stepping, from 70 us
+* Count Newton iterations over 20 clocks of stepping, from 80 us
 .control
 set num_threads=1
-stop when time > 70u
-tran 20n 90u 0 100n uic
+stop when time > 80u
+tran 20n 100u 0 100n uic
 rusage traniter
 print time[length(time)-1]
 delete all
-stop when time > 85.625u
+stop when time > 95.625u
 resume
 rusage traniter
 print time[length(time)-1]
