@@ -15,7 +15,7 @@ C {ipin.sym} -900 -640 0 0 {name=p_pd lab=pd}
 C {ipin.sym} -900 -580 0 0 {name=p_pdb lab=pdb}
 C {iopin.sym} -900 -520 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -900 -460 0 0 {name=p_VSS lab=VSS}
-T {pdb is not used: every switch is opened through pd alone} -900 -1100 0 0 0.25 0.25 {}
+T {Every switch is opened through pd. pdb only moves the CT switch's well} -900 -1100 0 0 0.25 0.25 {}
 T {Sampling branch 1: CU1 tracks OUT while trk1 is high} -400 -900 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -700 0 0 {name=MCLAMP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -730 0 1 {name=l1 lab=trk1}
@@ -360,10 +360,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2560 1600 0 0 {name=MCTP l=0.13u w=1u ng=1 m=1 mo
 C {lab_pin.sym} 2580 1630 0 1 {name=l249 lab=VG}
 C {lab_pin.sym} 2540 1600 0 0 {name=l250 lab=ct_on_b}
 C {lab_pin.sym} 2580 1570 0 1 {name=l251 lab=transfer}
-C {lab_pin.sym} 2580 1600 0 1 {name=l252 lab=VDACL}
+C {lab_pin.sym} 2580 1600 0 1 {name=l252 lab=ct_well}
 T {CT to VG: NMOS and PMOS both 1 um, so their channel charges into VG nearly cancel. With the NMOS at 0.5 um
 the switch put 0.18 fC a period into VG at tt. Gate current of either device is far below the input pair's} 2700 1580 0 0 0.25 0.25 {}
-T {PMOS wells of the switches at VG and VDACL levels sit on VDACL: no junction leakage into the node that dumps into VG, and a lower threshold at 0.48 to 0.63 V} 2400 1350 0 0 0.25 0.25 {}
+T {PMOS wells of the switches at VG and VDACL levels sit on VDACL: no junction leakage into the node that dumps into VG, and a lower threshold at 0.48 to 0.63 V.
+MCTP's well sits on VDACL only while PD is low (ct_well below)} 2400 1350 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 2100 0 0 {name=CT1 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 2070 0 1 {name=l253 lab=transfer}
 C {lab_pin.sym} 2600 2130 0 1 {name=l254 lab=VSS}
@@ -371,3 +372,18 @@ C {sg13g2_pr/cap_cmim.sym} 2800 2100 0 0 {name=CT2 model=cap_cmim w=36.46e-6 l=3
 C {lab_pin.sym} 2800 2070 0 1 {name=l255 lab=transfer}
 C {lab_pin.sym} 2800 2130 0 1 {name=l256 lab=VSS}
 T {CT = 4 pF as two CU units, so alpha = 2 CU CT / ((2 CU + CT) CF) = 0.25 is a unit ratio} 2600 2200 0 0 0.25 0.25 {}
+T {CT switch well: VDACL while running, VDD in power-down} -400 2400 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2500 0 0 {name=MWELLP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 2470 0 1 {name=l257 lab=VDD}
+C {lab_pin.sym} 2380 2500 0 0 {name=l258 lab=pdb}
+C {lab_pin.sym} 2420 2530 0 1 {name=l259 lab=ct_well}
+C {lab_pin.sym} 2420 2500 0 1 {name=l260 lab=VDD}
+T {Lifts the well to VDD in power-down. VDACL falls to 0 V there while the park switch holds VG at OUT, and a well on VDACL
+forward biased MCTP's drain at VG (75 nA from OUT at 0.83 V, ff_hot). L = 1u keeps its off current into VDACL while running below 0.06 nA} 2500 2480 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2700 0 0 {name=MWELLN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 2670 0 1 {name=l261 lab=ct_well}
+C {lab_pin.sym} 2380 2700 0 0 {name=l262 lab=pdb}
+C {lab_pin.sym} 2420 2730 0 1 {name=l263 lab=VDACL}
+C {lab_pin.sym} 2420 2700 0 1 {name=l264 lab=VSS}
+T {Holds the well at VDACL while running, so MCTP's junctions at VG stay unbiased as before. 0.5u: 15 MOhm at ss_cold
+with VDACL at 0.63 V, against a well that carries only junction leakage. Its off current into VDACL in power-down is 0.7 nA at ff_hot} 2500 2680 0 0 0.25 0.25 {}

@@ -121,6 +121,18 @@ The last ff_hot period of the first generator held a ramp of 0.58 mV. The drift 
 
 The power-down output bench read 75.5 nA into OUT at 0.83 V at ff_hot. Nearly all of it leaves through VG into `dc_loop`, whose CT switch PMOS (MCTP) has its well on VDACL. VDACL falls to 0 V in power-down while the park switch ties VG to OUT, so the drain junction at VG is forward biased. A trial with that well on VDD removed the path but raised the drift at ff_hot to 0.98 mV/ms (14.4 pA from the CT switch), so the well stays on VDACL and the row stays open.
 
+## Current into OUT in power-down, mended in part
+
+MCTP's well is now a net of its own. MWELLN (0.5/0.13 um) holds it at VDACL while PD is low, so nothing changes in operation, and MWELLP (0.15/1 um) lifts it to VDD in power-down. The drift bench then read 0.208, 1.118 and 0.939 mV/ms at ff_hot, tt and ss_cold, and sim/dc_loop/period.py read mean shifts of +0.090, -0.086 and -0.120 mV at tt, ss_cold and ff_hot, as before. The power-down output bench with the pulse clock read 1.26 nA at 0.83 V and -0.26 nA at 0.28 V at ff_hot, and 2.11 nA at tt, against 75.5 nA.
+
+In the bench's window from 50 to 60 us the loop's off NMOS switches still charge the CU top plates and CT (1.37 nA), and the integrator gives -0.13 nA, the sum of 1.74 nA of gate current in the PMOS switches that are on in power-down and -2.14 nA from the input pair, whose tail and drains are still settling. An operating point of the same circuit reads 2.47 nA, almost all of it gate current of the integrator's 20 to 40 um switches on OUT. Closing the track, share, CT and rest switches in power-down, with the share switches' wells on the new net, read 3.19 nA in a scratch copy and was dropped. Meeting the row needs a new power-down state of the integrator's output switches, which also sets the wake-up and the drift, so the row stays open.
+
 ## Sine record cut short by the longer wake-up
 
 The first clean-clone run after the wake-up change lost the sine figures at tt and ss_cold, whose records held 126 and 127 clocks of stepping where a period needs 128. The deck still stopped at 156 us, sized for a 32-clock park, while the wake-up now spends 24 settling clocks and a 40-clock park. The sine bench runs to 175 us, and the active supply window moved from 55 to 155 us to 60 to 160 us, after the park has ended at every corner.
+
+## Reset synchronizer passed in one step
+
+A bench clock made as the tanh of a sine, a smooth source with 2 ns edges, took a whole-generator clock from 280 to 161 Newton iterations at typical. The typical wake-up bench then restarted its wake-up at 114 us. The saved nodes of `clock_bias` showed the cause, which also explains the buffered oscillator of the note above. After a PD release the two flops of the reset synchronizer must take the release one stage a CLK rising edge. With 10 ns steps ngspice let both stages switch on the first edge, which left the first stage at 0 behind a second stage at 1. That state holds only while the synchronizer's clock stays stopped, and a later large step flipped the second stage back, so rstb fell and the sequencer restarted. `clock_bias` alone with the pulse clock and 10 ns steps showed the same pass on one edge (rstb at 12.111 us for a release at 12.002 us). With 1 ns steps both clocks set the first stage at the first rising edge (12.50 us) and the second at the next (13.28 us), as designed. The circuit was right and the steps were too coarse, so the generator benches of the earlier CI runs left reset up to a clock early.
+
+The step guide now holds ngspice to 1 ns steps for 40 ns at a release and at each of the next four CLK edges, and every generator bench releases PD at 12 us, after the power-on reset has ended, so that the release falls inside the guide. With that guide the smooth clock woke correctly at all three corners (130 clocks), but the ss_cold sine read -66.7 dBc against -78.9 dBc in the CI run, with samples up to 1.5 mV off the fitted sine. Some of OUT's steps there started about 30 ns before their clock edge, inside the sampling window, and the 12 mean samples read alpha from 0.21 to 0.58. A smooth source gives ngspice no breakpoint at the clock edges, so the benches keep the pulse clock. A whole-generator clock then costs 281 iterations at typical (sim/soave_stim/clock_cost.sp, 20 clocks from 80 us), and the target of 110 stays out of reach after three attempts (listed in signoff/pending).
