@@ -55,6 +55,23 @@ def worst_harmonic(samples):
     return levels[order], order
 
 
+def period_ramp(samples):
+    """Ramp across one period, fitted beside the mean and harmonics 1 to 9.
+
+    A charge that leaks into VG at a steady rate makes the output drift
+    linearly, so one period holds a ramp on top of the periodic waveform.
+    """
+    values = check_period(samples)
+    steps = np.arange(STEPS)
+    columns = [np.ones(STEPS), (steps - (STEPS - 1) / 2) / STEPS]
+    for order in range(1, max(HARMONICS) + 1):
+        columns += [np.cos(2 * np.pi * order * steps / STEPS), np.sin(2 * np.pi * order * steps / STEPS)]
+    solution, _, rank, _ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    if rank < len(columns):
+        raise RecordError("the period does not separate a ramp from its harmonics")
+    return float(solution[1])
+
+
 def settled_mean(before, after, alpha):
     """Extrapolate the mean to where the DC loop leaves it.
 

@@ -40,6 +40,7 @@ def sine(path):
         "hd_max_dbc": worst,
         "hd_worst_order": order,
         "mean_mv": float(np.mean(period)) * 1e3,
+        "ramp_mv": measure.period_ramp(period) * 1e3,
     }
 
 

@@ -152,6 +152,15 @@ def test_last_period_starts_at_the_crest():
     assert np.argmin(period) == measure.STEPS // 2
 
 
+@pytest.mark.parametrize("ramp", [0.58e-3, -0.14e-3])
+def test_period_ramp_read_beside_harmonics(ramp):
+    print(f"measure: a ramp of {ramp * 1e3:.2f} mV across a period with a -60 dBc third harmonic")
+    steps = np.arange(measure.STEPS)
+    values = tone(harmonics={3: -60}) + ramp * (steps - 63.5) / measure.STEPS
+    assert measure.period_ramp(values) == pytest.approx(ramp, rel=1e-6)
+    assert abs(measure.period_ramp(tone(harmonics={3: -60}))) < 1e-12
+
+
 def test_fitted_mean_of_part_of_a_period():
     print("measure: the mean fitted over 32 steps after a dump")
     positions = np.arange(66, 98)
