@@ -10,7 +10,7 @@ CONFIG := signoff/soave_stim.toml
 , := ,
 
 .PHONY: all setup netlists rtl cells array logic test signoff typical weights clean layout weights-extracted \
-	design-runs crossings sine-codes sine-precise code-steps sine-long wakeup-pulse mean-long
+	design-runs crossings sine-codes sine-precise code-steps sine-long drift-check wakeup-pulse mean-long
 
 all: netlists rtl cells array layout
 
@@ -81,11 +81,11 @@ DESIGN := sim/design.toml
 CROSSINGS := ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 design = mkdir -p build/design && signoff sim $(DESIGN) $(1) --out build/design/$(2) 2>&1 | tee build/design/$(2).log
 
-design-runs: crossings sine-codes sine-precise code-steps sine-long wakeup-pulse mean-long
+design-runs: crossings sine-codes sine-precise code-steps sine-long drift-check wakeup-pulse mean-long kitcell-wakeup kitcell-preset vdd-ramp-pd-low
 
 # Block benches at the crossings of the specified ranges
 crossings: all
-	$(call design,bias loop noise --corner $(CROSSINGS),crossings)
+	$(call design,bias loop noise drift powerdown_output --corner $(CROSSINGS),crossings)
 
 # Sine at the lowest and highest CODE, extreme corners
 sine-codes: all
@@ -106,6 +106,11 @@ code-steps: all
 sine-long: all
 	$(call design,sine_long --corner ff_hot --at steps=4,sine_long)
 
+# Drift at the leakiest corner, at a hundredfold tighter tolerance and at N = 2
+drift-check: all
+	$(call design,sine_strict --corner ff_hot,sine_strict)
+	$(call design,sine_long --corner ff_hot --at steps=2,sine_long_2)
+
 # Wake-up after power-down pulsed while the CUs hold samples
 wakeup-pulse: all
 	$(call design,wakeup_pulse --corner tt,wakeup_pulse)
@@ -113,6 +118,19 @@ wakeup-pulse: all
 # Mean over five corrections against the extrapolated mean
 mean-long: all
 	$(call design,mean_long --corner tt,mean_long)
+
+# Kit-cell sequencer behind its header: a whole wake-up, every flop holding
+# a 1 as VDDL rises, and a supply ramp with PD low (DR2)
+.PHONY: kitcell-wakeup kitcell-preset vdd-ramp-pd-low
+kitcell-wakeup: all
+	$(call design,kitcell_wakeup --corner ss_cold$(,)tt,kitcell_wakeup)
+
+kitcell-preset: all
+	$(PYTHON) -m soave_stim.kitcell hold build/rtl/sequencer_cells.spice build/rtl/sequencer_hold.inc
+	$(call design,kitcell_preset --corner ss_cold,kitcell_preset)
+
+vdd-ramp-pd-low: all
+	$(call design,vdd_ramp_pd_low --corner ss_cold$(,)tt,vdd_ramp_pd_low)
 
 # Draw the sine array in Magic, and write the switch netlist that LVS reads
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
