@@ -153,6 +153,15 @@ def mean_long(path):
         fitted = measure.fitted_mean(samples[dump:dump + AFTER_DUMP], positions[dump:dump + AFTER_DUMP])
         figures[f"dump{k + 1}_mean_mv"] = fitted * 1e3
     figures["last_minus_settled_mv"] = figures[f"dump{len(found)}_mean_mv"] - figures["mean_settled_mv"]
+
+    # Extrapolate again from the last three dumps, which the first two do not touch
+    if len(found) < 5:
+        raise measure.RecordError(f"the record holds {len(found)} whole dumps, the long run needs five")
+    last = [figures[f"dump{k}_mean_mv"] * 1e-3 for k in range(len(found) - 2, len(found) + 1)]
+    alpha = measure.loop_gain(*last)
+    figures["alpha_late"] = alpha
+    figures["settled_late_mv"] = measure.settled_mean(last[1], last[2], alpha) * 1e3
+    figures["late_minus_settled_mv"] = figures["settled_late_mv"] - figures["mean_settled_mv"]
     return figures
 
 
