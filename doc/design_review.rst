@@ -24,7 +24,7 @@ Findings of the first review
      - serious
      - A reset synchronizer behind the logic header leaves the flops in arbitrary states when VDDL rises, and a VDD ramp with PD low gives no reset.
      - Reset synchronizer and power-on reset on VDD in ``clock_bias``, and isolation at each receiving cell's logic inputs. The sequencer leaves reset two clocks after PD falls.
-     - Icarus testbench ``make logic`` forces the state unknown in power-down and checks that it clears. The generator benches start from a 1 us supply ramp with PD high. The kit-cell wake-up with storage preset to 1 and the ramp with PD low are not built yet and stand in signoff/pending.
+     - Icarus testbench ``make logic`` forces the state unknown in power-down and checks that it clears. ``make kitcell-preset`` runs the whole generator with the sequencer as kit cells and holds every flop at a stored 1 until VDDL passes half the supply. At ss_cold the held state reached the outputs while VDDL rose, 63 sel lines and drive included, and the reset cleared them within 9 ns of the release. rstb rose 1.64 clocks after PD fell, with index 0, park closed and drive low, and OUT stayed within 0.67 mV of 0.55 V. The run stops with 'timestep too small' at 13.65 us, before clock 3. ``make vdd-ramp-pd-low`` held the sequencer in reset from 0.8 us of the ramp until it stopped at 2.35 us, before the power-on reset ends. Both stand in signoff/pending.
    * - DR3
      - serious
      - Phase margin planned in hold alone. Share raises the feedback factor and park sets it to one with 12 pF more on OUT.
@@ -87,8 +87,8 @@ Cases of the second review
      - ``make logic`` checks that no share comes before tracking and that both CUs track during the wake-up park. ``make wakeup-pulse`` wakes the whole generator after PD pulsed near p = 120. It has not been run on this design yet and stands in signoff/pending.
    * - R2-3
      - No run checked that the kit-cell sequencer wakes behind its header and that OUT then follows the sine.
-     - Not built yet.
-     - Stands in signoff/pending.
+     - ``sim/generator/kitcell_wakeup.sp`` runs the whole generator with the synthesized sequencer behind its header, and the wakeup report reads its record.
+     - ``make kitcell-wakeup`` stops with 'timestep too small' at node VREF at 12.51 us at ss_cold under every solver setting tried, and a whole run is estimated at 4 to 9 hours. Stands in signoff/pending.
    * - R2-4
      - N and CODE were taken from the pins only at the next crest or mean crossing after wake-up.
      - Fixed. The sequencer loads N and CODE on the first clock after reset, before the wake-up park is counted.
@@ -167,7 +167,7 @@ The landed generator's netlists and waveforms were read at the typical and both 
      - serious
      - No run showed that OUT is high impedance in power-down.
      - The integrator's output switches isolate OUT, and their NMOS gates are low in power-down.
-     - Row powerdown_output in bench ``powerdown_output``: 75.5 nA at ff_hot in the CI run of 23 December at 16:29 against 1 nA, through MCTP's forward-biased well junction in ``dc_loop``. Listed in signoff/pending.
+     - Row powerdown_output in bench ``powerdown_output``: 75.5 nA at ff_hot in the CI run of 23 December at 16:29 against 1 nA, through MCTP's forward-biased well junction in ``dc_loop``. That well now moves to VDD in power-down, and a copy of the bench with the pulse clock read 1.26 nA at ff_hot, 2.47 nA at the operating point, nearly all of it gate current of the integrator's output switches. Listed in signoff/pending with its three attempts.
    * - R3-3
      - serious
      - The 12 settled means lay 0.57 mV high on average, and the bench assumed alpha = 0.25.
