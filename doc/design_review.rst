@@ -19,7 +19,7 @@ Findings of the first review
      - critical
      - Plates that tracked OUT moved to VDACL at share add alpha (mean - VG) each period, so the mean runs away by 1 + alpha a period.
      - At share the plates that tracked OUT go to the CT top plate and the others stay on VDACL. The mean settles to VG, the park level.
-     - ``make code-steps`` includes the step from CODE 8 to CODE 7 at tt and prints each period's mean after it. It has not been run on this design yet (pending design_runs). The mean bench measures alpha with its sign in every sample: 0.212 to 0.236 in the CI run of 23 December at 16:29.
+     - ``make code-steps`` steps from CODE 8 to CODE 7 at tt: the period after the CODE park read 550.08 mV, so the mean lands on VG and does not run away (design runs below). The mean bench measures alpha with its sign in every sample: 0.212 to 0.236 in the CI run of 23 December at 16:29.
    * - DR2
      - serious
      - A reset synchronizer behind the logic header leaves the flops in arbitrary states when VDDL rises, and a VDD ramp with PD low gives no reset.
@@ -44,7 +44,7 @@ Findings of the first review
      - serious
      - A CODE step moves VDACQ and VG at once and throws OUT by 2.6 times the step.
      - The sequencer applies a new CODE at p = 32 or 96 under an 8-clock park.
-     - ``make logic`` checks the park and its position. ``make code-steps`` runs the steps 7 to 8 and 0 to 15 at tt and ss_cold and prints the mean step, each period's mean and OUT's distance from the new mean during the park. It has not been run on this design yet (pending design_runs).
+     - ``make logic`` checks the park and its position. ``make code-steps`` runs the steps 7 to 8 and 0 to 15 at tt and ss_cold: the mean stepped by 10.30 and 10.63 mV for one code and by 153.85 and 159.34 mV for fifteen, and OUT stayed within 27.8 mV of the new mean through the park for one code (design runs below).
    * - DR7
      - serious
      - Sizing by area alone leaves perimeter errors, and straps over VG add coupling, giving HD3 near -49 dBc.
@@ -59,7 +59,7 @@ Findings of the first review
      - moderate
      - An off park switch leaks across CF, which matters at large N.
      - Park as a T-switch with its middle node on VDACQ.
-     - ``make sine-long`` runs the sine at N = 4 at ff_hot. It has not been run on this design yet (pending design_runs). Bench ``drift`` holds the operating-point drift at ff_hot (row drift_hot).
+     - ``make sine-long`` runs the sine at N = 4 at ff_hot: 200.12 mV and -70.1 dBc, with a ramp of -0.024 mV across its 400 us period (design runs below). Bench ``drift`` holds the operating-point drift at ff_hot (row drift_hot).
    * - DR10
      - moderate
      - A quasi-floating-gate class-AB stage keeps its power-down charge for too long.
@@ -80,11 +80,11 @@ Cases of the second review
    * - R2-1
      - The mean bench ended after one loop correction, which hides most of the error that the loop injects.
      - Fixed. The mean bench takes the mean of the first period and the mean fitted over 32 steps after the first dump, and extrapolates to the settled mean with alpha = 0.25.
-     - Bench ``mean`` now prints the mean before the first correction and after the first two, alpha and the settled mean (row mean_offset). ``make mean-long`` runs through five corrections and compares the last with the extrapolated mean. It has not been run on this design yet (pending design_runs).
+     - Bench ``mean`` now prints the mean before the first correction and after the first two, alpha and the settled mean (row mean_offset). ``make mean-long`` runs through five corrections: extrapolated from the last three, the settled mean lies 0.22 mV below the figure from the first two (design runs below).
    * - R2-2
      - The first share and dump after wake-up used samples left from before power-down.
      - Fixed. The sequencer shares only crest and trough samples that both CUs took since reset or since the last CODE change. Both CUs also track OUT at the mean during every park.
-     - ``make logic`` checks that no share comes before tracking and that both CUs track during the wake-up park. ``make wakeup-pulse`` wakes the whole generator after PD pulsed near p = 120. It has not been run on this design yet and stands in signoff/pending.
+     - ``make logic`` checks that no share comes before tracking and that both CUs track during the wake-up park. ``make wakeup-pulse`` wakes the whole generator after PD pulsed near p = 120: 130 clocks, 2.18 mV of excursion and a mean of 550.42 mV (design runs below).
    * - R2-3
      - No run checked that the kit-cell sequencer wakes behind its header and that OUT then follows the sine.
      - ``sim/generator/kitcell_wakeup.sp`` runs the whole generator with the synthesized sequencer behind its header, and the wakeup report reads its record.
@@ -177,7 +177,7 @@ The landed generator's netlists and waveforms were read at the typical and both 
      - serious
      - The last ff_hot period held a 0.58 mV ramp, the input pair's gate current integrated on CF.
      - Input pair 128/2 um with a 9 uA tail, park switch's VG half 8 um.
-     - Row drift_hot in bench ``drift``: 0.207 mV/ms at ff_hot in the CI run of 23 December at 16:29, from 5.86. The figure leans on opposite leakage of the off switches. The reltol 1e-5 and N = 2 runs were not made, since the operating point shows the current directly.
+     - Row drift_hot in bench ``drift``: 0.207 mV/ms at ff_hot in the CI run of 23 December at 16:29, from 5.86. The figure leans on opposite leakage of the off switches. ``make drift-check`` ran the ff_hot sine at reltol 1e-5 (200.20 mV, -75.1 dBc, ramp -0.002 mV a period) and at N = 2 (200.16 mV, -71.6 dBc, ramp +0.002 mV), and ``make sine-long`` at N = 4 read a ramp of -0.024 mV. The ramp no longer grows with N and stays far below the 0.55 mV that reltol 1e-3 allows at OUT. At the crossing ff_hot_low the drift bench reads 2.65 mV/ms, which stands in signoff/pending.
    * - R3-5
      - serious
      - Phase margin was shown with OUT at 0.55 V only, and the class-AB clamp loops were not shown stable.
@@ -188,3 +188,44 @@ The landed generator's netlists and waveforms were read at the typical and both 
      - Five sheets had no wire, three were written by Python, and ``array_switch`` had no text.
      - The three writers are gone and the sheets are the sources. ``array_switch`` has a title and a reason beside each device. The integrator is redrawn with wires in signal-flow order, with the same netlist.
      - ``make netlists``.
+
+Design runs
+-----------
+
+These runs are outside CI. Each is a make target that writes build/design/NAME with its log, and each ran once on 23 December between 20:40 and 22:05 from the sources of commit dbf4748, with the sequencer in Icarus and the drawn array extracted. The crossings are the corners of sim/design.toml: ss_hot (ss, 85 C, 1.08 V, passives wcs), ff_hot_low (ff, 85 C, 1.08 V, bcs), ss_cold_bcs (ss, -20 C, 1.08 V, bcs) and ff_hot_wcs (ff, 85 C, 1.32 V, wcs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 66
+
+   * - Target
+     - Corners
+     - Result
+   * - ``make crossings``
+     - the four crossings
+     - Bias start-up 0.18 to 0.25 us and non-overlap 8.1 to 15.2 ns. Phase margin 72.2, 71.1, 57.9 and 83.3 deg, the lowest at ss_cold_bcs in park at the trough. Noise 76.8, 78.0, 63.7 and 77.4 uV. The drift reads 1.05, 2.65, 0.96 and 0.10 mV/ms and the power-down output current 4.68, 3.08, 4.39 and 1.35 nA, each above what its row asks at ff_hot, and both stand in signoff/pending.
+   * - ``make sine-codes``
+     - ss_cold, ff_hot
+     - CODE 0: 199.62 and 200.18 mV, -79.7 and -69.5 dBc, mean 480.26 and 481.09 mV. CODE 15 at ff_hot: 200.22 mV, -72.5 dBc, mean 631.16 mV. CODE 15 at ss_cold stopped with 'timestep too small' at node VREF at 52.5 us, in the wake-up park, and stands in signoff/pending. CODE 7 is the CI sine.
+   * - ``make sine-precise``
+     - tt
+     - reltol 1e-4: 199.89 mV and -91.8 dBc, against 199.89 mV and -93.1 dBc at the CI setting in the CI run of 23 December at 16:29.
+   * - ``make code-steps``
+     - tt, ss_cold
+     - CODE 7 to 8: the mean stepped by 10.30 and 10.63 mV, and OUT stayed within 27.8 and 22.3 mV of the new mean through the CODE park, the 10 mV step and the park release glitch. CODE 0 to 15: 153.85 and 159.34 mV, and the first period after the park lay 4.3 and 9.6 mV above the new level with -59.7 and -52.1 dBc while the DC loop removed the release glitch's charge (fitted on the record after the run). CODE 8 to 7 at tt (DR1): the period after the park read 550.08 mV.
+   * - ``make sine-long``
+     - ff_hot
+     - N = 4 (DR9, the longest step that a run affords, 24 minutes): 200.12 mV, -70.1 dBc, ramp -0.024 mV across the period.
+   * - ``make drift-check``
+     - ff_hot
+     - reltol 1e-5: 200.20 mV, -75.1 dBc, ramp -0.002 mV. N = 2: 200.16 mV, -71.6 dBc, ramp +0.002 mV.
+   * - ``make mean-long``
+     - tt
+     - Five corrections after 80 fC: dump means 542.73, 544.50, 545.85, 546.89 and 547.68 mV. The first two give alpha 0.229 and a settled mean of 550.48 mV, the last three alpha 0.235 and 550.26 mV, 0.22 mV apart. The second pair comes from the report run again on the same record after a change to the report.
+   * - ``make wakeup-pulse``
+     - tt
+     - PD pulsed for 10 us from 126 us, near p = 120 while both CUs held samples: the second wake-up settled in 130 clocks with 2.18 mV of excursion, a release glitch of 24.9 mV, 199.89 mV and a mean of 550.42 mV, as the first. The report first found the first release twice and failed. It was mended and run again on the same record.
+   * - ``make kitcell-wakeup``, ``make kitcell-preset``, ``make vdd-ramp-pd-low``
+     - ss_cold, tt
+     - Run before dbf4748 with the tanh clock that the benches then dropped. Each stopped with 'timestep too small' at node VREF before its figures (rows DR2 and R2-3), and all stand in signoff/pending.
+

@@ -108,10 +108,11 @@ def wakeup(path, releases=1):
     time, vectors = record.read(path, ["out", "park", "pd"])
     level = threshold()
 
-    # Count from the last of the releases that the run holds
-    release = 0.0
+    # Count from the last of the releases that the run holds, searching past each one found
+    release, after = 0.0, 0.0
     for _ in range(releases):
-        release = record.falling_edge(time, vectors["pd"], level, after=release)
+        release = record.falling_edge(time, vectors["pd"], level, after=after)
+        after = release + record.CLOCK_PERIOD
     start = record.falling_edge(time, vectors["park"], level, after=release)
 
     # Sample on the array's clock grid from the first clock after release
