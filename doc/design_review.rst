@@ -19,7 +19,7 @@ Findings of the first review
      - critical
      - Plates that tracked OUT moved to VDACL at share add alpha (mean - VG) each period, so the mean runs away by 1 + alpha a period.
      - At share the plates that tracked OUT go to the CT top plate and the others stay on VDACL. The mean settles to VG, the park level.
-     - ``make code-steps`` steps from CODE 8 to CODE 7 at tt: the period after the CODE park read 550.08 mV, so the mean lands on VG and does not run away (design runs below). The mean bench measures alpha with its sign in every sample: 0.212 to 0.236 in the CI run of 23 December at 16:29.
+     - ``make code-steps`` steps from CODE 8 to CODE 7 at tt: the period after the CODE park read 550.08 mV, so the mean lands on VG and does not run away (design runs below). The mean bench measures alpha with its sign in every sample: 0.213 to 0.230 in the CI run of 23 December at 21:40.
    * - DR2
      - serious
      - A reset synchronizer behind the logic header leaves the flops in arbitrary states when VDDL rises, and a VDD ramp with PD low gives no reset.
@@ -33,7 +33,7 @@ Findings of the first review
    * - DR4
      - serious
      - The first timing estimate put CI near 3 hours.
-     - A 12-transistor array cell, and benches that start from park and stop after the shortest record that each figure needs. The sine bench reads the last 128 steps turned to start at the crest, so it ends one period after park. ngspice runs trapezoidal steps of at most 100 ns at reltol 1e-3 with xtrtol 14, and a step guide holds 10 ns steps through the supply ramp and the power-down release.
+     - A 12-transistor array cell, and benches that start from park and stop after the shortest record that each figure needs. The sine bench reads the last 128 steps turned to start at the crest, so it ends one period after park. ngspice runs trapezoidal steps of at most 100 ns at reltol 1e-3 with xtrtol 14, and a step guide holds 10 ns steps through the supply ramp and 1 ns steps at the power-down release and the next four clock edges.
      - The first whole-generator sine run at typical took about 40 minutes for 173 clocks, near 14 s a clock and 30 minutes a period. A 4 us run of the whole deck took 4341 iterations for 5 clocks, and ``clock_bias`` alone takes 680 iterations a clock, most of them on the edges of its non-overlap delays. With the faster steps, the CI run of 23 December at 08:05 took 15 to 17 minutes for a sine run, 22 to 24 minutes for a mean sample and 25 to 26 minutes for a wake-up run, and the whole CI run took 73 minutes on 8 cores. The README records these times.
    * - DR5
      - serious
@@ -64,7 +64,7 @@ Findings of the first review
      - moderate
      - A quasi-floating-gate class-AB stage keeps its power-down charge for too long.
      - Minimum-current selector, and every floating node reset in power-down and park.
-     - Bench ``wakeup`` at every corner (row wakeup). A long power-down before release is not run yet.
+     - Bench ``wakeup`` at every corner (row wakeup). A long power-down before release is not run yet (signoff/pending, long_powerdown).
 
 Cases of the second review
 --------------------------
@@ -162,27 +162,27 @@ The landed generator's netlists and waveforms were read at the typical and both 
      - serious
      - After PD release OUT fell from 0.55 V to about 30 mV for 2 us, because the parked integrator followed VDACQ up from 0 V.
      - The sequencer holds ``drive`` low for 24 clocks, and the integrator keeps OUT undriven with VG on VDACQ until then. The array rests on VA in power-down and walks to index 32 in park.
-     - Row wakeup_excursion in bench ``wakeup``, which also prints the park release glitch as release_glitch_mv. In the CI run of 23 December at 16:29 the excursion read 1.95, 4.38 and 1.58 mV at tt, ss_cold and ff_hot, and the wake-up took 130 clocks at each corner. The release glitch read 24.9, 20.3 and 29.1 mV. It is not mended, and the integrator's own share of it is 0.2 to 0.6 mV (sim/integrator/park_release.sp).
+     - Row wakeup_excursion in bench ``wakeup``, which also prints the park release glitch as release_glitch_mv. In the CI run of 23 December at 21:40 the excursion read 1.95, 4.37 and 1.58 mV at tt, ss_cold and ff_hot, and the wake-up took 130 clocks at each corner. The release glitch read 24.9, 20.3 and 29.1 mV. It is not mended, and the integrator's own share of it is 0.2 to 0.6 mV (sim/integrator/park_release.sp).
    * - R3-2
      - serious
      - No run showed that OUT is high impedance in power-down.
      - The integrator's output switches isolate OUT, and their NMOS gates are low in power-down.
-     - Row powerdown_output in bench ``powerdown_output``: 75.5 nA at ff_hot in the CI run of 23 December at 16:29 against 1 nA, through MCTP's forward-biased well junction in ``dc_loop``. That well now moves to VDD in power-down, and a copy of the bench with the pulse clock read 1.26 nA at ff_hot, 2.47 nA at the operating point, nearly all of it gate current of the integrator's output switches. Listed in signoff/pending with its three attempts.
+     - Row powerdown_output in bench ``powerdown_output``: 75.5 nA at ff_hot in the CI run of 23 December at 16:29 against 1 nA, through MCTP's forward-biased well junction in ``dc_loop``. That well now moves to VDD in power-down, and the CI run of 23 December at 21:40 read 1.26 nA at ff_hot. The operating point reads 2.47 nA, nearly all of it gate current of the integrator's output switches. Listed in signoff/pending with its three attempts.
    * - R3-3
      - serious
      - The 12 settled means lay 0.57 mV high on average, and the bench assumed alpha = 0.25.
      - The CT switch and the track switches were balanced (doc/design_notes.md). The mean bench pushes 80 fC into VG after park and measures alpha from the next two corrections.
-     - sim/dc_loop/period.py: the loop's own shift of the mean fell from +0.281, +0.059 and +0.388 mV to +0.092, -0.085 and -0.120 mV at tt, ss_cold and ff_hot. In the CI run of 23 December at 16:29 the 12 settled means lay from 549.64 to 551.18 mV (average +0.49 mV, sigma 0.50 mV, worst 1.18 mV against the 1 mV aimed at) with alpha measured from 0.212 to 0.236.
+     - sim/dc_loop/period.py: the loop's own shift of the mean fell from +0.281, +0.059 and +0.388 mV to +0.092, -0.085 and -0.120 mV at tt, ss_cold and ff_hot. In the CI run of 23 December at 21:40 the 12 settled means lay from 549.91 to 551.27 mV (average +0.58 mV, sigma 0.44 mV, worst 1.27 mV against the 1 mV aimed at) with alpha measured from 0.213 to 0.230. ``make mean-long`` confirmed the extrapolation within 0.22 mV.
    * - R3-4
      - serious
      - The last ff_hot period held a 0.58 mV ramp, the input pair's gate current integrated on CF.
      - Input pair 128/2 um with a 9 uA tail, park switch's VG half 8 um.
-     - Row drift_hot in bench ``drift``: 0.207 mV/ms at ff_hot in the CI run of 23 December at 16:29, from 5.86. The figure leans on opposite leakage of the off switches. ``make drift-check`` ran the ff_hot sine at reltol 1e-5 (200.20 mV, -75.1 dBc, ramp -0.002 mV a period) and at N = 2 (200.16 mV, -71.6 dBc, ramp +0.002 mV), and ``make sine-long`` at N = 4 read a ramp of -0.024 mV. The ramp no longer grows with N and stays far below the 0.55 mV that reltol 1e-3 allows at OUT. At the crossing ff_hot_low the drift bench reads 2.65 mV/ms, which stands in signoff/pending.
+     - Row drift_hot in bench ``drift``: 0.208 mV/ms at ff_hot in the CI run of 23 December at 21:40, from 5.86. The figure leans on opposite leakage of the off switches. ``make drift-check`` ran the ff_hot sine at reltol 1e-5 (200.20 mV, -75.1 dBc, ramp -0.002 mV a period) and at N = 2 (200.16 mV, -71.6 dBc, ramp +0.002 mV), and ``make sine-long`` at N = 4 read a ramp of -0.024 mV. The ramp no longer grows with N and stays far below the 0.55 mV that reltol 1e-3 allows at OUT. At the crossing ff_hot_low the drift bench reads 2.65 mV/ms, which stands in signoff/pending.
    * - R3-5
      - serious
      - Phase margin was shown with OUT at 0.55 V only, and the class-AB clamp loops were not shown stable.
      - Bench ``loop`` builds hold, share and park at the trough (0.28 V), the mean and the crest (0.83 V), each with 28 uA in the load, and takes the worst. sim/integrator/clamp.sp steps the load by 4 and 20 uA at both extremes.
-     - Row phase_margin: 74.3, 68.6 and 74.4 deg at tt, ss_cold and ff_hot in the CI run of 23 December at 16:29. The clamp steps settled to 2% in 0.33 to 3.65 us with at most 0.8 mV of overshoot (``python3 sim/integrator/run.py clamp``).
+     - Row phase_margin: 74.3, 68.6 and 74.4 deg at tt, ss_cold and ff_hot in the CI run of 23 December at 21:40. The clamp steps settled to 2% in 0.33 to 3.65 us with at most 0.8 mV of overshoot (``python3 sim/integrator/run.py clamp``).
    * - R3-6
      - moderate
      - Five sheets had no wire, three were written by Python, and ``array_switch`` had no text.
@@ -209,7 +209,7 @@ These runs are outside CI. Each is a make target that writes build/design/NAME w
      - CODE 0: 199.62 and 200.18 mV, -79.7 and -69.5 dBc, mean 480.26 and 481.09 mV. CODE 15 at ff_hot: 200.22 mV, -72.5 dBc, mean 631.16 mV. CODE 15 at ss_cold stopped with 'timestep too small' at node VREF at 52.5 us, in the wake-up park, and stands in signoff/pending. CODE 7 is the CI sine.
    * - ``make sine-precise``
      - tt
-     - reltol 1e-4: 199.89 mV and -91.8 dBc, against 199.89 mV and -93.1 dBc at the CI setting in the CI run of 23 December at 16:29.
+     - reltol 1e-4: 199.89 mV and -91.8 dBc, against 199.89 mV and -92.2 dBc at the CI setting in the CI run of 23 December at 21:40.
    * - ``make code-steps``
      - tt, ss_cold
      - CODE 7 to 8: the mean stepped by 10.30 and 10.63 mV, and OUT stayed within 27.8 and 22.3 mV of the new mean through the CODE park, the 10 mV step and the park release glitch. CODE 0 to 15: 153.85 and 159.34 mV, and the first period after the park lay 4.3 and 9.6 mV above the new level with -59.7 and -52.1 dBc while the DC loop removed the release glitch's charge (fitted on the record after the run). CODE 8 to 7 at tt (DR1): the period after the park read 550.08 mV.

@@ -33,30 +33,32 @@ Every sheet is a source, edited in xschem. `sine_array` is drawn in Magic by one
 
 ## Results
 
-The generator runs every analog block as transistors and the sequencer in Icarus, with the drawn array extracted wherever it appears. The run named "CI" is `.ci/run` on a clean clone of commit e6100cb ("Redraw the integrator in signal-flow order, give the noise deck the drive pin, and list what stays open"), with an empty HOME, started on 23 December at 16:29. Commits after it change documents and a text on the string DAC's sheet, and the netlists they build are the same. The "Source" column says whether a figure comes from the extracted array or the schematic.
+The generator runs every analog block as transistors and the sequencer in Icarus, with the drawn array extracted wherever it appears. The run named "CI" is `.ci/run` on a clean clone of commit b993d98 ("List what the design runs left open and the kit-cell results"), with an empty HOME, started on 23 December at 21:40. It exited 0 after 67 minutes on 8 cores, of which four design runs shared the machine for the first 20 minutes. The "Source" column says whether a figure comes from the extracted array or the schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| harmonics | at most -50 dBc | -93.1 | -78.9 | -74.9 | extracted array in the whole generator | met |
+| harmonics | at most -50 dBc | -92.2 | -78.6 | -75.1 | extracted array in the whole generator | met |
 | array_harmonics | at most -50 dBc | -96.1 | -81.6 | -77.2 | extracted array alone | met |
 | amplitude_typ | 196 to 204 mV, tt | 199.89 | | | extracted array in the whole generator | met |
-| amplitude | 190 to 210 mV | 199.89 | 199.64 | 200.20 | extracted array in the whole generator | met |
-| mean_offset | at most 2 mV, 12 mismatch samples at tt | 0.11 to 1.18 | | | extracted array in the whole generator | met in all 12 samples |
+| amplitude | 190 to 210 mV | 199.89 | 199.63 | 200.20 | extracted array in the whole generator | met |
+| mean_offset | at most 2 mV, 12 mismatch samples at tt | 0.02 to 1.27 | | | extracted array in the whole generator | met in all 12 samples |
 | noise | at most 100 uV | 68.9 | 64.2 | 77.7 | schematic | met |
 | noise_low | at most 50 uV, stretch | | | | schematic | missed, gates nothing |
 | wakeup | at most 256 clocks | 130 | 130 | 130 | extracted array in the whole generator | met |
-| wakeup_excursion | at most 10 mV | 1.95 | 4.38 | 1.58 | extracted array in the whole generator | met |
+| wakeup_excursion | at most 10 mV | 1.95 | 4.37 | 1.58 | extracted array in the whole generator | met |
 | bias_startup | at most 10 us | 0.198 | 0.249 | 0.168 | schematic | met |
 | phase_margin | at least 55 deg, worst of hold, share and park at the trough, mean and crest | 74.3 | 68.6 | 74.4 | schematic | met |
 | supply_active | at most 140 uA, tt | 57.9 | | | extracted array in the whole generator | met |
 | supply_powerdown | at most 2 uA, ff_hot | | | 1.679 | extracted array in the whole generator | met |
-| powerdown_output | at most 1 nA, ff_hot | | | 75.5 | extracted array in the whole generator | missed, listed |
-| drift_hot | at most 0.6 mV/ms, ff_hot | | | 0.207 | extracted array in the whole generator | met |
+| powerdown_output | at most 1 nA, ff_hot | | | 1.26 | extracted array in the whole generator | missed, listed |
+| drift_hot | at most 0.6 mV/ms, ff_hot | | | 0.208 | extracted array in the whole generator | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | Icarus | met |
 | model_amplitude, model_harmonics | | | | | | model not built |
 | flow_setup, flow_hold, flow_violations | | | | | | flow not built |
 
-The array_harmonics row comes from `signoff run signoff/sine_array.toml` in the same CI run, which ended in SIGNOFF PASS with DRC, LVS and the planted layout fault. `make weights-extracted` lists the drawn array's weights at 0.0050 fF common and 0.0264 fF rms, within the 0.4 fF and 0.7 fF of the array's error budget, with a top-plate coupling to VG from 0.454 to 0.549 fF. The wake-up bench also prints the step of OUT in the clock after park opens: 24.9, 20.3 and 29.1 mV at tt, ss_cold and ff_hot, no better than the first generator's 20 mV, and not yet traced. The mean bench measured alpha between 0.212 and 0.236 in the 12 samples, against 0.25 by the capacitor ratio. The 12 settled means lie from 549.64 to 551.18 mV, on average 0.49 mV above 0.55 V with a sigma of 0.50 mV, so 3 sigma reaches about 2.0 mV. The balanced CT and track switches took the loop's own shift of the mean at tt from +0.28 to +0.09 mV in the one-period bench, and the rest of the average lies outside the loop, which has not been traced yet. The aim of a worst sample within 1 mV is not reached.
+The array_harmonics row comes from `signoff run signoff/sine_array.toml` in the same CI run, which ended in SIGNOFF PASS with DRC, LVS and the planted layout fault. `make weights-extracted` lists the drawn array's weights at 0.0050 fF common and 0.0264 fF rms, within the 0.4 fF and 0.7 fF of the array's error budget, with a top-plate coupling to VG from 0.454 to 0.549 fF. The wake-up bench also prints the step of OUT in the clock after park opens: 24.9, 20.3 and 29.1 mV at tt, ss_cold and ff_hot, not yet traced. The mean bench measured alpha between 0.213 and 0.230 in the 12 samples, against 0.25 by the capacitor ratio. The 12 settled means lie from 549.91 to 551.27 mV, on average 0.58 mV above 0.55 V with a sigma of 0.44 mV, so the aim of a worst sample within 1 mV is not reached. The power-down output current of 1.26 nA is what is left after the CT switch's well was moved to VDD in power-down (it read 75.5 nA before), and it is mostly gate current of the integrator's output switches.
+
+The design runs outside CI, with the crossings of the specified ranges, the sine at CODE 0 and 15, CODE steps, N = 2 and 4, a tighter tolerance, a pulsed wake-up, a long mean run and the kit-cell sequencer, are in doc/design_review.rst under "Design runs". What they left open stands in signoff/pending.
 
 ## Getting started
 
@@ -126,7 +128,7 @@ Longer runs are make targets that call `signoff sim` on sim/design.toml, which a
 
 ## Run times
 
-In the CI run above a sine run took about 10 minutes and a mean sample about 19 minutes a corner, each on one core, and the whole run took 55 minutes on 8 cores (354 core-minutes). It ended in SIGNOFF PASS for the drawn array and in SIGNOFF OPEN for the generator, with every failure in signoff/pending. The time is within the 120 minutes that CI allows but over the 35 minutes aimed at, and it stays an open item in signoff/pending. A whole-generator clock cost 282 Newton iterations at typical in a copy of sim/soave_stim/clock_cost.sp run on 23 December at 13:40 (20 clocks of stepping, with the integrator of that time), against 331 before `clock_bias` took one ramp stage per phase in place of its RC delays. The bench's pulse clock alone costs 82 iterations a clock into a resistor, since ngspice grows its step back after each of the pulse's four corners. The mean bench's 12 samples set the run's length, because each runs through two loop corrections to measure alpha.
+In the CI run above a sine run took 16 to 18 minutes and a mean sample 20 to 27 minutes, each on one core, and the whole run took 67 minutes on 8 cores. Four design runs shared the machine for its first 20 minutes, and the clean-clone run of 23 December at 16:29 had taken 55 minutes alone. It ended in SIGNOFF PASS for the drawn array and in SIGNOFF OPEN for the generator, with every failure in signoff/pending. The time is within the 120 minutes that CI allows but over the 35 minutes aimed at, and it stays an open item in signoff/pending. A whole-generator clock costs 281 Newton iterations at typical (sim/soave_stim/clock_cost.sp, 20 clocks of stepping from 80 us), against 331 before `clock_bias` took one ramp stage per phase in place of its RC delays. Smooth bench clocks cost 161 to 177 iterations but give ngspice no breakpoint at the clock edges, and they moved OUT's steps and the DC loop's alpha, so the benches keep the pulse clock (doc/design_notes.md). The mean bench's 12 samples set the run's length, because each runs through two loop corrections to measure alpha, and 12 samples of about 19 minutes need two rounds of 8 cores.
 
 ## Open items
 
