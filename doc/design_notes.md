@@ -136,3 +136,11 @@ The first clean-clone run after the wake-up change lost the sine figures at tt a
 A bench clock made as the tanh of a sine, a smooth source with 2 ns edges, took a whole-generator clock from 280 to 161 Newton iterations at typical. The typical wake-up bench then restarted its wake-up at 114 us. The saved nodes of `clock_bias` showed the cause, which also explains the buffered oscillator of the note above. After a PD release the two flops of the reset synchronizer must take the release one stage a CLK rising edge. With 10 ns steps ngspice let both stages switch on the first edge, which left the first stage at 0 behind a second stage at 1. That state holds only while the synchronizer's clock stays stopped, and a later large step flipped the second stage back, so rstb fell and the sequencer restarted. `clock_bias` alone with the pulse clock and 10 ns steps showed the same pass on one edge (rstb at 12.111 us for a release at 12.002 us). With 1 ns steps both clocks set the first stage at the first rising edge (12.50 us) and the second at the next (13.28 us), as designed. The circuit was right and the steps were too coarse, so the generator benches of the earlier CI runs left reset up to a clock early.
 
 The step guide now holds ngspice to 1 ns steps for 40 ns at a release and at each of the next four CLK edges, and every generator bench releases PD at 12 us, after the power-on reset has ended, so that the release falls inside the guide. With that guide the smooth clock woke correctly at all three corners (130 clocks), but the ss_cold sine read -66.7 dBc against -78.9 dBc in the CI run, with samples up to 1.5 mV off the fitted sine. Some of OUT's steps there started about 30 ns before their clock edge, inside the sampling window, and the 12 mean samples read alpha from 0.21 to 0.58. A smooth source gives ngspice no breakpoint at the clock edges, so the benches keep the pulse clock. A whole-generator clock then costs 281 iterations at typical (sim/soave_stim/clock_cost.sp, 20 clocks from 80 us), and the target of 110 stays out of reach after three attempts (listed in signoff/pending).
+
+## Runs that stall at node VREF
+
+Four design runs stopped with 'timestep too small' at node VREF: the sine at CODE 15 at ss_cold at 52.5 us, inside the wake-up park, and the three kit-cell runs (`make kitcell-wakeup`, `make kitcell-preset`, `make vdd-ramp-pd-low`) at fixed moments after a release or into the supply ramp. The kit-cell runs stopped at the same instants under gear and trapezoidal steps, with KLU and SPARSE, with 100 Newton iterations a point and with a 1 TOhm shunt, so the stall is not a matter of tolerance. VREF enters only the string DAC, through 100 Ohm from its source, so the stall points at the string's top switches near VREF at the low supply, but the cause has not been found. The runs and their partial records are listed in signoff/pending.
+
+## Wake-up report that found the first release twice
+
+The design run `make wakeup-pulse` ended without figures, with the fundamental's phase at -87 deg. The report searched for the second PD release from the moment of the first, found the first again and sampled from it. It now searches from one clock after each release found. Run again on the same record, it read 130 clocks, 2.18 mV of excursion and a mean of 550.42 mV. The sign-off's wakeup bench has one release and reads the same as before.
