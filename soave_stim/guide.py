@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+from .record import CLOCK_PERIOD
+
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
 # Windows of (start, stop, spacing) after the supply ramp and around a
@@ -9,7 +11,6 @@ BENCHES = Path(__file__).resolve().parents[1] / "benches"
 # release keep trapezoidal runs from stalling. Steps of 1 ns at the release
 # and at the next four CLK edges let the reset synchronizer's latches switch
 # one stage an edge, where 10 ns steps let both stages pass in one edge.
-CLOCK_PERIOD = 781.25e-9
 RAMP = (0.0, 3.5e-6, 10e-9)
 
 

@@ -44,28 +44,13 @@ def hold_text(netlist):
     return "\n".join(lines) + "\n"
 
 
-def rising_edges(time, signal, level, after):
-    """Every time after a moment that a signal rises through a level."""
-    above = signal > level
-    found = np.flatnonzero(~above[:-1] & above[1:] & (time[1:] > after))
-    return np.array([time[i] + (time[i + 1] - time[i]) * (level - signal[i]) / (signal[i + 1] - signal[i])
-                     for i in found])
-
-
-def rising_edge(time, signal, level, after=0.0):
-    edges = rising_edges(time, signal, level, after)
-    if not edges.size:
-        raise measure.RecordError(f"the signal never rises through {level:.3g} V after {after * 1e6:.2f} us")
-    return float(edges[0])
-
-
 class Logic:
     """The sequencer's outputs read on the clocks after the end of reset."""
 
     def __init__(self, time, vectors, reset_end):
         self.time, self.vectors = time, vectors
         level = report.threshold()
-        self.edges = rising_edges(time, vectors["phi1"], level, reset_end)
+        self.edges = record.edges(time, vectors["phi1"], level, reset_end, rising=True)
         if self.edges.size < 2:
             raise measure.RecordError("the record holds fewer than two phi1 edges after the end of reset")
 
@@ -145,7 +130,7 @@ def preset(path):
     release = record.falling_edge(time, vectors["pd"], level)
 
     # Read the held state at the last point before VDDL passes the hold level
-    released = rising_edge(time, vectors["vddl"], level, after=release)
+    released = record.rising_edge(time, vectors["vddl"], level, after=release)
     rising = np.flatnonzero((time > release) & (time < released) & (vectors["vddl"] > level / 2))
     if not rising.size:
         raise measure.RecordError("the record holds no point with VDDL between a quarter and half the supply")
@@ -159,7 +144,7 @@ def preset(path):
     }
 
     # Time the end of reset from the release
-    reset_end = rising_edge(time, vectors["rstb"], level, after=release)
+    reset_end = record.rising_edge(time, vectors["rstb"], level, after=release)
     figures["reset_end_clocks"] = (reset_end - release) / record.CLOCK_PERIOD
     figures |= wake_figures(time, vectors, reset_end)
 
@@ -177,7 +162,7 @@ def ramp(path):
         raise measure.RecordError("PD rises above half the supply, so the run is not a ramp with PD low")
 
     # Time the end of the power-on reset
-    reset_end = rising_edge(time, vectors["rstb"], level)
+    reset_end = record.rising_edge(time, vectors["rstb"], level)
     figures = {"reset_end_us": reset_end * 1e6,
                "vddl_at_reset_end": float(np.interp(reset_end, time, vectors["vddl"]))}
     figures |= wake_figures(time, vectors, reset_end)
@@ -205,16 +190,7 @@ def main():
         return
 
     # Print the figures of a run's record
-    if command not in RUNS:
-        sys.exit(f"kitcell: name hold, {' or '.join(RUNS)}")
-    try:
-        path = report.folder() / "record.txt"
-        print(f"kitcell: reading {path}")
-        figures = RUNS[command](path)
-    except measure.RecordError as error:
-        sys.exit(f"kitcell: {command}: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report.print_figures("kitcell", RUNS, command)
 
 
 if __name__ == "__main__":

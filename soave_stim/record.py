@@ -32,14 +32,33 @@ def read(path, columns):
     return table[:, 0], {name: table[:, names.index(name)] for name in columns}
 
 
+def edges(time, signal, level, after=0.0, rising=False):
+    """Every time after a moment that a signal falls, or rises, through a level.
+
+    Each crossing is interpolated between its two samples and kept only if
+    it lies after the moment, so a search from one edge's own time finds
+    the next edge, not the same one again.
+    """
+    above = signal > level
+    found = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
+    moments = time[found] + (time[found + 1] - time[found]) * (level - signal[found]) / (signal[found + 1] - signal[found])
+    return moments[moments > after]
+
+
 def falling_edge(time, signal, level, after=0.0):
     """The first time after a moment that a signal falls through a level."""
-    above = signal > level
-    crossings = np.flatnonzero(above[:-1] & ~above[1:] & (time[1:] > after))
-    if not crossings.size:
+    found = edges(time, signal, level, after)
+    if not found.size:
         raise RecordError(f"the signal never falls through {level:.3g} V after {after * 1e6:.2f} us")
-    i = crossings[0]
-    return time[i] + (time[i + 1] - time[i]) * (signal[i] - level) / (signal[i] - signal[i + 1])
+    return float(found[0])
+
+
+def rising_edge(time, signal, level, after=0.0):
+    """The first time after a moment that a signal rises through a level."""
+    found = edges(time, signal, level, after, rising=True)
+    if not found.size:
+        raise RecordError(f"the signal never rises through {level:.3g} V after {after * 1e6:.2f} us")
+    return float(found[0])
 
 
 def largest_distance(time, signal, level, start, stop):

@@ -108,11 +108,10 @@ def wakeup(path, releases=1):
     time, vectors = record.read(path, ["out", "park", "pd"])
     level = threshold()
 
-    # Count from the last of the releases that the run holds, searching past each one found
-    release, after = 0.0, 0.0
+    # Count from the last of the releases that the run holds
+    release = 0.0
     for _ in range(releases):
-        release = record.falling_edge(time, vectors["pd"], level, after=after)
-        after = release + record.CLOCK_PERIOD
+        release = record.falling_edge(time, vectors["pd"], level, after=release)
     start = record.falling_edge(time, vectors["park"], level, after=release)
 
     # Sample on the array's clock grid from the first clock after release
@@ -209,18 +208,22 @@ BENCHES = {"sine": sine, "mean": mean, "wakeup": wakeup, "wakeup_again": wakeup_
            "mean_long": mean_long}
 
 
-def main():
-    bench = sys.argv[1] if len(sys.argv) > 1 else ""
-    if bench not in BENCHES:
-        sys.exit(f"report: name one of {', '.join(BENCHES)}")
+def print_figures(tool, benches, bench):
+    """Measure the run's record with one of the benches' functions and print its figures."""
+    if bench not in benches:
+        sys.exit(f"{tool}: name one of {', '.join(benches)}")
     path = folder() / "record.txt"
-    print(f"report: reading {path}")
+    print(f"{tool}: reading {path}")
     try:
-        figures = BENCHES[bench](path)
+        figures = benches[bench](path)
     except measure.RecordError as error:
-        sys.exit(f"report: {bench}: {error}")
+        sys.exit(f"{tool}: {bench}: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def main():
+    print_figures("report", BENCHES, sys.argv[1] if len(sys.argv) > 1 else "")
 
 
 if __name__ == "__main__":

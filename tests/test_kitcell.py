@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from soave_stim import kitcell, measure
+from soave_stim import kitcell, measure, record
 
 
 def test_hold_switches_for_every_flop(tmp_path):
@@ -29,10 +29,10 @@ def test_netlist_without_flops_is_rejected(tmp_path):
 
 
 def test_rising_edges_interpolated_after_a_moment():
-    print("kitcell: rising edges of a square wave after 1 us")
+    print("record: rising edges of a square wave after 1 us")
     time = np.linspace(0, 4e-6, 4001)
     signal = np.where((time * 1e6) % 1 < 0.5, 0.0, 1.2)
-    edges = kitcell.rising_edges(time, signal, 0.6, after=1e-6)
+    edges = record.edges(time, signal, 0.6, after=1e-6, rising=True)
     assert edges == pytest.approx([1.5e-6, 2.5e-6, 3.5e-6], abs=2e-9)
     with pytest.raises(measure.RecordError, match="never rises"):
-        kitcell.rising_edge(time, np.zeros_like(time), 0.6)
+        record.rising_edge(time, np.zeros_like(time), 0.6)

@@ -216,3 +216,13 @@ def test_stepping_samples_each_step_of_n_clocks(clocks):
     if clocks > 1:
         wrong, _ = record.stepping(time, level, park, 0.6, 1)
         assert not np.allclose(wrong[:len(expected)], expected[:len(wrong)], atol=1e-3)
+
+
+def test_edge_search_from_an_edge_finds_the_next():
+    print("record: a falling-edge search from the first edge's own time finds the second")
+    time = np.linspace(0, 4e-6, 4001)
+    signal = np.where((time * 1e6) % 2 < 1, 1.2, 0.0)
+    first = record.falling_edge(time, signal, 0.6)
+    second = record.falling_edge(time, signal, 0.6, after=first)
+    assert first == pytest.approx(1e-6, abs=2e-9)
+    assert second == pytest.approx(3e-6, abs=2e-9)

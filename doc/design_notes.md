@@ -143,4 +143,4 @@ Four design runs stopped with 'timestep too small' at node VREF: the sine at COD
 
 ## Wake-up report that found the first release twice
 
-The design run `make wakeup-pulse` ended without figures, with the fundamental's phase at -87 deg. The report searched for the second PD release from the moment of the first, found the first again and sampled from it. It now searches from one clock after each release found. Run again on the same record, it read 130 clocks, 2.18 mV of excursion and a mean of 550.42 mV. The sign-off's wakeup bench has one release and reads the same as before.
+The design run `make wakeup-pulse` ended without figures, with the fundamental's phase at -87 deg. The report searched for the second PD release from the moment of the first, and the edge search kept any crossing whose later sample lay past that moment, so it found the first again and sampled from it. The edge search now keeps only crossings whose interpolated time lies past the moment. Run again on the same record, it read 130 clocks, 2.18 mV of excursion and a mean of 550.42 mV. The sign-off's wakeup bench has one release and reads the same as before.
