@@ -10,7 +10,8 @@ CONFIG := signoff/soave_stim.toml
 , := ,
 
 .PHONY: all setup netlists rtl cells array logic test signoff typical weights clean layout weights-extracted \
-	design-runs crossings sine-codes sine-precise code-steps sine-long drift-check wakeup-pulse mean-long
+	design-runs crossings sine-codes sine-precise code-steps sine-long drift-check wakeup-pulse mean-long \
+	kitcell-wakeup kitcell-preset vdd-ramp-pd-low
 
 all: netlists rtl cells array layout
 
@@ -121,7 +122,6 @@ mean-long: all
 
 # Kit-cell sequencer behind its header: a whole wake-up, every flop holding
 # a 1 as VDDL rises, and a supply ramp with PD low (DR2)
-.PHONY: kitcell-wakeup kitcell-preset vdd-ramp-pd-low
 kitcell-wakeup: all
 	$(call design,kitcell_wakeup --corner ss_cold$(,)tt,kitcell_wakeup)
 

@@ -33,7 +33,7 @@ Every sheet is a source, edited in xschem. `sine_array` is drawn in Magic by one
 
 ## Results
 
-The generator runs every analog block as transistors and the sequencer in Icarus, with the drawn array extracted wherever it appears. The run named "CI" is `.ci/run` on a clean clone of commit b993d98 ("List what the design runs left open and the kit-cell results"), with an empty HOME, started on 23 December at 21:40. It exited 0 after 67 minutes on 8 cores, of which four design runs shared the machine for the first 20 minutes. Commits after it change documents, the texts of the open items and the wake-up report's search for a second release, which only a design run uses. The "Source" column says whether a figure comes from the extracted array or the schematic.
+The generator runs every analog block as transistors and the sequencer in Icarus, with the drawn array extracted wherever it appears. The run named "CI" is `.ci/run` on a clean clone of commit b993d98 ("List what the design runs left open and the kit-cell results"), with an empty HOME, started on 23 December at 21:40. It exited 0 after 67 minutes on 8 cores, of which four design runs shared the machine for the first 20 minutes. Commits after it change documents, the texts of the open items, and the measurement code's edge search and figure printing, whose reports read the same figures on this run's records and on the design runs' records. The "Source" column says whether a figure comes from the extracted array or the schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
