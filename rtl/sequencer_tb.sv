@@ -1,4 +1,4 @@
-// Sequencer self-checking testbench
+// Sequencer and model self-checking testbench
 
 `timescale 1ns / 1ps
 
@@ -16,6 +16,15 @@ module sequencer_tb;
     int clocks = 0;
 
     sequencer dut (.*);
+
+    // Generator model with its own sequencer, powered down until its phases
+    logic        clk = 0, pd = 1;
+    logic [13:0] model_n = 14'd1;
+    logic [3:0]  model_code = 4'd7;
+    real         out;
+    logic        driven;
+
+    soave_stim_model model (.clk(clk), .pd(pd), .n(model_n), .code(model_code), .out(out), .driven(driven));
 
     // Two-phase clock at 1.28 MHz
     task automatic clock_once();
@@ -119,6 +128,8 @@ module sequencer_tb;
                 check(share == (p == 65 && tracked == 1), $sformatf("share is %0b at p = %0d", share, p));
                 check(trk1 == ((p >= 96 && tracked == 1) || (p == 0 && c < steps - 1)),
                       $sformatf("trk1 is %0b at p = %0d, clock %0d of the step", trk1, p, c));
+                check(trk2 == (tracked == 1 && (p >= 96 || p < 64 || (p == 64 && c < steps - 1))),
+                      $sformatf("trk2 is %0b at p = %0d, clock %0d of the step", trk2, p, c));
                 if (p == 65 && share) shares++;
                 clock_once();
             end
@@ -147,6 +158,185 @@ module sequencer_tb;
         check(parked == 8, $sformatf("CODE park lasted %0d clocks, not 8", parked));
     endtask
 
+    // Model stepping state
+    localparam real TOLERANCE = 10e-6;
+    int  model_position = 32;
+    int  model_length = 1;
+    bit  model_tracked = 0;
+    int  model_shares = 0;
+    bit  model_dump_due = 0;
+    real model_shift = 0.0;
+    real amplitude;
+
+    // One 1.28 MHz clock of the model, ending 200 ns into phi2, after the
+    // DC-loop switches of that clock have moved
+    task automatic model_clock();
+        #190.625 clk = 1;
+        #390.625 clk = 0;
+        #200 clocks++;
+    endtask
+
+    function automatic real park_level(input int code_value);
+        return model.dac_base + model.dac_step * code_value + model.offset;
+    endfunction
+
+    function automatic bit near(input real value, input real expected);
+        return value == value && value - expected <= TOLERANCE && expected - value <= TOLERANCE;
+    endfunction
+
+    task automatic count_model_unknown(input string when);
+        if ((^{model.sel, model.park, model.drive, model.trk1, model.trk2, model.share, model.code_latched, driven}) === 1'bx
+            || out != out) begin
+            unknown++;
+            $display("UNKNOWN model output %s at clock %0d: sel %h park %b drive %b trk %b%b share %b code %b driven %b out %f",
+                     when, clocks, model.sel, model.park, model.drive, model.trk1, model.trk2, model.share,
+                     model.code_latched, driven, out);
+        end
+    endtask
+
+    // Amplitude C0 (VB - VA) / (CF + Ctotal / gain), with C0 half the array
+    function automatic real model_amplitude();
+        real array = 0.0;
+        for (int i = 1; i <= 64; i++) array += model.weight[i];
+        return array / 2.0 * (model.v_high - model.v_low)
+               / (model.feedback_capacitance + (array + model.feedback_capacitance + model.vg_capacitance) / model.gain);
+    endfunction
+
+    // Check the power-down state, OUT undriven and the sequencer in reset
+    task automatic check_powered_down(input string when);
+        check(driven === 1'b0, $sformatf("OUT driven %s", when));
+        check(ones(model.sel) == 0 && model.park === 1'b1, $sformatf("sequencer not in reset %s", when));
+        check(!model.trk1 && !model.trk2 && !model.share, $sformatf("DC-loop switch closed %s", when));
+        check(out == out, $sformatf("OUT is not a number %s", when));
+    endtask
+
+    // Release power-down and follow the wake-up to the end of its park
+    task automatic model_wake(input int n_value, input int code_value);
+        int undriven = 0;
+        int parked = 0;
+        real level = park_level(code_value);
+        model_n = 14'(n_value);
+        model_code = 4'(code_value);
+        pd = 0;
+
+        // Hold OUT undriven through the synchronizer, the loading clock and the settling
+        while (driven !== 1'b1 && undriven < 100) begin
+            model_clock();
+            undriven++;
+            if (undriven == 1) check(model.rstb === 1'b0, "reset left at the first rising edge after PD fell");
+            if (undriven == 2) check(model.rstb === 1'b1, "reset not left at the second rising edge after PD fell");
+            if (undriven >= 2) count_model_unknown("after reset");
+            check(ones(model.sel) == 0, "the array moved while OUT is undriven");
+        end
+        check(undriven == 26, $sformatf("OUT first driven in clock %0d after PD fell, not 26", undriven));
+
+        // Park OUT at VP while the array walks to index 32
+        while (model.park === 1'b1 && parked < 100) begin
+            check(driven === 1'b1, "OUT undriven during the wake-up park");
+            check(near(out, level), $sformatf("OUT %.6f V in the wake-up park, not VP %.6f V", out, level));
+            check(ones(model.sel) == ((parked < 32) ? parked : 32), $sformatf("index %0d in clock %0d of the wake-up park", ones(model.sel), parked));
+            check(model.trk1 && model.trk2 && !model.share, "the CUs do not track OUT during the wake-up park");
+            model_clock();
+            parked++;
+        end
+        count_model_unknown("after the wake-up park");
+        check(parked == 40, $sformatf("wake-up park lasted %0d clocks, not 40", parked));
+        check(model.code_latched == 4'(code_value), "CODE was not taken from the pins at wake-up");
+
+        model_position = 32;
+        model_length = (n_value == 0) ? 1 : n_value;
+        model_tracked = 0;
+        model_dump_due = 0;
+        model_shift = 0.0;
+    endtask
+
+    // Check one clock of a step against the plan's timing and the closed form
+    // of OUT. The model's arithmetic is exact, so OUT is held to 10 uV, which
+    // shows a sample taken one step off the crest or trough through the dump.
+    task automatic check_model_step(input int c);
+        int p = model_position;
+        int k = index_of(p);
+        real level = park_level(model.code_latched);
+        real expected;
+
+        // Remove alpha of the mean's shift at the dump, and add the injection
+        if (p == 66 && c == 0 && model_dump_due) begin
+            model_shift = (1.0 - model.alpha) * model_shift + model.loop_injection;
+            model_dump_due = 0;
+        end
+        expected = level + model_shift + amplitude * $cos(3.14159265358979 * k / 64.0);
+
+        check(driven === 1'b1 && model.park === 1'b0, $sformatf("OUT undriven or parked at p = %0d", p));
+        check(thermometer(model.sel) && ones(model.sel) == k, $sformatf("index %0d, expected %0d (p = %0d)", ones(model.sel), k, p));
+        check(near(out, expected), $sformatf("OUT %.6f V at p = %0d, expected %.6f V", out, p, expected));
+
+        // Track from p = 96, hold CU1 at the end of the crest and CU2 at the end of the trough
+        check(model.trk1 === (model_tracked && (p >= 96 || (p == 0 && c < model_length - 1))),
+              $sformatf("trk1 is %b at p = %0d, clock %0d of the step", model.trk1, p, c));
+        check(model.trk2 === (model_tracked && (p >= 96 || p < 64 || (p == 64 && c < model_length - 1))),
+              $sformatf("trk2 is %b at p = %0d, clock %0d of the step", model.trk2, p, c));
+
+        // Share at p = 65 the samples of this run, crest VP + A and trough VP - A
+        check(model.share === (model_tracked && p == 65), $sformatf("share is %b at p = %0d", model.share, p));
+        if (p == 65 && c == 0 && model.share) begin
+            model_shares++;
+            model_dump_due = 1;
+            check(near(model.sample_crest, level + model_shift + amplitude),
+                  $sformatf("crest sample %.6f V, expected %.6f V", model.sample_crest, level + model_shift + amplitude));
+            check(near(model.sample_trough, level + model_shift - amplitude),
+                  $sformatf("trough sample %.6f V, expected %.6f V", model.sample_trough, level + model_shift - amplitude));
+        end
+    endtask
+
+    // Step the model, taking a new N at each crest
+    task automatic model_steps(input int steps);
+        for (int step = 0; step < steps; step++) begin
+            if (model_position == 96) model_tracked = 1;
+            for (int c = 0; c < model_length; c++) begin
+                check_model_step(c);
+                model_clock();
+            end
+            model_position = (model_position + 1) % 128;
+            if (model_position == 0) model_length = (model_n == 0) ? 1 : model_n;
+        end
+    endtask
+
+    // Change CODE and follow its park at the next mean crossing
+    task automatic model_code_change(input int code_value, input int crossing);
+        int parked = 0;
+        int old_code = model.code_latched;
+        real old_level = park_level(old_code);
+        real level = park_level(code_value);
+        model_code = 4'(code_value);
+        while (model_position != 32 && model_position != 96) model_steps(1);
+        check(model_position == crossing, $sformatf("CODE change reached p = %0d, not p = %0d", model_position, crossing));
+        while (parked < 8) begin
+            check(model.park === 1'b1 && driven === 1'b1, $sformatf("no driven park in clock %0d after a CODE change", parked));
+            check(ones(model.sel) == 32, $sformatf("CODE park at index %0d, not at the mean", ones(model.sel)));
+            check(model.code_latched == 4'(code_value), "CODE not applied with its park");
+            check(near(out, level), $sformatf("OUT %.6f V in the CODE park, not VP %.6f V", out, level));
+            check(model.trk1 && model.trk2 && !model.share, "the CUs do not track OUT during the CODE park");
+            model_clock();
+            parked++;
+        end
+        check(near(out - old_level, 0.01 * (code_value - old_code)),
+              $sformatf("OUT moved %.6f V from the old mean for CODE %0d to %0d, not 10 mV a code", out - old_level, old_code, code_value));
+        model_tracked = 0;
+        model_dump_due = 0;
+        model_shift = 0.0;
+    endtask
+
+    // Raise PD in mid-period and check the power-down state within the clock
+    task automatic model_power_down();
+        pd = 1;
+        #10 check_powered_down("10 ns after PD rose");
+        count_model_unknown("in power-down");
+        for (int c = 0; c < 3; c++) begin
+            model_clock();
+            check_powered_down("in power-down");
+        end
+    endtask
+
     initial begin
         $display("sequencer_tb: wake-up at N = 1, CODE 7");
         wake(1, 7);
@@ -165,9 +355,60 @@ module sequencer_tb;
         run_periods(1, 1);
         code_change(8);
 
+        $display("sequencer_tb: model in power-down from time zero");
+        for (int c = 0; c < 4; c++) begin
+            model_clock();
+            check_powered_down("before the first release");
+        end
+        count_model_unknown("in power-down");
+        amplitude = model_amplitude();
+        check(amplitude > 0.198 && amplitude < 0.202, $sformatf("nominal amplitude %.6f V, not 200 mV within 1%%", amplitude));
+        check(near(park_level(7), 0.55), $sformatf("nominal VP at CODE 7 is %.6f V, not 0.55 V", park_level(7)));
+
+        $display("sequencer_tb: model wake-up at N = 1, CODE 7");
+        model_wake(1, 7);
+
+        $display("sequencer_tb: model period at N = 1 and the first DC-loop correction");
+        model_steps(128 + 40);
+        check(model_shares == 1, $sformatf("%0d shares in the first period at N = 1, not 1", model_shares));
+
+        // Push 1 mV into OUT at each of three dumps, then let the loop take it out
+        $display("sequencer_tb: model DC loop with 1 mV injected at three dumps");
+        model.loop_injection = 1e-3;
+        model_steps(3 * 128);
+        check(near(model_shift, 1e-3 * (1.0 + 0.75 + 0.5625)), $sformatf("mean shifted %.6f V after three dumps, not 2.3125 mV", model_shift));
+        model.loop_injection = 0.0;
+        model_steps(2 * 128);
+
+        $display("sequencer_tb: model period at N = 2, from the next crest");
+        model_n = 14'd2;
+        model_steps(56 + 128);
+
+        $display("sequencer_tb: model period at N = 3, from the next crest");
+        model_n = 14'd3;
+        model_steps(128 + 128);
+
+        $display("sequencer_tb: model CODE 7 to 8 at the mean crossing p = 96");
+        model_steps(80);
+        model_code_change(8, 96);
+        model_steps(128 + 40);
+
+        $display("sequencer_tb: model CODE 8 to 7 at the mean crossing p = 32");
+        model_code_change(7, 32);
+        model_steps(128 + 20);
+
+        $display("sequencer_tb: model power-down in mid-period");
+        model_power_down();
+
+        $display("sequencer_tb: model wake-up at N = 0, which acts as N = 1");
+        model_shares = 0;
+        model_wake(0, 7);
+        model_steps(128 + 40);
+        check(model_shares == 1, $sformatf("%0d shares in the first period at N = 0, not 1", model_shares));
+
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown);
-        $finish;
+        $finish(0);
     end
 
 endmodule
