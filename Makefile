@@ -9,11 +9,11 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CONFIG := signoff/soave_stim.toml
 , := ,
 
-.PHONY: all setup netlists rtl cells array logic test signoff typical weights clean layout weights-extracted \
-	design-runs crossings sine-codes sine-precise code-steps sine-long drift-check wakeup-pulse mean-long \
-	kitcell-wakeup kitcell-preset vdd-ramp-pd-low
+.PHONY: all setup netlists rtl cells array model logic logic-build test signoff typical weights clean layout weights-extracted \
+	design-runs crossings sine-codes sine-precise code-steps sine-long drift-check wakeup-pulse mean-long model-sweep \
+	kitcell-wakeup kitcell-preset vdd-ramp-pd-low flow plots
 
-all: netlists rtl cells array layout
+all: netlists rtl cells array model layout
 
 # Netlist leaf cells from xschem
 netlists: $(NETLISTS)
@@ -45,26 +45,53 @@ array:
 	$(PYTHON) tools/sine_array.py build/sine_array.spice
 	cmp build/sine_array.spice spice/sine_array.spice
 
-# Run the sequencer's self-checking testbench
-logic: build/rtl/sequencer_tb.vvp
-	vvp -n $<
+# Compile the real-number model with its run for the Python bench, and
+# check the nominal parameters against their generator
+MODEL := rtl/sequencer.sv model/soave_stim_model.sv
 
-build/rtl/sequencer_tb.vvp: rtl/sequencer.sv rtl/sequencer_tb.sv
+model: build/model/soave_stim_run.vvp
+	$(PYTHON) model/nominal_params.py build/model/nominal.params
+	cmp build/model/nominal.params model/nominal.params
+
+build/model/soave_stim_run.vvp: $(MODEL) model/soave_stim_run.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s soave_stim_run -o $@ $^
+
+# Run the self-checking testbench of the sequencer and the model
+logic: logic-build
+	vvp -n build/rtl/sequencer_tb.vvp +model_params=model/nominal.params
+
+logic-build: build/rtl/sequencer_tb.vvp
+
+build/rtl/sequencer_tb.vvp: $(MODEL) rtl/sequencer_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s sequencer_tb -o $@ $^
+
+# Place and route the sequencer with the kit's OpenROAD flow, and time
+# the routed database at the slow and fast corners
+flow:
+	flow/run.sh
 
 # Install the Python packages that the measurement code imports
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
 
 # Measurement tests
-test: setup logic
+test: setup logic model
 	$(PYTHON) -m pytest -v tests
 
 # Whole generator at typical, with its spectrum and waveform plots
 typical: setup all
 	signoff sim $(CONFIG) sine --corner tt --out build/signoff/typical
-	$(PYTHON) -m soave_stim.plots build/signoff/typical doc
+
+# Datasheet plots from a sign-off run of the generator, the design runs and
+# the model's sweep, each named in the plots' titles
+PLOT_RUN ?= build/signoff/soave_stim
+PLOT_RUN_NAME ?= signoff run
+SWEEP_RUN_NAME ?= make model-sweep
+plots: setup
+	$(PYTHON) -m soave_stim.plots --signoff $(PLOT_RUN) --run "$(PLOT_RUN_NAME)" --design build/design \
+		--sweep build/design/model_sweep --sweep-run "$(SWEEP_RUN_NAME)" --out doc
 
 # Whole sign-off
 signoff: all
@@ -82,7 +109,7 @@ DESIGN := sim/design.toml
 CROSSINGS := ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 design = mkdir -p build/design && signoff sim $(DESIGN) $(1) --out build/design/$(2) 2>&1 | tee build/design/$(2).log
 
-design-runs: crossings sine-codes sine-precise code-steps sine-long drift-check wakeup-pulse mean-long kitcell-wakeup kitcell-preset vdd-ramp-pd-low
+design-runs: crossings sine-codes sine-precise code-steps sine-long drift-check wakeup-pulse mean-long model-sweep kitcell-wakeup kitcell-preset vdd-ramp-pd-low
 
 # Block benches at the crossings of the specified ranges
 crossings: all
@@ -119,6 +146,13 @@ wakeup-pulse: all
 # Mean over five corrections against the extrapolated mean
 mean-long: all
 	$(call design,mean_long --corner tt,mean_long)
+
+# Model harmonics against N at each corner, with that corner's block parameters
+MODEL_BLOCKS := build/design/model_blocks/spec/model_blocks
+model-sweep: all
+	$(call design,model_blocks --corner tt$(,)ss_cold$(,)ff_hot -j 3,model_blocks)
+	$(PYTHON) -m soave_stim.sweep build/design/model_sweep $(foreach corner,tt ss_cold ff_hot,$(corner)=$(MODEL_BLOCKS)/$(corner)/model.params) \
+		2>&1 | tee build/design/model_sweep.log
 
 # Kit-cell sequencer behind its header: a whole wake-up, every flop holding
 # a 1 as VDDL rises, and a supply ramp with PD low (DR2)

@@ -253,6 +253,11 @@ let park_margins[1] = pm_park_mid_deg
 let park_margins[2] = pm_park_crest_deg
 let pm_park_deg = vecmin(park_margins)
 let gain_db = open_loop_db
+
+* Write the loop gain at the mean in hold for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt mag_hold_mid phase_hold_mid
 echo "pm_deg = $&pm_deg"
 echo "pm_hold_deg = $&pm_hold_deg"
 echo "pm_share_deg = $&pm_share_deg"

@@ -1,0 +1,101 @@
+"""Model harmonics against the step length N"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNNER = ROOT / "build/model/soave_stim_run.vvp"
+STEPS = (1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1024, 2048, 4096, 8192, 16383)
+
+# End a corner's sweep 30 dB past the limit. The model has no output
+# headroom, so past there its output leaves the supply range.
+LAST_LEVEL = -20
+
+# Clocks before stepping (24 settling, 40 in park, with margin), the steps
+# from the start at p = 32 to the first crest, and three periods
+WAKE_CLOCKS = 70
+FIRST_CREST = 96
+PERIODS = 3
+
+
+def steps_record(path):
+    """Output and index of each line that the runner wrote, one a step."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise measure.RecordError(f"{path}: {error}") from error
+    if table.shape[0] < 2 or table.shape[1] != 5:
+        raise measure.RecordError(f"{path}: expected lines of time, out, driven, park and index")
+    return table[:, 1], table[:, 2], table[:, 3], table[:, 4].astype(int)
+
+
+def last_period(out, driven, park, index):
+    """The 128 steps from the last crest that a whole period follows."""
+    stepping = (driven == 1) & (park == 0)
+    crests = [place for place in np.flatnonzero(stepping & (index == 0)) if place + 128 <= len(out)]
+    if not crests:
+        raise measure.RecordError("no crest with a whole period after it")
+    start = crests[-1]
+    if not stepping[start:start + 128].all():
+        raise measure.RecordError("the last period is not stepped throughout")
+    return out[start:start + 128]
+
+
+def run(parameters, steps, folder):
+    """Run the model at step length N, one record line a step, and return the last period."""
+    record = Path(folder) / f"steps_{steps}.txt"
+    clocks = WAKE_CLOCKS + (FIRST_CREST + PERIODS * 128 + 2) * steps
+    command = ["vvp", "-n", str(RUNNER), f"+model_params={parameters}", f"+model_record={record}",
+               f"+n={steps}", "+code=7", f"+clocks={clocks}", f"+every={steps}"]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode:
+        raise SystemExit(f"sweep: the model failed at N = {steps}:\n{done.stdout}{done.stderr}")
+    return last_period(*steps_record(record))
+
+
+def main():
+    if len(sys.argv) < 3:
+        sys.exit("usage: python3 -m soave_stim.sweep OUTPUT_FOLDER CORNER=PARAMETER_FILE ...")
+    output = Path(sys.argv[1])
+    output.mkdir(parents=True, exist_ok=True)
+    corners = dict(argument.split("=", 1) for argument in sys.argv[2:])
+
+    # Sweep N at each corner's parameters
+    lines = ["corner,steps,amplitude_mv,hd_max_dbc,hd_order,mean_mv"]
+    for corner, parameters in corners.items():
+        folder = output / corner
+        folder.mkdir(exist_ok=True)
+        usable, failed = 0, False
+        for steps in STEPS:
+            try:
+                period = run(parameters, steps, folder)
+                worst, order = measure.worst_harmonic(period)
+            except measure.RecordError as error:
+                print(f"sweep: {corner} N = {steps}: no cosine left ({error}), sweep ended", flush=True)
+                break
+            amplitude = measure.amplitude(period) * 1e3
+            mean = float(np.mean(period)) * 1e3
+            print(f"sweep: {corner} N = {steps}: {amplitude:.2f} mV, HD{order} {worst:.1f} dBc, mean {mean:.2f} mV", flush=True)
+            lines.append(f"{corner},{steps},{amplitude:.4f},{worst:.2f},{order},{mean:.3f}")
+
+            # Keep the longest step below the first that misses -50 dBc
+            failed = failed or worst > -50
+            if not failed:
+                usable = steps
+            if worst > LAST_LEVEL:
+                print(f"sweep: {corner} N = {steps} is {LAST_LEVEL + 50} dB or more past the limit, sweep ended", flush=True)
+                break
+        print(f"usable_n_{corner} = {usable}")
+
+    table = output / "harmonics_n.csv"
+    table.write_text("\n".join(lines) + "\n")
+    print(f"sweep: wrote {table}")
+
+
+if __name__ == "__main__":
+    main()

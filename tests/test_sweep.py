@@ -1,0 +1,57 @@
+"""Tests of the model sweep's period search"""
+
+import numpy as np
+import pytest
+
+from soave_stim import measure, sweep
+
+
+def index_of(position):
+    return position if position <= 64 else 128 - position
+
+
+def write_steps(path, peaks, start=32, wake=5):
+    """A runner record at one line a step: undriven lines, then periods of the given peaks from p = start."""
+    lines = [f"{step * 781.25:.3f} 0.000000000 0 1 0" for step in range(wake)]
+    position = start
+    for peak in peaks:
+        for _ in range(128):
+            out = 0.55 + peak * np.cos(np.pi * index_of(position) / 64)
+            lines.append(f"{len(lines) * 781.25:.3f} {out:.9f} 1 0 {index_of(position)}")
+            position = (position + 1) % 128
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_last_period_is_a_whole_cosine_from_the_crest(tmp_path):
+    print("sweep: a 200 mV cosine over three periods")
+    record = tmp_path / "steps.txt"
+    write_steps(record, [0.2, 0.2, 0.2])
+    period = sweep.last_period(*sweep.steps_record(record))
+    assert len(period) == 128
+    assert period[0] == pytest.approx(0.75, abs=1e-6)
+    assert measure.amplitude(period) == pytest.approx(0.2, rel=1e-4)
+
+
+@pytest.mark.parametrize("peaks, expected", [([0.1, 0.2, 0.3, 0.4], 0.4), ([0.4, 0.3, 0.2, 0.1], 0.1)])
+def test_last_whole_period_is_taken(tmp_path, peaks, expected):
+    print(f"sweep: periods of {peaks} V, the last whole one from a crest")
+    record = tmp_path / "steps.txt"
+    write_steps(record, peaks, start=0)
+    period = sweep.last_period(*sweep.steps_record(record))
+    assert measure.amplitude(period) == pytest.approx(expected, rel=0.02)
+
+
+def test_record_without_a_whole_period_fails(tmp_path):
+    print("sweep: a record shorter than a period after its crest")
+    record = tmp_path / "steps.txt"
+    write_steps(record, [0.2])
+    with pytest.raises(measure.RecordError):
+        sweep.last_period(*sweep.steps_record(record))
+
+
+def test_garbled_record_fails(tmp_path):
+    print("sweep: a record with a missing column and a word")
+    record = tmp_path / "steps.txt"
+    record.write_text("0.000 0.55 1 0\n781.250 high 1 0 1\n")
+    with pytest.raises(measure.RecordError):
+        sweep.steps_record(record)

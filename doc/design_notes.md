@@ -144,3 +144,11 @@ Four design runs stopped with 'timestep too small' at node VREF: the sine at COD
 ## Wake-up report that found the first release twice
 
 The design run `make wakeup-pulse` ended without figures, with the fundamental's phase at -87 deg. The report searched for the second PD release from the moment of the first, and the edge search kept any crossing whose later sample lay past that moment, so it found the first again and sampled from it. The edge search now keeps only crossings whose interpolated time lies past the moment. Run again on the same record, it read 130 clocks, 2.18 mV of excursion and a mean of 550.42 mV. The sign-off's wakeup bench has one release and reads the same as before.
+
+## Reset release timed against the wrong phi2 edge
+
+The first routed sequencer read a setup slack of -386.87 ns at the slow corner, all of it on the reset's recovery checks at the phi2 registers. The synchronizer in `clock_bias` releases rstb just after CLK rises, a few nanoseconds before phi1 rises, so the SDC gives rstb an input delay against phi1 of nearly a whole period. The timer then paired the release with the phi2 edge half a period after the launching phi1 edge, which comes before the release, where the circuit's next phi2 edge comes half a period after it. A multicycle of 2 for setup from rstb to phi2 moves the recovery check to that edge and leaves the removal check at the earlier one. The flow bench (`make flow`) of 24 December at 00:13 then read 2.508 ns of setup slack at the slow corner, on the reset's recovery at the phi1 registers, 0.099 ns of hold slack at the fast corner and no violations.
+
+## Step length limited by the drift in hold
+
+`make model-sweep` runs the model from N = 1 up at each corner, with the drift that the drift bench reads in hold as the model's drift. The loop removes a quarter of the mean's error once a period, so a leakage current into VG leaves a sawtooth of one period on OUT whose second harmonic grows 6 dB for each doubling of N. The model kept harmonics within -50 dBc up to N = 32 at tt and ss_cold (1.12 and 0.85 mV/ms) and N = 128 at ff_hot (0.23 mV/ms). The same model at N = 1 and tt reads HD2 of -81.1 dBc where the transistor sine reads -92.2 dBc, so the leakage in operation is at least 11 dB below the hold-state figure. The drift at tt and ss_cold comes from the input pair's gate current, which the off switches balance only at ff_hot (see "Drift within a period"). The usable range of N stays an open item until a bench measures the drift in operation.
