@@ -20,6 +20,12 @@ SCALARS = ("vg_capacitance", "feedback_capacitance", "gain", "v_low", "v_high", 
            "loop_injection", "drift", "dac_base", "dac_step")
 NAMES = tuple(f"weight_{i}" for i in range(1, CELLS + 1)) + SCALARS
 
+# Hold VG to OUT through these for the dump runs. The leakage into VG sets
+# OUT's error against VG to a few mV a GOhm, and the two errors must differ
+# by at least the spread below to part alpha from the injection.
+DUMP_RESISTANCES = (1e9, 3e9)
+DUMP_ERROR_SPREAD = 2e-3
+
 # Read capacitances and gain at these frequencies
 CAPACITANCE_HZ = 100e3
 GAIN_HZ = 1.0
@@ -201,8 +207,13 @@ op
 """
 
 
-def core(setting, park, out_line):
-    """The analog core at index 32 and CODE 7 with the clock stopped, park as given."""
+STROBES_OPEN = """Vtrk1 trk1 0 0
+Vtrk2 trk2 0 0
+Vshare share 0 0"""
+
+
+def core(setting, park, out_line, strobes=STROBES_OPEN):
+    """The analog core at index 32 and CODE 7 with the clock stopped, park and DC-loop strobes as given."""
     return f"""{includes(setting)}
 .include "soave_stim.spice"
 
@@ -221,9 +232,7 @@ Vpd PD 0 0
 {HOLD_LEVELS}
 Vpark park 0 {'{vdd}' if park else 0}
 Vdrive drive 0 {{vdd}}
-Vtrk1 trk1 0 0
-Vtrk2 trk2 0 0
-Vshare share 0 0
+{strobes}
 Vcode0 codeq0 0 {{vdd}}
 Vcode1 codeq1 0 {{vdd}}
 Vcode2 codeq2 0 {{vdd}}
@@ -279,6 +288,42 @@ set num_threads=1
 ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}
 let vg_total = -imag(i(vvg)) / (2 * pi * {CAPACITANCE_HZ:g})
 print vg_total
+.endc
+.end
+"""
+
+
+def dump_deck(setting, resistance):
+    """One sample, share and dump of the DC loop in the held core.
+
+    The resistance from VG to OUT gives the operating point, and the leakage
+    into VG through it sets OUT's error against VG, which the dump corrects.
+    """
+    strobes = """* Track OUT with both CUs, hold CU1 and then CU2, share, and dump as
+* share falls, with the sequencer's order and the edges of its bridges
+Vtrk1 trk1 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+Vtrk2 trk2 0 pwl(0 {vdd} 2.4u {vdd} 2.401u 0)
+Vshare share 0 pwl(0 0 3u 0 3.001u {vdd} 3.39u {vdd} 3.391u 0)"""
+    load = f"""* Electrode load, and a DC path from VG for the operating point only.
+* Its time constant with CF, 8 ms or more, leaves the 4.5 us run alone.
+Cload OUT 0 100p
+Rload OUT load_return 10k
+Vload load_return 0 {{0.55 + 0}}
+Roperating xcore.VG OUT {resistance:g}"""
+    return f"""* SOAVE-STIM DC-loop dump in the held core
+{core(setting, False, load, strobes)}
+
+.control
+set num_threads=1
+tran 2n 4.5u
+meas tran sample_v avg v(OUT) from=1.8u to=1.95u
+meas tran before_v avg v(OUT) from=3.2u to=3.35u
+meas tran after_v avg v(OUT) from=4.2u to=4.45u
+meas tran vg_v avg v(xcore.VG) from=3.2u to=3.35u
+print sample_v
+print before_v
+print after_v
+print vg_v
 .endc
 .end
 """
@@ -470,12 +515,28 @@ def block_parameters(setting, folder):
     parameters["feedback_capacitance"] = feedback
     parameters["gain"] = math.hypot(gain_real, gain_imag)
 
-    # Take alpha from the loop's capacitors. The dump's charge injection is
-    # not simulated, so loop_injection stays 0.
+    # Read the loop's capacitors
     values = spicerun.run("loop", loop_deck(setting), folder)
     transfer, share = need(values, ["transfer_capacitance", "share_capacitance"], "the loop run")
-    parameters["alpha"] = loop_gain(share, transfer, feedback)
-    parameters["loop_injection"] = 0.0
+    figures["alpha_capacitors"] = loop_gain(share, transfer, feedback)
+
+    # Take alpha and the injection from two dumps at two sampled errors.
+    # Each dump moves OUT by -alpha (sample - VG) + injection.
+    dumps = []
+    for resistance in DUMP_RESISTANCES:
+        name = f"dump_{resistance / 1e9:g}g"
+        values = spicerun.run(name, dump_deck(setting, resistance), folder)
+        sample, before, after, vg = need(values, ["sample_v", "before_v", "after_v", "vg_v"], f"the {name} run")
+        dumps.append((sample - vg, after - before))
+        figures[f"{name}_error_mv"] = (sample - vg) * 1e3
+        figures[f"{name}_step_mv"] = (after - before) * 1e3
+    (first_error, first_step), (second_error, second_step) = dumps
+    if abs(first_error - second_error) < DUMP_ERROR_SPREAD:
+        raise BenchError(f"the dump runs sampled errors of {first_error * 1e3:.3g} and {second_error * 1e3:.3g} mV, too close to part alpha from the injection")
+    parameters["alpha"] = -(first_step - second_step) / (first_error - second_error)
+    parameters["loop_injection"] = first_step + parameters["alpha"] * first_error
+    if not 0.1 < parameters["alpha"] < 0.5:
+        raise BenchError(f"the dump runs read alpha as {parameters['alpha']:.4g}")
     figures["ct_pf"] = transfer * 1e12
     figures["cu_pf"] = (share - transfer) / 2 * 1e12
 
@@ -511,8 +572,8 @@ def block_parameters(setting, folder):
         "v_low": "top plates 33 to 64 in the parked core",
         "v_high": "top plates 1 to 32 in the parked core",
         "offset": "VG - VDACQ in the parked core",
-        "alpha": "2 CU + CT in share and CT in hold, read from dc_loop",
-        "loop_injection": "not simulated",
+        "alpha": "two dumps in the held core at two sampled errors",
+        "loop_injection": "two dumps in the held core, the step at zero sampled error",
         "drift": "drift bench's leakage into VG over CF",
         "dac_base": "string DAC at codes 0 to 15, fitted line",
         "dac_step": "string DAC at codes 0 to 15, fitted line",

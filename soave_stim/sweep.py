@@ -17,10 +17,12 @@ STEPS = (1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1024, 2048, 4096, 8192, 16383)
 LAST_LEVEL = -20
 
 # Clocks before stepping (24 settling, 40 in park, with margin), the steps
-# from the start at p = 32 to the first crest, and three periods
+# from the start at p = 32 to the first crest, and 16 periods. The loop
+# removes a quarter of the mean's error a period, so after 16 periods 1 %
+# of the start's error is left and the last period is the steady state.
 WAKE_CLOCKS = 70
 FIRST_CREST = 96
-PERIODS = 3
+PERIODS = 16
 
 
 def steps_record(path):
