@@ -151,4 +151,4 @@ The first routed sequencer read a setup slack of -386.87 ns at the slow corner, 
 
 ## Step length limited by the drift in hold
 
-`make model-sweep` runs the model from N = 1 up at each corner to its 16th period, with the drift that the drift bench reads in hold as the model's drift. The loop removes a quarter of the mean's error once a period, so a leakage current into VG leaves a sawtooth of one period on OUT whose second harmonic grows 6 dB for each doubling of N. The model kept harmonics within -50 dBc up to N = 32 at tt and ss_cold (1.12 and 0.85 mV/ms) and N = 128 at ff_hot (0.23 mV/ms). The same model at N = 1 and tt reads HD2 of -81.0 dBc where the transistor sine reads -92.2 dBc, so the leakage in operation is at least 11 dB below the hold-state figure. The drift at tt and ss_cold comes from the input pair's gate current, which the off switches balance only at ff_hot (see "Drift within a period"). The usable range of N stays an open item until a bench measures the drift in operation.
+`make model-sweep` runs the model from N = 1 up at each corner to its 16th period, with the drift that the drift bench reads in hold as the model's drift. The loop removes a quarter of the mean's error once a period, so a leakage current into VG leaves a sawtooth of one period on OUT whose second harmonic grows 6 dB for each doubling of N. The model kept harmonics within -50 dBc up to N = 32 at tt and ss_cold (1.12 and 0.85 mV/ms) and N = 128 at ff_hot (0.23 mV/ms). The same model at N = 1 and tt reads HD2 of -81.0 dBc where the transistor sine reads -92.4 dBc (CI run of 24 December at 01:58), so the leakage in operation is at least 11 dB below the hold-state figure. The drift at tt and ss_cold comes from the input pair's gate current, which the off switches balance only at ff_hot (see "Drift within a period"). The usable range of N stays an open item until a bench measures the drift in operation.

@@ -1,0 +1,140 @@
+# SOAVE-STIM datasheet
+
+SOAVE-STIM is a sine stimulus generator for electrochemical impedance sensing, a hard macro on IHP SG13G2 built from sg13_lv devices. It drives a sine of 200 mV peak around a DAC level of 0.48 V to 0.63 V into an electrode of 100 pF in parallel with 10 kOhm. From a 1.28 MHz clock the sine runs at fck/(128 N), 10 kHz at N = 1.
+
+The sine is synthesized directly from a capacitor array. Sixty-four MIM capacitors, weighted Ci = C0 (cos(pi (i-1)/64) - cos(pi i/64)), switch one at a time from VA to VB into a charge integrator, so the output is a 128-step staircase of a cosine with a peak of C0 (VB - VA)/CF. Every ratio that sets the amplitude and the shape is a ratio of MIM capacitors. A DC loop samples the output at crest and trough and pulls its mean onto the DAC level once a period.
+
+```
+ VA VB            +---------- CF ----------+
+  |  |            |                        |
+ [sine_array]--VG-+--(-)\                  |
+  64 x Ci, TG     |      integrator >------+---- OUT --> 100 pF || 10 kOhm to 0.55 V
+  ^ sel[64:1]   park  VDACQ-(+)/     |
+  |               |                  +--> [dc_loop] CU1 CU2 CT --> VG
+ [sequencer]      |                          ^ VDACL
+  ^ CLK PD N CODE [string_dac] VREF ---------+--> VDACQ, VDACL
+                 [clock_bias] CLK, PD --> phi1, phi2, bias, reset, logic supply
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+| VREF | input | 0.90 V reference of the DAC strings, at most 6 uA |
+| VA, VB | input | Array references, 0.35 V and 0.75 V |
+| CLK | input | 1.28 MHz, CMOS levels |
+| PD | input | Power-down, active high, asynchronous |
+| N[13:0] | input | Step length in clocks, f = fck/(128 N). N = 0 acts as N = 1 |
+| CODE[3:0] | input | Output mean VDAC = 0.48 V + 10 mV x CODE |
+| OUT | output | Sine output, high impedance in power-down |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.08 V to 1.32 V |
+| Temperature | -20 C to 85 C |
+| Clock | 1.28 MHz, edges of 2 ns or faster |
+| VREF, VA, VB | 0.90 V, 0.35 V and 0.75 V, each from a source of 100 Ohm or less |
+| Load | 100 pF in parallel with 10 kOhm, returned to 0.55 V |
+
+The amplitude scales with VB - VA. The CODE pins move the mean only, since VA and VB set the charge per step.
+
+## Operation
+
+### Generation
+
+The sequencer advances the array index once every N clocks, on a rising CLK edge. Position p counts 0 to 127 through the period, with the crest at p = 0 and the trough at p = 64. Capacitors 1 to k sit on VB and the rest on VA, where k = p up to the trough and 128 - p after it. Each step moves exactly one capacitor, so OUT is a staircase with one step per N clocks.
+
+The DC loop's two sampling capacitors track OUT from p = 96 and hold at the end of the crest and the trough steps. At p = 65 the plates that tracked OUT share their charge with a transfer capacitor, and at p = 66 the transfer capacitor returns to the virtual ground and removes a fraction alpha of the mean's error. Alpha is 0.25 by the capacitor ratio, and the mean bench reads 0.21 to 0.23 in its 12 mismatch samples (CI). The mean then settles on VDACQ plus the OTA's offset.
+
+### Wake-up
+
+When PD falls, a reset synchronizer on VDD holds the sequencer for two clocks. On its first clock the sequencer takes N and CODE from the pins. For the next 24 clocks OUT stays high impedance while the bias and the DAC strings settle. The integrator then parks OUT at VDACQ for 40 clocks, and in the first 32 of them the array walks from index 0 to index 32 one capacitor a clock. Stepping begins at p = 32, so the sine starts at its mean. Both sampling capacitors track OUT through the park, but the loop shares only samples taken after it, so the first correction comes 162 clocks after stepping begins, 228 clocks after PD falls at N = 1. The output is within 1 % of its amplitude and 5 mV of its mean 130 clocks after PD falls at every corner.
+
+### Changes of CODE and N
+
+A new CODE is applied where OUT passes its mean, at the next p = 32 or p = 96, under a park of 8 clocks, so the mean steps by 10 mV a code. A new N takes effect at the next crest. The DC loop discards samples taken across a CODE change.
+
+### Power-down
+
+PD high stops both clock phases, turns off the bias, the OTA, the DAC strings and the sequencer's supply header, opens every array and loop switch and closes the park switch. OUT is then high impedance and the macro draws at most 2 uA. PD acts asynchronously. In the model the sequencer's testbench raises PD in mid-period and finds OUT undriven and the sequencer in reset 10 ns later. A power-on reset in `clock_bias` holds the sequencer in reset while VDD ramps with PD low.
+
+## Results
+
+Each figure comes from the run named in its column. "CI" is `.ci/run` on a clean clone of commit 98e7385 with an empty HOME, started on 24 December at 01:58. The transistor runs have every analog block as transistors from its schematic, the drawn sine array extracted, and the sequencer in Icarus. The model runs use the real-number model with parameters from block simulations at the same corner. The plots are drawn by `make plots` from the records of the CI run of 24 December at 00:33 on commit 65251cf, which ran the same circuits and benches, and from the design runs named in their titles.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|
+| Amplitude | 196 to 204 mV at tt, 190 to 210 mV | 199.89 | 199.63 | 200.20 | extracted array in the generator | CI |
+| Largest of HD2 to HD9 | at most -50 dBc | -92.4 | -78.6 | -75.1 | extracted array in the generator | CI |
+| Largest of HD2 to HD9, array alone | at most -50 dBc | -96.1 | -81.6 | -77.2 | extracted array | CI |
+| Mean offset, 12 mismatch samples | at most 2 mV | 0.02 to 1.27 | | | extracted array in the generator | CI |
+| Output noise, 10 Hz to 100 kHz | at most 100 uVrms | 68.9 | 64.2 | 77.7 | schematic, .noise estimate with sampled kT/C | CI |
+| Wake-up | at most 256 clocks | 130 | 130 | 130 | extracted array in the generator | CI |
+| Wake-up excursion | at most 10 mV | 1.95 | 4.37 | 1.58 | extracted array in the generator | CI |
+| Bias start-up | at most 10 us | 0.198 | 0.249 | 0.168 | schematic | CI |
+| Phase margin, worst of hold, share and park | at least 55 deg | 74.3 | 68.6 | 74.4 | schematic | CI |
+| Supply current, generating | at most 140 uA at tt | 57.9 | | | extracted array in the generator | CI |
+| Supply current, power-down | at most 2 uA at ff_hot | 0.052 | | 1.679 | extracted array in the generator | CI |
+| Current into OUT in power-down | at most 1 nA at ff_hot | | | 1.26 | extracted array in the core | CI |
+| Drift in hold | at most 0.6 mV/ms at ff_hot | | | 0.208 | extracted array in the core | CI |
+| Model amplitude against transistors | within 1 % at tt | 0.179 % | | | model and extracted array | CI |
+| Model harmonics, 200 mismatch seeds | at most -60 dBc, stretch | -73.3 worst | | | model, each seed's extracted array | CI |
+| Sequencer testbench | 0 failures, 0 unknown outputs | 0, 0 | | | Icarus | CI |
+| Routed sequencer | slack 0 ns or more, no violation | 2.508 ns setup, 0.099 ns hold, 0 violations | | | OpenROAD, slow and fast Liberty | CI |
+
+The current into OUT in power-down misses its limit. Of the 1.26 nA, almost all is gate current of the integrator's output switches on OUT. The noise figure adds the DC loop's and the array's sampled kT/C to a `.noise` run of the core in hold, because ngspice has no periodic noise analysis. The routed sequencer's count leaves out KLayout's density and coverage rules, which a block without fill cannot meet and which are judged on the chip after its fill.
+
+In power-down at ff_hot the supply current divides into 1044 nA in the integrator, 498 nA in the array's switch drivers, 74.9 nA in the clock and bias block, 51.4 nA in the DC loop and 11.6 nA in the DAC, with 7.0 nA from VREF (CI).
+
+![Output spectrum at tt](spectrum.png)
+
+![Output from the supply ramp at tt](waveform.png)
+
+![Wake-up at each corner](wakeup.png)
+
+![Loop gain in hold at tt](loop_gain.png)
+
+![Mean of the 12 mismatch samples](mean_samples.png)
+
+## Harmonics against CODE
+
+The transistor runs at the lowest and highest CODE keep every harmonic well inside the limit. At CODE 15 the output reaches 0.83 V at its crest.
+
+| CODE | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| 0 | | -79.7 dBc | -69.5 dBc | `make sine-codes`, 23 December |
+| 7 | -92.4 dBc | -78.6 dBc | -75.1 dBc | CI |
+| 15 | | stopped | -72.5 dBc | `make sine-codes`, 23 December |
+
+The run at CODE 15 and ss_cold stopped with 'timestep too small' in its wake-up park and gave no figure.
+
+![Harmonics against CODE](harmonics_code.png)
+
+## Step length
+
+A leakage current into the virtual ground makes OUT drift between the loop's corrections. In the steady state the loop holds the mean above the DAC level by the drift of one period over alpha, and each period carries a sawtooth whose level rises 6 dB for each doubling of N. The model, with the drift that the drift bench reads in hold at each corner, keeps every harmonic within -50 dBc up to the step lengths below, each read in the 16th period after wake-up (`make model-sweep`, 24 December).
+
+| Corner | Drift in hold, model parameter | Longest N within -50 dBc | Lowest frequency | Model mean at that N |
+|---|---|---|---|---|
+| tt | 1.12 mV/ms | 32 | 313 Hz | 564.8 mV |
+| ss_cold | 0.85 mV/ms | 32 | 313 Hz | 562.2 mV |
+| ff_hot | 0.23 mV/ms | 128 | 78 Hz | 562.4 mV |
+
+These limits are conservative. At N = 1 and tt the model with this drift reads a second harmonic of -81.0 dBc where the transistors read -92.4 dBc, so the leakage in operation is smaller than in the hold bench. No bench measures the drift in operation yet, so you should treat step lengths above these, and the mean offset at N above 1, as unverified.
+
+![Harmonics against N](harmonics_n.png)
+
+![Model harmonics over 200 mismatch seeds](model_mc.png)
+
+## Layout
+
+The array and its 64 switch cells are drawn as one unit, 1518 um wide. Each capacitor is split into two halves mirrored about the array's centre, a row of dummy capacitors surrounds the array, and the top-plate straps run over a VSS shield, never over the virtual ground. `signoff run signoff/sine_array.toml` passes DRC and LVS on it in the CI run.
+
+![Drawn sine array](sine_array_layout.png)
+
+## Open items
+
+The items that are not met or not run yet are listed in signoff/pending, each with its best figure. Those you should know as a user are the current into OUT in power-down (1.26 nA against 1 nA at ff_hot), the step of 20 to 29 mV on OUT in the clock after the wake-up park opens, the usable step length above, and the wake-up after a power-down longer than 12 us, which is not run.
