@@ -215,7 +215,7 @@ Vshare share 0 0"""
 def core(setting, park, out_line, strobes=STROBES_OPEN):
     """The analog core at index 32 and CODE 7 with the clock stopped, park and DC-loop strobes as given."""
     return f"""{includes(setting)}
-.include "soave_stim.spice"
+.include "{ROOT / 'spice/soave_stim.spice'}"
 
 * Supplies and references as in the whole-generator benches
 Vdd VDD 0 {{vdd}}
@@ -337,7 +337,7 @@ def adapt(path, setting):
         if words[:1] == [".include"] and len(words) == 2:
             target = words[1].strip('"')
             if target == "../spice/soave_stim.spice":
-                lines += [includes(setting).rstrip("\n"), '.include "soave_stim.spice"']
+                lines += [includes(setting).rstrip("\n"), f'.include "{ROOT / "spice/soave_stim.spice"}"']
                 found += 1
                 continue
             line = f'.include "{Path(path).parent.resolve() / target}"'
@@ -348,20 +348,10 @@ def adapt(path, setting):
 
 
 def prepare(folder):
-    """The generator's SPICE in the run's folder, with the compiled sequencer linked beside it.
-
-    ngspice lowers the case of sim_args and does not read $ROOT, so the deck
-    names a link in its own folder, as the supply bench does.
-    """
+    """Let the run folder's decks find the compiled sequencer."""
     if not SEQUENCER.exists():
         raise BenchError(f"{SEQUENCER} is missing: run make rtl")
-    link = Path(folder) / "sequencer.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(SEQUENCER)
-    text = (ROOT / "spice/soave_stim.spice").read_text()
-    if "$ROOT/build/rtl/sequencer.vvp" not in text:
-        raise BenchError("spice/soave_stim.spice no longer names $ROOT/build/rtl/sequencer.vvp")
-    (Path(folder) / "soave_stim.spice").write_text(text.replace("$ROOT/build/rtl/sequencer.vvp", "./sequencer.vvp"))
+    spicerun.link_root(folder, ROOT)
 
 
 def weights(values):

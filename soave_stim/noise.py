@@ -1,10 +1,11 @@
 """Output noise estimate"""
 
 import os
-import re
 from pathlib import Path
 
 import numpy as np
+
+from . import spicerun
 
 BOLTZMANN = 1.380649e-23
 
@@ -15,14 +16,6 @@ FEEDBACK_CAP = 8e-12
 ARRAY_CAP = 8e-12
 SAMPLING_RESISTOR = 250e3
 LOOP_GAIN = 0.25
-
-
-def printed(path, name):
-    """One value that the noise deck printed as name = value."""
-    found = re.findall(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", Path(path).read_text())
-    if len(found) != 1:
-        raise SystemExit(f"noise: {path} holds {len(found)} values of {name}, expected one")
-    return float(found[0])
 
 
 def sampled_noise(path, kelvin):
@@ -41,8 +34,8 @@ def main():
     folder = Path(place)
 
     # Read the deck's band noise and temperature
-    band = printed(folder / "run.log", "band_uvrms") * 1e-6
-    kelvin = printed(folder / "run.log", "celsius") + 273.15
+    band = spicerun.printed(folder / "run.log", "band_uvrms") * 1e-6
+    kelvin = spicerun.printed(folder / "run.log", "celsius") + 273.15
     if not band > 0:
         raise SystemExit("noise: the .noise run gave no noise")
     print(f"noise: {kelvin:.1f} K, band noise {band * 1e6:.4g} uV")

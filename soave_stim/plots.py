@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import re
 from pathlib import Path
 
 import matplotlib
@@ -11,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import measure, record
+from . import measure, record, spicerun
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 RELEASE = 12e-6
@@ -24,14 +23,6 @@ def need(path):
     if not path.is_file():
         raise SystemExit(f"plots: {path} is missing")
     return path
-
-
-def printed(path, name):
-    """One value that a bench or its post script printed as name = value."""
-    found = re.findall(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", need(path).read_text())
-    if len(found) != 1:
-        raise SystemExit(f"plots: {path} holds {len(found)} values of {name}, expected one")
-    return float(found[0])
 
 
 def rows(path):
@@ -126,7 +117,7 @@ def mean_samples(spec, output, run):
     folders = sorted((spec / "mean").glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if not folders:
         raise SystemExit(f"plots: no mean samples under {spec / 'mean'}")
-    settled = [printed(folder / "post.log", "mean_settled_mv") - 550 for folder in folders]
+    settled = [spicerun.printed(folder / "post.log", "mean_settled_mv") - 550 for folder in folders]
 
     figure, axis = plt.subplots(figsize=SIZE)
     axis.bar(np.arange(1, len(settled) + 1), settled, width=0.6)

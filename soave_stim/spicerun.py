@@ -31,3 +31,27 @@ def run(name, body, folder):
     if done.returncode or errors:
         sys.exit(f"ngspice failed on {deck.name} (exit {done.returncode}); see {log}")
     return {key.lower(): float(value) for key, value in VALUE.findall(done.stdout)}
+
+
+def link_root(folder, root):
+    """Link the project's root into a run folder as $root.
+
+    spice/soave_stim.spice names the compiled sequencer as
+    $ROOT/build/rtl/sequencer.vvp, which signoff substitutes in the decks
+    that it runs itself. ngspice reads the path literally and in lower case,
+    relative to the run folder, so a command's decks find it through this link.
+    """
+    link = Path(folder) / "$root"
+    link.unlink(missing_ok=True)
+    link.symlink_to(Path(root).resolve())
+
+
+def printed(path, name):
+    """The one value that a run or script printed as name = value in its log."""
+    path = Path(path)
+    if not path.is_file():
+        sys.exit(f"{path} is missing")
+    found = [value for key, value in VALUE.findall(path.read_text()) if key == name]
+    if len(found) != 1:
+        sys.exit(f"{path} holds {len(found)} values of {name}, expected one")
+    return float(found[0])

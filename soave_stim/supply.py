@@ -21,12 +21,8 @@ def main():
     root = Path.cwd()
     print(f"supply: corner {setting['SIGNOFF_CORNER']}")
 
-    # Link the project's root into the run folder as $root. ngspice reads the
-    # sequencer's path in spice/soave_stim.spice literally and in lower case,
-    # where signoff substitutes $ROOT in the decks that it runs itself.
-    link = folder / "$root"
-    link.unlink(missing_ok=True)
-    link.symlink_to(root)
+    # Let the decks find the compiled sequencer
+    spicerun.link_root(folder, root)
 
     # Power-down, sequencer as kit cells
     deck = wrapper(setting, root / "benches/supply_powerdown.sp", [KIT_CELLS])
