@@ -59,7 +59,7 @@ Findings of the first review
      - moderate
      - An off park switch leaks across CF, which matters at large N.
      - Park as a T-switch with its middle node on VDACQ.
-     - ``make sine-long`` runs the sine at N = 4 at ff_hot: 200.12 mV and -70.1 dBc, with a ramp of -0.024 mV across its 400 us period (design runs below). Bench ``drift`` holds the operating-point drift at ff_hot (row drift_hot).
+     - ``make sine-long`` runs the sine at N = 4 at ff_hot: 200.12 mV and -70.1 dBc, with a ramp of -0.024 mV across its 400 us period (design runs below). Bench ``drift`` holds the operating-point drift at ff_hot (row drift_hot). ``make model-sweep`` runs the model with each corner's hold-state drift from N = 1 up: within -50 dBc to N = 32 at tt and ss_cold and N = 128 at ff_hot, the range that the datasheet states, and listed in signoff/pending as usable_n_range.
    * - DR10
      - moderate
      - A quasi-floating-gate class-AB stage keeps its power-down charge for too long.
@@ -188,6 +188,41 @@ The landed generator's netlists and waveforms were read at the typical and both 
      - Five sheets had no wire, three were written by Python, and ``array_switch`` had no text.
      - The three writers are gone and the sheets are the sources. ``array_switch`` has a title and a reason beside each device. The integrator is redrawn with wires in signal-flow order, with the same netlist.
      - ``make netlists``.
+
+Findings on the plan of the model and the last faults
+-----------------------------------------------------
+
+The plan of the next two pieces of work went to one fresh reviewer with the specification alone, together with the third review. These findings concern the CI budget, the model's mismatch run and the planted faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 28 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run, result
+   * - P-1
+     - serious
+     - With the extracted array, the model and four faults, CI needs about 60 minutes even with 10-minute runs, since signoff runs the faults last with the cores shared among them.
+     - Faults aimed at short rows: one CF unit left out at amplitude_typ (tt alone), a dropped VG via at LVS, the trough hold at the logic bench. The cheap simulated clock was not reached (signoff/pending, clock_cost).
+     - Clean-clone CI of 24 December at 01:58: 72 minutes, the faults 13 minutes of it, all caught. Over the 35 minutes aimed at (signoff/pending, ci_time).
+   * - P-2
+     - serious
+     - A 200-seed model run either draws the MIM mismatch twice or costs about 500 core-minutes.
+     - Each sample reads its weights from one AC run of the extracted array under the seeded header, and the model draws no mismatch.
+     - Bench ``model_mc`` in the CI run of 24 December at 01:58: 200 seeds, 2 to 4 s each, worst -73.3 dBc.
+   * - P-3
+     - serious
+     - Proposed faults that change nothing that a row checks.
+     - Faults that change connectivity or a short row's figure.
+     - The same CI run: one CF unit left out read 228.4 mV at tt against 196 to 204 mV, and the trough hold one step early gave 2,220 testbench failures.
+   * - P-4
+     - serious
+     - Reworking the clock edges after tuning the DC loop's charge balance undoes the balance and every recorded run.
+     - The benches keep the pulse clock of the recorded runs, and the bench clock trials that would have moved the edges were dropped (doc/design_notes.md).
+     - Every CI figure of the README comes from the run of 24 December at 01:58, made with the present clocking and DC loop.
 
 Design runs
 -----------
