@@ -6,7 +6,7 @@ SOAVE-STIM sine, whole generator from power-down release and park
 * Release power-down at 12 us, after the power-on reset of the supply ramp
 * has ended at every corner and in every sample
 .param release=12u
-.include step_guide_late.inc
+.include step_guide_sine.inc
 
 .save v(OUT) v(xdut.park)
 

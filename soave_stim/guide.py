@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from .record import CLOCK_PERIOD
+from .record import CLOCK_PERIOD, CONTINUOUS_POINTS
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
@@ -22,10 +22,23 @@ def release(at):
     return tuple(windows)
 
 
+# Uniform steps over the last period of a sine run, for the harmonics of
+# the continuous output. The window covers the last 128 clocks of a run to
+# 185 us, and the last period at N = 2 and N = 4 of a run to 480 us.
+CONTINUOUS_SPACING = CLOCK_PERIOD / CONTINUOUS_POINTS
+
+
+def continuous(start, stop):
+    return ((start, stop, CONTINUOUS_SPACING),)
+
+
 EARLY = (RAMP,)
 LATE = (RAMP, *release(12e-6))
 PULSED = (RAMP, *release(12e-6), *release(136e-6))
-FILES = {"step_guide.inc": EARLY, "step_guide_late.inc": LATE, "step_guide_pulsed.inc": PULSED}
+SINE = (*LATE, *continuous(80e-6, 185e-6))
+LONG = (*LATE, *continuous(70e-6, 480e-6))
+FILES = {"step_guide.inc": EARLY, "step_guide_late.inc": LATE, "step_guide_pulsed.inc": PULSED,
+         "step_guide_sine.inc": SINE, "step_guide_long.inc": LONG}
 
 
 def corners(windows):
@@ -40,7 +53,7 @@ def corners(windows):
 
 def source(windows=EARLY):
     """A source into 1 kOhm with a corner at each guide time, and no other load."""
-    points = [f"{time / 1000:g}n {'1m' if index % 2 else '0'}" for index, time in enumerate(corners(windows))]
+    points = [f"{time / 1000:.12g}n {'1m' if index % 2 else '0'}" for index, time in enumerate(corners(windows))]
     lines = ["Vguide guide 0 pwl(" + " ".join(points[:10])]
     lines += ["+ " + " ".join(points[start:start + 10]) for start in range(10, len(points), 10)]
     lines[-1] += ")"
@@ -53,6 +66,9 @@ def text(windows):
             "* larger steps stalled trapezoidal runs with 'timestep too small', and to\n"
             "* 1 ns steps at a power-down release and the next four clock edges, where\n"
             "* 10 ns steps let the reset synchronizer pass both stages in one edge.\n"
+            + ("* Over a sine's last period they hold the step to a 32nd of a clock,\n"
+               "* so that the continuous output's harmonics need no interpolation\n"
+               "* across a coarse step.\n" if any(spacing == CONTINUOUS_SPACING for _, _, spacing in windows) else "")
             + source(windows))
 
 

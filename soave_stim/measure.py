@@ -55,6 +55,32 @@ def worst_harmonic(samples):
     return levels[order], order
 
 
+def continuous_harmonics(samples, points):
+    """Harmonics 2 to 9 of a continuous period in dBc, and the worst with its order.
+
+    The period holds the given number of uniform samples in each of its 128
+    steps, the first step at the crest. A staircase that settles the same way
+    at every step has no harmonics 2 to 9, so these read the nonlinear part
+    of the settling that the clock-end samples leave out.
+    """
+    values = np.asarray(samples, dtype=float)
+    if points < 1 or values.ndim != 1 or values.size != STEPS * points:
+        raise RecordError(f"a continuous period holds {STEPS} x {points} samples, this one {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise RecordError("the continuous period holds samples that are not numbers")
+    bins = np.fft.rfft(values) * 2 / values.size
+    fundamental = abs(bins[1])
+
+    # Reject a period that starts anywhere but the crest step
+    if bins[1].real <= 0 or abs(np.angle(bins[1])) > np.pi / 8:
+        raise RecordError(f"the continuous fundamental's phase is {np.degrees(np.angle(bins[1])):.0f} deg, "
+                          "not 0 at the crest: the record is sign-flipped or shifted")
+    floor = fundamental * 1e-9
+    levels = {order: 20 * np.log10(max(abs(bins[order]), floor) / fundamental) for order in HARMONICS}
+    order = max(levels, key=levels.get)
+    return levels, levels[order], order
+
+
 def period_ramp(samples):
     """Ramp across one period, fitted beside the mean and harmonics 1 to 9.
 

@@ -11,6 +11,9 @@ CLOCK_PERIOD = 1 / 1.28e6
 # Sample each clock this long before the next array step
 SAMPLE_LEAD = 30e-9
 
+# Uniform samples a clock for the continuous output's harmonics
+CONTINUOUS_POINTS = 32
+
 
 def read(path, columns):
     """Read an ngspice wrdata file with one time column and the named vectors."""
@@ -106,3 +109,31 @@ def last_period(samples, positions):
     window = samples[-STEPS:]
     crest = int(np.flatnonzero(positions[-STEPS:] == 0)[0])
     return np.roll(window, -crest)
+
+
+def continuous_period(time, output, park, level, clocks_per_step=1, points=CONTINUOUS_POINTS):
+    """The last whole period sampled uniformly, points a clock, from the crest step.
+
+    Each step's samples end at its clock-end sample, so the continuous period
+    spans the same 128 steps as last_period. The record's own time points
+    must lie no further apart than the resampling, or linear interpolation
+    would stand in for the settling that the figure measures.
+    """
+    samples, positions = stepping(time, output, park, level, clocks_per_step)
+    if len(samples) < STEPS:
+        raise RecordError(f"the record holds {len(samples)} clocks of stepping, less than a period: it is truncated")
+    start = falling_edge(time, park, level)
+    first = len(samples) - STEPS
+    crest = int(np.flatnonzero(positions[first:] == 0)[0])
+    steps = np.roll(np.arange(first, len(samples)), -crest)
+    spacing = clocks_per_step * CLOCK_PERIOD / points
+    fractions = np.arange(1, points + 1) * spacing
+    moments = (start + steps[:, None] * clocks_per_step * CLOCK_PERIOD + fractions[None, :] - SAMPLE_LEAD).ravel()
+
+    # Check that ngspice stepped finely enough over the window
+    inside = time[(time >= moments.min() - spacing) & (time <= moments.max())]
+    widest = float(np.max(np.diff(inside))) if inside.size > 1 else np.inf
+    if widest > 1.05 * spacing:
+        raise RecordError(f"the record's steps reach {widest * 1e9:.1f} ns over the last period, wider than the "
+                          f"{spacing * 1e9:.1f} ns of the continuous samples")
+    return np.interp(moments, time, output)

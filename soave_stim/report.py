@@ -35,10 +35,17 @@ def sine(path):
     samples, positions = record.stepping(time, vectors["out"], vectors["park"], threshold(), clocks_per_step())
     period = record.last_period(samples, positions)
     worst, order = measure.worst_harmonic(period)
+
+    # Judge the continuous output too, which the electrode sees
+    continuous = record.continuous_period(time, vectors["out"], vectors["park"], threshold(), clocks_per_step())
+    _, continuous_worst, continuous_order = measure.continuous_harmonics(continuous, record.CONTINUOUS_POINTS)
     return {
         "amplitude_mv": measure.amplitude(period) * 1e3,
-        "hd_max_dbc": worst,
-        "hd_worst_order": order,
+        "hd_max_dbc": max(worst, continuous_worst),
+        "hd_clock_dbc": worst,
+        "hd_clock_order": order,
+        "hd_continuous_dbc": continuous_worst,
+        "hd_continuous_order": continuous_order,
         "mean_mv": float(np.mean(period)) * 1e3,
         "ramp_mv": measure.period_ramp(period) * 1e3,
     }

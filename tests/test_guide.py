@@ -23,3 +23,14 @@ def test_corners_follow_each_window_spacing():
     assert gaps(12_000_000, 12_040_000) == {1_000}
     assert gaps(12_490_000, 12_530_000) == {1_000}
     assert gaps(13_320_000, 13_600_000) == {10_000}
+
+
+def test_sine_guide_steps_a_32nd_of_a_clock_over_the_last_period():
+    # Check the continuous window of the sine bench's guide
+    print("guide: corners a 32nd of a clock apart from 80 to 185 us")
+    times = guide.corners(guide.SINE)
+    late = [time for time in times if time >= 80_000_000]
+    gaps = {b - a for a, b in zip(late, late[1:])}
+    assert gaps == {24_414}
+    assert late[-1] > 185_000_000 - 24_414
+    assert set(guide.corners(guide.LATE)) <= set(times)

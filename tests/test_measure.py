@@ -226,3 +226,100 @@ def test_edge_search_from_an_edge_finds_the_next():
     second = record.falling_edge(time, signal, 0.6, after=first)
     assert first == pytest.approx(1e-6, abs=2e-9)
     assert second == pytest.approx(3e-6, abs=2e-9)
+
+
+def continuous_tone(points, harmonics=None, peak=0.2, mean=0.55):
+    """One continuous period from the crest, points a step, with chosen harmonics in dBc."""
+    phase = 2 * np.pi * np.arange(measure.STEPS * points) / (measure.STEPS * points)
+    values = mean + peak * np.cos(phase)
+    for order, level in (harmonics or {}).items():
+        values += peak * 10 ** (level / 20) * np.cos(order * phase + 0.3)
+    return values
+
+
+@pytest.mark.parametrize("first, second", [(-55.0, -70.0), (-70.0, -55.0)])
+def test_continuous_harmonics_pick_the_worst_in_both_orders(first, second):
+    print(f"measure: continuous HD2 at {first} dBc and HD5 at {second} dBc")
+    levels, worst, order = measure.continuous_harmonics(continuous_tone(32, {2: first, 5: second}), 32)
+    assert worst == pytest.approx(max(first, second), abs=0.5)
+    assert order == (2 if first > second else 5)
+    assert levels[2] == pytest.approx(first, abs=0.5)
+
+
+def test_continuous_harmonics_catch_a_factor_of_two():
+    print("measure: a continuous third harmonic at -60 dBc and at twice its size")
+    _, single, _ = measure.continuous_harmonics(continuous_tone(32, {3: -60}), 32)
+    _, double, _ = measure.continuous_harmonics(continuous_tone(32, {3: -60 + 20 * np.log10(2)}), 32)
+    assert double - single == pytest.approx(6.02, abs=0.3)
+
+
+def test_continuous_harmonics_reject_a_flipped_or_short_period():
+    print("measure: a sign-flipped and a short continuous period")
+    with pytest.raises(measure.RecordError, match="sign-flipped"):
+        measure.continuous_harmonics(1.1 - continuous_tone(32), 32)
+    with pytest.raises(measure.RecordError, match="holds"):
+        measure.continuous_harmonics(continuous_tone(32)[:-5], 32)
+
+
+def staircase_record(path, gate=None, level=-60.0, spacing=5e-9, clocks=150):
+    """A stepping record with an HD2 term that shows only in part of each clock.
+
+    The staircase itself settles at once, so it has no harmonics 2 to 9. The
+    added second harmonic is on from the fraction gate[0] to gate[1] of each
+    clock after its step, and off for the rest.
+    """
+    start = 5e-6
+    time = np.arange(0, start + clocks * record.CLOCK_PERIOD, spacing)
+    park = np.where(time < start, 1.2, 0.0)
+    steps = np.floor((time - start) / record.CLOCK_PERIOD)
+    positions = (32 + steps) % measure.STEPS
+    out = np.where(time < start, 0.55, 0.55 + 0.2 * np.cos(2 * np.pi * positions / measure.STEPS))
+    if gate:
+        fraction = (time - start) / record.CLOCK_PERIOD - steps
+        on = (time >= start) & (fraction >= gate[0]) & (fraction < gate[1])
+        out = out + on * 0.2 * 10 ** (level / 20) * np.cos(4 * np.pi * (time - start) / (measure.STEPS * record.CLOCK_PERIOD))
+    lines = ["time out park"] + [f"{t:.12e} {o:.12e} {p:.12e}" for t, o, p in zip(time, out, park)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("gate, clock_end, continuous", [((0.75, 1.0), -60.0, -72.0), ((0.0, 0.5), None, -66.0)])
+def test_sine_report_takes_the_worse_of_clock_end_and_continuous(tmp_path, gate, clock_end, continuous):
+    # The continuous samples fall at j/32 - 0.038 of a clock (j = 1 to 32).
+    # Eight lie in a last quarter, the first of the next step's among them,
+    # since it falls before that step's edge, and 16 in a first half.
+    print(f"report: HD2 on from {gate[0]} to {gate[1]} of each clock")
+    from soave_stim import report
+    figures = report.sine(staircase_record(tmp_path / "record.txt", gate))
+    assert figures["hd_continuous_dbc"] == pytest.approx(continuous, abs=0.3)
+    if clock_end is None:
+        assert figures["hd_clock_dbc"] < -100
+    else:
+        assert figures["hd_clock_dbc"] == pytest.approx(clock_end, abs=0.3)
+    assert figures["hd_max_dbc"] == max(figures["hd_clock_dbc"], figures["hd_continuous_dbc"])
+    assert figures["amplitude_mv"] == pytest.approx(200, abs=0.01)
+
+
+def test_continuous_period_of_a_clean_staircase_has_no_harmonics(tmp_path):
+    print("record: a staircase that settles at once reads no continuous harmonics")
+    path = staircase_record(tmp_path / "record.txt")
+    time, vectors = record.read(path, ["out", "park"])
+    period = record.continuous_period(time, vectors["out"], vectors["park"], 0.6)
+    _, worst, _ = measure.continuous_harmonics(period, record.CONTINUOUS_POINTS)
+    assert worst < -100
+
+
+def test_continuous_period_needs_fine_steps(tmp_path):
+    print("record: a record stepped at 100 ns is too coarse for 32 samples a clock")
+    path = staircase_record(tmp_path / "record.txt", spacing=100e-9)
+    time, vectors = record.read(path, ["out", "park"])
+    with pytest.raises(measure.RecordError, match="wider than"):
+        record.continuous_period(time, vectors["out"], vectors["park"], 0.6)
+
+
+def test_continuous_period_rejects_a_record_short_of_a_period(tmp_path):
+    print("record: a continuous period from less than a period of stepping")
+    path = staircase_record(tmp_path / "record.txt", clocks=100)
+    time, vectors = record.read(path, ["out", "park"])
+    with pytest.raises(measure.RecordError, match="less than a period"):
+        record.continuous_period(time, vectors["out"], vectors["park"], 0.6)

@@ -6,7 +6,7 @@ SOAVE-STIM sine at a long step, whole generator
 * Release power-down at 12 us. The run sets the step length with --at steps=4,
 * which the report reads too.
 .param release=12u
-.include ../../benches/step_guide_late.inc
+.include ../../benches/step_guide_long.inc
 
 .save v(OUT) v(xdut.park)
 

@@ -6,7 +6,7 @@ SOAVE-STIM sine at reltol 1e-4, whole generator from power-down release and park
 * Release power-down at 12 us, after the power-on reset of the supply ramp
 * has ended at every corner and in every sample
 .param release=12u
-.include ../../benches/step_guide_late.inc
+.include ../../benches/step_guide_sine.inc
 
 * Tighten the tolerance tenfold against the sign-off's setting. This line
 * comes after the sign-off's own options, so ngspice takes it.

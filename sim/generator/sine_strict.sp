@@ -6,7 +6,7 @@ SOAVE-STIM sine at reltol 1e-5, whole generator from power-down release and park
 * Release power-down at 12 us, after the power-on reset of the supply ramp
 * has ended at every corner and in every sample
 .param release=12u
-.include ../../benches/step_guide_late.inc
+.include ../../benches/step_guide_sine.inc
 
 * Tighten the tolerance a hundredfold against the sign-off's setting, to
 * tell a drift of the output from the simulator's error. This line comes

@@ -19,17 +19,21 @@ SOAVE-STIM clock cost, whole generator over 20 stepping clocks
 
 .save v(OUT)
 
-* Count Newton iterations over 20 clocks of stepping, from 80 us
+* Count Newton iterations and CPU seconds over 20 clocks of stepping, from
+* 80 us. Both counts are cumulative, so the cost of the 20 clocks is the
+* difference of the two prints.
 .control
 set num_threads=1
 stop when time > 80u
 tran 20n 100u 0 100n uic
 rusage traniter
+rusage trantime
 print time[length(time)-1]
 delete all
 stop when time > 95.625u
 resume
 rusage traniter
+rusage trantime
 print time[length(time)-1]
 delete all
 .endc
