@@ -12,7 +12,6 @@ SOAVE-STIM sine array alone, charge into a held VG over one period
 vdd vdd 0 {vdd}
 vss vss 0 0
 vpd pd 0 0
-vpdb pdb 0 {vdd}
 vva vasource 0 {0.35 + 0}
 rva vasource va 100
 vvb vbsource 0 {0.75 + 0}
@@ -160,7 +159,7 @@ rsel63 selsource63 sel63 1k
 vsel64 selsource64 0 pulse(0 {vdd} {64 * step} {edge} {edge} {(129 - 2 * 64) * step - edge} {200 * step})
 rsel64 selsource64 sel64 1k
 
-xdut va vb vg sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 sel64 pd pdb vdd vss sine_array
+xdut va vb vg sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 sel64 pd vdd vss sine_array
 
 * Solve with KLU, which ran this bench 1.4 times as fast as the default solver
 .option klu

@@ -2,39 +2,29 @@
 
 # Switch devices: name, type, width and length in um
 set devices {
-    MP1 pmos 0.5  0.13
-    MP2 pmos 0.15 1
-    MP3 pmos 1    0.13
-    MP4 pmos 0.15 1
+    MP1 pmos 0.15 0.13
+    MP2 pmos 1.5  0.13
     MPA pmos 1    0.13
     MPB pmos 2    0.13
-    MN1 nmos 0.15 3
-    MN2 nmos 0.3  0.13
-    MN3 nmos 0.15 2
-    MN4 nmos 0.5  0.13
+    MN1 nmos 0.15 0.13
+    MN2 nmos 2    0.13
     MNA nmos 1    0.13
     MNB nmos 1    0.13
-    MCLAMP nmos 0.3 0.13
 }
 
 # Device terminals: left diffusion, gate, right diffusion
 set terminals {
-    MP1 {b_pgate sel VDD}
-    MP3 {a_pgate b_pgate VDD}
-    MPA {TOP a_pgate VA}
-    MPB {TOP b_pgate VB}
-    MP2 {b_ngate b_pgate pdb}
-    MP4 {a_ngate a_pgate VDD}
-    MN2 {b_ngate b_pgate VSS}
-    MN4 {a_ngate a_pgate VSS}
-    MNA {TOP a_ngate VA}
-    MNB {TOP b_ngate VB}
-    MN1 {b_pgate sel pd}
-    MN3 {a_pgate b_pgate VSS}
-    MCLAMP {sel pd VSS}
+    MP1 {x sel VDD}
+    MP2 {y x VDD}
+    MPA {TOP y VA}
+    MPB {TOP x VB}
+    MN1 {x sel pd}
+    MN2 {y x VSS}
+    MNA {TOP x VA}
+    MNB {TOP y VB}
 }
-set pmos_order {MP1 MP3 MPA MPB MP2 MP4}
-set nmos_order {MN2 MN4 MNA MNB MN1 MN3 MCLAMP}
+set pmos_order {MP1 MP2 MPA MPB}
+set nmos_order {MN1 MN2 MNA MNB}
 
 # Capacitor array constants
 set schematic ../../spice/sine_array.spice
@@ -85,8 +75,8 @@ cellname rename array_switch array_switch
 box values 0 0 0 0
 
 # Band tracks, bottom to top
-set nmos_tracks {VA VB pd TOP sel b_pgate b_ngate a_pgate a_ngate}
-set pmos_tracks {a_ngate a_pgate b_ngate b_pgate sel TOP pdb VA VB}
+set nmos_tracks {VA VB pd TOP sel x y}
+set pmos_tracks {x y sel TOP VA VB}
 set nmos_top 3.4
 set nmos_band 3.9
 set pmos_band [expr {$nmos_band + [llength $nmos_tracks] * $track_pitch + 0.2}]
@@ -133,7 +123,7 @@ proc place_row {order row y} {
     return $placed
 }
 
-set joiners {sel b_pgate b_ngate a_pgate a_ngate TOP VA VB}
+set joiners {sel x y TOP VA VB}
 set pmos_names [place_row $pmos_order p $pmos_bottom]
 set pmos_right $row_right
 set nmos_names [place_row $nmos_order n $nmos_top]
@@ -247,7 +237,7 @@ foreach net $joiners {
 }
 
 # Band tracks: shared nets across the cell, local nets over their span
-set shared {VA VB pd pdb}
+set shared {VA VB pd}
 foreach key [array names track_y] {
     lassign [split $key ,] row net
     set y $track_y($key)
@@ -296,7 +286,7 @@ for {set x 1.0} {$x < $cell_width - 0.8} {set x [expr {$x + 2.0}]} {
 
 # Cell ports
 set index 1
-foreach {net row} {sel n pd n pdb p VA n VB n} {
+foreach {net row} {sel n pd n VA n VB n} {
     set y $track_y($row,$net)
     set x [expr {$net eq "sel" ? $joined(sel) : 0.2}]
     port_label $net m3 $x $y $x $y $index
@@ -506,8 +496,7 @@ rect m3 -5.0 [expr {$rail - 0.3}] [expr {$switch_x + 0.5}] [expr {$rail + 0.3}]
 
 # Array ports on the switch row's west end
 set index 2
-foreach {net y} [list VA $track_y(n,VA) VB $track_y(n,VB) pd $track_y(n,pd) pdb $track_y(p,pdb) \
-                     VDD $rail_vdd VSS $rail_vss] {
+foreach {net y} [list VA $track_y(n,VA) VB $track_y(n,VB) pd $track_y(n,pd) VDD $rail_vdd VSS $rail_vss] {
     set yp [on_grid [expr {$switch_y + $y}]]
     set xp [on_grid [expr {$switch_x + 0.1}]]
     rect m3 $switch_x [expr {$yp - 0.15}] [expr {$switch_x + 0.4}] [expr {$yp + 0.15}]

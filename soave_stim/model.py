@@ -68,15 +68,14 @@ def array_deck(setting):
     readings = "\n".join(f"let weight{i} = imag(i(vtop{i})) / omega\nprint weight{i}" for i in range(1, CELLS + 1))
     return f"""* SOAVE-STIM array weights
 {includes(setting)}
-* Power-down opens every switch, so only the sources hold the top plates
+* Array in power-down, which puts every top plate on VA
 Vdd VDD 0 {{vdd}}
 Vpd pd 0 {{vdd}}
-Vpdb pdb 0 0
 Va VA 0 {{0.35 + 0}}
 Vb VB 0 {{0.75 + 0}}
 Vsel sel_low 0 0
 Vvg VG 0 dc {{0.55 + 0}} ac 1
-Xarray VA VB VG {' '.join(['sel_low'] * CELLS)} pd pdb VDD 0 sine_array
+Xarray VA VB VG {' '.join(['sel_low'] * CELLS)} pd VDD 0 sine_array
 
 * Hold each top plate at VA's level by its flattened node name. The current
 * of source i is j omega Ci, its plate's whole coupling to VG.

@@ -7,7 +7,7 @@ Xclock CLK PD phi1 phi2 rstb pd_core pdb_core IBIAS VDDL VDD VSS clock_bias
 Xdac VREF codeq0 codeq1 codeq2 codeq3 VDACQ VDACL pd_core pdb_core VDD VSS string_dac
 Xintegrator VG VG OUT VDACQ IBIAS park drive pd_core pdb_core VDD VSS integrator
 Xloop OUT VG VDACL trk1 trk2 share pd_core pdb_core VDD VSS dc_loop
-Xarray VA VB VG sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 sel64 pd_core pdb_core VDD VSS sine_array
+Xarray VA VB VG sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 sel64 pd_core VDD VSS sine_array
 .ends soave_stim_core
 
 * Whole generator with the sequencer in Icarus through d_cosim

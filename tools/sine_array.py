@@ -20,7 +20,7 @@ HEADER = """* Sine-weighted capacitor array
 * sizes. The sizes are written as numbers, since netgen cannot evaluate
 * parameter functions.
 
-.subckt sine_array VA VB VG {selects} pd pdb VDD VSS
+.subckt sine_array VA VB VG {selects} pd VDD VSS
 """
 
 C0 = 4e-12
@@ -76,7 +76,7 @@ def main():
     lines = [HEADER.format(selects=selects)]
     for i in range(1, 65):
         lines.append(f"* Weight {i}, less {coupling[i] * 1e15:.3f} fF of coupling")
-        lines.append(f"Xswitch{i} sel{i} pd pdb VA VB top{i} VDD VSS array_switch")
+        lines.append(f"Xswitch{i} sel{i} pd VA VB top{i} VDD VSS array_switch")
         length, width = half_size(i, coupling[i])
         for half in ("a", "b"):
             lines.append(f"Xcap{i}{half} top{i} VG cap_cmim l={length:g}u w={width:g}u")

@@ -8,11 +8,8 @@ array_switch settling and break-before-make
 * and released again at 1.9 us
 vvdd vdd 0 {vdd}
 vpd pd_source 0 pwl(0 {vdd} 50n {vdd} 51n 0 1600n 0 1601n {vdd} 1900n {vdd} 1901n 0)
-vpdb pdb_source 0 pwl(0 0 50n 0 51n {vdd} 1600n {vdd} 1601n 0 1900n 0 1901n {vdd})
 rpd pd_source pd 1k
-rpdb pdb_source pdb 1k
 cpd pd 0 0.5p
-cpdb pdb 0 0.5p
 
 * Select from a digital bridge, 300 ps edges
 vsel sel_source 0 pwl(0 0 200n 0 200.3n {vdd} 590n {vdd} 590.3n 0 980n 0 980.3n {vdd} 1370n {vdd} 1370.3n 0
@@ -31,11 +28,11 @@ vmeter_b vb_meter vb 0
 vbottom bottom 0 {0.55 + 0}
 xcap top bottom cap_cmim w=11.38u l=11.38u m=1
 
-xdut sel pd pdb va vb top vdd 0 array_switch
+xdut sel pd va vb top vdd 0 array_switch
 
 .control
 set num_threads=1
-save v(top) v(sel) v(va) v(vb) v(xdut.a_ngate) v(xdut.a_pgate) v(xdut.b_ngate) v(xdut.b_pgate)
+save v(top) v(sel) v(va) v(vb) v(xdut.x) v(xdut.y)
 save @n.xdut.xmna.nsg13_lv_nmos[vth] @n.xdut.xmpa.nsg13_lv_pmos[vth]
 save @n.xdut.xmnb.nsg13_lv_nmos[vth] @n.xdut.xmpb.nsg13_lv_pmos[vth]
 tran 5p 2.1u 0 20p
@@ -45,10 +42,10 @@ let lo_a = (v(va) + v(top) - abs(v(va) - v(top))) / 2
 let hi_a = (v(va) + v(top) + abs(v(va) - v(top))) / 2
 let lo_b = (v(vb) + v(top) - abs(v(vb) - v(top))) / 2
 let hi_b = (v(vb) + v(top) + abs(v(vb) - v(top))) / 2
-let over_na = v(xdut.a_ngate) - lo_a - @n.xdut.xmna.nsg13_lv_nmos[vth]
-let over_pa = hi_a - v(xdut.a_pgate) - @n.xdut.xmpa.nsg13_lv_pmos[vth]
-let over_nb = v(xdut.b_ngate) - lo_b - @n.xdut.xmnb.nsg13_lv_nmos[vth]
-let over_pb = hi_b - v(xdut.b_pgate) - @n.xdut.xmpb.nsg13_lv_pmos[vth]
+let over_na = v(xdut.x) - lo_a - @n.xdut.xmna.nsg13_lv_nmos[vth]
+let over_pa = hi_a - v(xdut.y) - @n.xdut.xmpa.nsg13_lv_pmos[vth]
+let over_nb = v(xdut.y) - lo_b - @n.xdut.xmnb.nsg13_lv_nmos[vth]
+let over_pb = hi_b - v(xdut.x) - @n.xdut.xmpb.nsg13_lv_pmos[vth]
 let over_a = (over_na + over_pa + abs(over_na - over_pa)) / 2
 let over_b = (over_nb + over_pb + abs(over_nb - over_pb)) / 2
 let both = (over_a + over_b - abs(over_a - over_b)) / 2

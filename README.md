@@ -93,6 +93,7 @@ The drawn array is 128 half plates mirrored about its centre on Metal5 islands j
 | `logic` | command, the Icarus testbench of the sequencer and the model | logic_bench, logic_reset |
 | `flow` | command, the sequencer routed by the stock flow and timed at each Liberty corner | flow_setup, flow_hold, flow_violations |
 | `array` | deck, the extracted array alone over one period into a held VG (signoff/sine_array.toml) | array_harmonics |
+| `switch_overlap` | deck, one `array_switch` cell at three held TOP levels, channel currents of both gates around each sel edge, measured by soave_stim/overlap.py | none, figures printed |
 
 The whole-generator decks start from zero with `uic` after a 1 us supply ramp, because the operating point in power-down does not converge at every corner. They take trapezoidal steps of at most 100 ns, and a step guide (benches/step_guide*.inc, written by `python3 -m soave_stim.guide`) holds the step to 10 ns through the ramp and the PD release and to 1 ns at the release and the next four clock edges.
 

@@ -98,6 +98,18 @@ The array bench first integrated the saved VG current after the run. At ngspice'
 
 Every switch opened in power-down, so the top plates floated and leaked to 0.37 to 0.42 V after the supply ramp. At PD release the sequencer's reset put the array at index 32, and the plates threw 2.1 pC (tt) and 2.8 pC (ff_hot) into VG, while the new wake-up order holds OUT undriven (array alone, VG held at 0.55 V, 12 us of power-down). That is 20 to 26 mV on the electrode load. In power-down `array_switch` now clamps sel low (MCLAMP) and holds gate A on (MN3 on VSS, MP4 on VDD), so every top plate rests on VA. The sequencer wakes at index 0 and walks the array to index 32 one cell a clock in the first 32 clocks of a 40-clock park, while the integrator holds OUT. The same array run then read 0.000 pC at release. The array's power-down current rose to 0.50 uA at ff_hot, mostly the off current of MP3.
 
+## Array switch with eight devices
+
+The former `array_switch` made its break-before-make from four long-channel delay stages and held 13 devices, 832 of the generator's 1,224. The present cell has two transmission gates and two inverters, all at L = 0.13 um. I1 (minimum size, its NMOS source on pd) turns sel into x, and I2 turns x into y. x drives MNA and MPB, y drives MPA and MNB. Break-before-make comes from the threshold gap on each net. MNA, with its source on VA, conducts only above about VA + Vtn, and MPB, with its source on VB, only below about VB - |Vtp|. In power-down pd is at VDD, so I1 cannot pull x low, and gate A holds every top plate on VA.
+
+The first sizes (I2 at 0.3/0.15 um) let both gates conduct together in the switch_overlap bench. With TOP held at 0.70 V a rising sel left MPA on after MPB had closed, for 28.5 ps at ss_cold. With TOP at 0.40 V a falling sel left MNB on after MNA had closed, for 31.6 ps at ff_hot. I2's switching point rises with the supply, so at ff_hot y began to fall only as x reached VA + Vtn. Equal I2 devices of 1 um cleared every case but 12.8 ps at ff_hot. The cell now has MP2 at 1.5 um and MN2 at 2 um. That switches I2 at x = 0.56, 0.52 and 0.60 V at tt, ss_cold and ff_hot (DC sweep of the cell), and the larger I2 gates also slow the x edge. The bench then read no overlap at any level or corner, with a shortest gap of 16.7, 16.4 and 15.6 ps at tt, ss_cold and ff_hot (`signoff sim signoff/soave_stim.toml switch_overlap`).
+
+The bench takes each gate's current from its two devices' channel currents. The currents of the VA and VB pins also carry the gate edges' feedthrough. A twin cell with VA, VB and TOP at one level cancelled that only to 1 to 2% of the on current at tt, the size of the 1% threshold, and the pin method then read about 50 ps of overlap where the channel currents showed about 5 ps.
+
+Into a 200 fF top plate on a held VG, with 100 Ohm references and a 150 ps sel edge, TOP reaches 0.1 mV of VB 9.66 ns after sel rises at ss_cold, where the former cell took 13.30 ns (`sim/run.sh array_switch settle.sp ss_cold`). In power-down with sel low a cell draws 6.7 nA at ff_hot, nearly all of it the off current of MP2 (`sim/run.sh array_switch leak.sp ff_hot`). With sel high in power-down, MN1 lifts x only to about VDD - Vtn, I2 conducts through, and the cell draws 94 nA. The sequencer's reset holds every sel low in power-down, so that state should not arise, but the cell no longer clamps sel itself.
+
+The drawn cell is 14.28 um by 15.15 um (it was 23.23 um by 17.90 um), and the array is 1,088 um wide. After the redraw the extracted weights read a common error of 0.0004 fF, a random error of 0.0305 fF rms and a coupling spread of 0.1120 fF (`make weights-extracted`, after layout/top_coupling.txt was rewritten once). `signoff run signoff/sine_array.toml` passed, with array_harmonics at -98.0, -78.8 and -79.1 dBc at tt, ss_cold and ff_hot.
+
 ## Bench clock from a buffered oscillator
 
 A pulse source puts a time-step breakpoint at each of its four corners a clock, and ngspice then grows its step back from a tenth of the edge. A sine source squared by two bench inverters took a whole-generator clock from 282 to 177 Newton iterations at typical (20 stepping clocks from 70 us). That run then showed the reset synchronizer in `clock_bias` clearing both flops at 54.1 us, 42 us after PD release, with PD low and the power-on reset low at each saved point, so the sequencer restarted its wake-up. The same deck with the pulse clock ran to 56 us without it, and `clock_bias` alone with the pulse clock held rstb high to 70 us. The cause was not found in the time, so the benches keep the pulse clock, and the cost stays at 282 iterations a clock (listed in signoff/pending).
