@@ -24,6 +24,9 @@ Rdrive logic_low drive 1k
 Rtrk1 logic_low trk1 1k
 Rtrk2 logic_low trk2 1k
 Rshare logic_low share 1k
+Rtrk1_late logic_low trk1_late 1k
+Rtrk2_late logic_low trk2_late 1k
+Rshare_late logic_low share_late 1k
 Rcode0 logic_low codeq0 1k
 Rcode1 logic_low codeq1 1k
 Rcode2 logic_low codeq2 1k
@@ -94,7 +97,7 @@ Rsel63 logic_low sel63 1k
 Rsel64 logic_low sel64 1k
 
 * Core, every block as transistors
-Xcore VDD 0 VREF VA VB CLK PD OUT phi1 phi2 rstb sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 sel64 park drive trk1 trk2 share codeq0 codeq1 codeq2 codeq3 VDDL soave_stim_core
+Xcore VDD 0 VREF VA VB CLK PD OUT phi1 phi2 rstb sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 sel64 park drive trk1 trk2 share trk1_late trk2_late share_late codeq0 codeq1 codeq2 codeq3 VDDL soave_stim_core
 
 * OUT held at the trough of CODE 0, then at the crest of CODE 15
 .param out_level=0.28
@@ -104,12 +107,14 @@ Vmeter out_source OUT 0
 * Start from zero with uic after the supply ramp, as the generator benches do,
 * since the operating point in power-down fails at some corners. VG, MID and
 * the other floating nodes reach their leakage balance within about 30 us.
+* Limit the step to 100 ns. With 200 ns the typical run stopped with
+* 'timestep too small' at node VREF at 0.23 us, inside the supply ramp.
 .control
 set num_threads=1
 save i(Vmeter) v(OUT) v(xcore.VG)
 
 * OUT at 0.28 V, kept in shell variables across the reset
-tran 20n 60u 0 200n uic
+tran 20n 60u 0 100n uic
 meas tran current_low_a avg i(Vmeter) from=50u to=60u
 let current_low_na = current_low_a*1e9
 set current_low_text = "$&current_low_na"
@@ -117,7 +122,7 @@ set current_low_text = "$&current_low_na"
 * OUT at 0.83 V
 alterparam out_level=0.83
 reset
-tran 20n 60u 0 200n uic
+tran 20n 60u 0 100n uic
 meas tran current_high_a avg i(Vmeter) from=50u to=60u
 
 * Current from the holding source into OUT, in nA

@@ -11,18 +11,27 @@ C {iopin.sym} -900 -880 0 0 {name=p_VDACL lab=VDACL}
 C {ipin.sym} -900 -820 0 0 {name=p_trk1 lab=trk1}
 C {ipin.sym} -900 -760 0 0 {name=p_trk2 lab=trk2}
 C {ipin.sym} -900 -700 0 0 {name=p_share lab=share}
-C {ipin.sym} -900 -640 0 0 {name=p_pd lab=pd}
-C {ipin.sym} -900 -580 0 0 {name=p_pdb lab=pdb}
-C {iopin.sym} -900 -520 0 0 {name=p_VDD lab=VDD}
-C {iopin.sym} -900 -460 0 0 {name=p_VSS lab=VSS}
+C {ipin.sym} -900 -640 0 0 {name=p_trk1_late lab=trk1_late}
+C {ipin.sym} -900 -580 0 0 {name=p_trk2_late lab=trk2_late}
+C {ipin.sym} -900 -520 0 0 {name=p_share_late lab=share_late}
+C {ipin.sym} -900 -460 0 0 {name=p_pd lab=pd}
+C {ipin.sym} -900 -400 0 0 {name=p_pdb lab=pdb}
+C {iopin.sym} -900 -340 0 0 {name=p_VDD lab=VDD}
+C {iopin.sym} -900 -280 0 0 {name=p_VSS lab=VSS}
 T {Every switch is opened through pd. pdb only moves the CT switch's well} -900 -1100 0 0 0.25 0.25 {}
-T {Sampling branch 1: CU1 tracks OUT while trk1 is high} -400 -900 0 0 0.4 0.4 {}
+T {The sequencer moves trk1, trk2 and share on phi2, and trk1_late, trk2_late and share_late on the next phi1, half a clock later.
+At the end of tracking the VDACL side opens at the phi2 edge, which takes the sample on the bottom plate, and the OUT side opens at phi1.
+At the start of tracking the bottom plate returns to VDACL at phi2 and the top plate to OUT at phi1.
+share puts the bottom plates on VDACL and takes CT off VG at phi2. The share itself lasts from the next phi1 edge to the phi2 edge where share falls.
+CT returns to VG at the phi1 edge half a clock after the share ends, one gate after the bottom plates leave VDACL.
+The OUT side opens and CT returns on phi1 edges, where the array steps. No delay is drawn in the cell} 400 -1150 0 0 0.25 0.25 {}
+T {Sampling branch 1: CU1 tracks OUT while trk1 and trk1_late are high} -400 -900 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -700 0 0 {name=MCLAMP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -730 0 1 {name=l1 lab=trk1}
 C {lab_pin.sym} -420 -700 0 0 {name=l2 lab=pd}
 C {lab_pin.sym} -380 -670 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} -380 -700 0 1 {name=l4 lab=VSS}
-T {Holds the input low in power-down, so a floating input draws no current} -320 -720 0 0 0.25 0.25 {}
+T {Holds trk1 low in power-down, so a floating input draws no current. Minimum size, it only sinks leakage} -320 -720 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -300 0 0 {name=IFAST1N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -330 0 1 {name=l5 lab=trk1_b}
 C {lab_pin.sym} -420 -300 0 0 {name=l6 lab=trk1}
@@ -33,38 +42,23 @@ C {lab_pin.sym} -380 -470 0 1 {name=l9 lab=trk1_b}
 C {lab_pin.sym} -420 -500 0 0 {name=l10 lab=trk1}
 C {lab_pin.sym} -380 -530 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} -380 -500 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=ISLOW1N1 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l13 lab=trk1_ramp}
-C {lab_pin.sym} -20 -300 0 0 {name=l14 lab=trk1_b}
-C {lab_pin.sym} 20 -270 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 20 -300 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=ISLOW1P1 l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -470 0 1 {name=l17 lab=trk1_ramp}
-C {lab_pin.sym} -20 -500 0 0 {name=l18 lab=trk1_b}
-C {lab_pin.sym} 20 -530 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 20 -500 0 1 {name=l20 lab=VDD}
-T {L = 8u: a few ns of delay so the VDACL side opens first} 140 -420 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=IRESTORE1N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -330 0 1 {name=l21 lab=trk1_late_b}
-C {lab_pin.sym} 580 -300 0 0 {name=l22 lab=trk1_ramp}
-C {lab_pin.sym} 620 -270 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 620 -300 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=IRESTORE1P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -470 0 1 {name=l25 lab=trk1_late_b}
-C {lab_pin.sym} 580 -500 0 0 {name=l26 lab=trk1_ramp}
-C {lab_pin.sym} 620 -530 0 1 {name=l27 lab=VDD}
-C {lab_pin.sym} 620 -500 0 1 {name=l28 lab=VDD}
-T {Restores the slow edge, so no switch gate sees it} 740 -420 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=ILATE1N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -330 0 1 {name=l29 lab=trk1_late}
-C {lab_pin.sym} 980 -300 0 0 {name=l30 lab=trk1_late_b}
-C {lab_pin.sym} 1020 -270 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 1020 -300 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=ILATE1P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -470 0 1 {name=l33 lab=trk1_late}
-C {lab_pin.sym} 980 -500 0 0 {name=l34 lab=trk1_late_b}
-C {lab_pin.sym} 1020 -530 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 1020 -500 0 1 {name=l36 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -700 0 0 {name=MCLAMPLATE1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -730 0 1 {name=l265 lab=trk1_late}
+C {lab_pin.sym} -20 -700 0 0 {name=l266 lab=pd}
+C {lab_pin.sym} 20 -670 0 1 {name=l267 lab=VSS}
+C {lab_pin.sym} 20 -700 0 1 {name=l268 lab=VSS}
+T {Holds trk1_late low in power-down like MCLAMP1. Minimum size, it only sinks leakage} 80 -720 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=ILATE1N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 1 {name=l269 lab=trk1_late_b}
+C {lab_pin.sym} -20 -300 0 0 {name=l270 lab=trk1_late}
+C {lab_pin.sym} 20 -270 0 1 {name=l271 lab=VSS}
+C {lab_pin.sym} 20 -300 0 1 {name=l272 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=ILATE1P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -470 0 1 {name=l273 lab=trk1_late_b}
+C {lab_pin.sym} -20 -500 0 0 {name=l274 lab=trk1_late}
+C {lab_pin.sym} 20 -530 0 1 {name=l275 lab=VDD}
+C {lab_pin.sym} 20 -500 0 1 {name=l276 lab=VDD}
+T {Complement of trk1_late for MTRACK1P. Minimum size, PMOS twice as wide for even edges} 140 -420 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1200 -700 0 0 {name=R1 w=0.5e-6 l=47.97e-6 model=rppd body=sub! spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 1200 -730 0 1 {name=l37 lab=OUT}
 C {lab_pin.sym} 1200 -670 0 1 {name=l38 lab=tail1}
@@ -79,12 +73,12 @@ C {lab_pin.sym} 1680 -670 0 1 {name=l43 lab=tail1}
 C {lab_pin.sym} 1640 -700 0 0 {name=l44 lab=trk1_late_b}
 C {lab_pin.sym} 1680 -730 0 1 {name=l45 lab=top1}
 C {lab_pin.sym} 1680 -700 0 1 {name=l46 lab=VDD}
-T {OUT side: small against 250 kOhm at crest and trough. PMOS 0.75 um against NMOS 0.5 um balances
+T {OUT side on trk1_late: opens at the phi1 edge after the sample. Small against 250 kOhm at crest and trough. PMOS 0.75 um against NMOS 0.5 um balances
 the two channel charges on the shared plate within 0.12 mV of mean over the corners (sim/dc_loop/period.py)} 1800 -720 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 -700 0 0 {name=CU1 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -730 0 1 {name=l47 lab=top1}
 C {lab_pin.sym} 2100 -670 0 1 {name=l48 lab=bottom1}
-T {2 pF unit, top plate on the node that is shared} 2180 -720 0 0 0.25 0.25 {}
+T {2 pF unit, top plate on the node that is shared. Its ratio to CT and CF sets alpha} 2180 -720 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MBOTTOM1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 1 {name=l49 lab=VDACL}
 C {lab_pin.sym} 1480 -400 0 0 {name=l50 lab=trk1}
@@ -95,7 +89,8 @@ C {lab_pin.sym} 1680 -370 0 1 {name=l53 lab=VDACL}
 C {lab_pin.sym} 1640 -400 0 0 {name=l54 lab=trk1_b}
 C {lab_pin.sym} 1680 -430 0 1 {name=l55 lab=bottom1}
 C {lab_pin.sym} 1680 -400 0 1 {name=l56 lab=VDACL}
-T {VDACL side: gate straight from the input, opens first} 1800 -420 0 0 0.25 0.25 {}
+T {VDACL side on trk1: opens at the phi2 edge, half a clock before the OUT side.
+1u: 36 kOhm at ss_cold against CU's 2 pF, settled well within the half clock} 1800 -420 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=MREST1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -180 0 1 {name=l57 lab=VDACL}
 C {lab_pin.sym} 1480 -150 0 0 {name=l58 lab=rest_on}
@@ -106,7 +101,8 @@ C {lab_pin.sym} 1680 -120 0 1 {name=l61 lab=VDACL}
 C {lab_pin.sym} 1640 -150 0 0 {name=l62 lab=rest_on_b}
 C {lab_pin.sym} 1680 -180 0 1 {name=l63 lab=bottom1}
 C {lab_pin.sym} 1680 -150 0 1 {name=l64 lab=VDACL}
-T {Bottom plate on VDACL while sharing, and until the top plate has left} 1800 -170 0 0 0.25 0.25 {}
+T {Bottom plate on VDACL while sharing, and until the top plate has left.
+2u: half the share switch's resistance, so VDACL holds the plate while the charge moves} 1800 -170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -400 0 0 {name=MSHARE1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -430 0 1 {name=l65 lab=top1}
 C {lab_pin.sym} 2380 -400 0 0 {name=l66 lab=share_on}
@@ -117,14 +113,14 @@ C {lab_pin.sym} 2580 -370 0 1 {name=l69 lab=top1}
 C {lab_pin.sym} 2540 -400 0 0 {name=l70 lab=share_on_b}
 C {lab_pin.sym} 2580 -430 0 1 {name=l71 lab=transfer}
 C {lab_pin.sym} 2580 -400 0 1 {name=l72 lab=VDACL}
-T {2u: the share settles in under 100 ns at ss_cold, where this TG is 36 kOhm um at worst} 2700 -420 0 0 0.25 0.25 {}
-T {Sampling branch 2: CU2 tracks OUT while trk2 is high} -400 0 0 0 0.4 0.4 {}
+T {1u, kept as drawn. The half-clock share leaves the two top plates 11 mV apart at ss_cold (sim/dc_loop/period.py)} 2700 -420 0 0 0.25 0.25 {}
+T {Sampling branch 2: CU2 tracks OUT while trk2 and trk2_late are high} -400 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=MCLAMP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 170 0 1 {name=l73 lab=trk2}
 C {lab_pin.sym} -420 200 0 0 {name=l74 lab=pd}
 C {lab_pin.sym} -380 230 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} -380 200 0 1 {name=l76 lab=VSS}
-T {Holds the input low in power-down, so a floating input draws no current} -320 180 0 0 0.25 0.25 {}
+T {Holds trk2 low in power-down, so a floating input draws no current. Minimum size, it only sinks leakage} -320 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 600 0 0 {name=IFAST2N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 570 0 1 {name=l77 lab=trk2_b}
 C {lab_pin.sym} -420 600 0 0 {name=l78 lab=trk2}
@@ -135,38 +131,23 @@ C {lab_pin.sym} -380 430 0 1 {name=l81 lab=trk2_b}
 C {lab_pin.sym} -420 400 0 0 {name=l82 lab=trk2}
 C {lab_pin.sym} -380 370 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} -380 400 0 1 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=ISLOW2N1 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l85 lab=trk2_ramp}
-C {lab_pin.sym} -20 600 0 0 {name=l86 lab=trk2_b}
-C {lab_pin.sym} 20 630 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 20 600 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=ISLOW2P1 l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 430 0 1 {name=l89 lab=trk2_ramp}
-C {lab_pin.sym} -20 400 0 0 {name=l90 lab=trk2_b}
-C {lab_pin.sym} 20 370 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 20 400 0 1 {name=l92 lab=VDD}
-T {L = 8u: a few ns of delay so the VDACL side opens first} 140 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=IRESTORE2N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 1 {name=l93 lab=trk2_late_b}
-C {lab_pin.sym} 580 600 0 0 {name=l94 lab=trk2_ramp}
-C {lab_pin.sym} 620 630 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 620 600 0 1 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=IRESTORE2P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 430 0 1 {name=l97 lab=trk2_late_b}
-C {lab_pin.sym} 580 400 0 0 {name=l98 lab=trk2_ramp}
-C {lab_pin.sym} 620 370 0 1 {name=l99 lab=VDD}
-C {lab_pin.sym} 620 400 0 1 {name=l100 lab=VDD}
-T {Restores the slow edge, so no switch gate sees it} 740 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=ILATE2N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 570 0 1 {name=l101 lab=trk2_late}
-C {lab_pin.sym} 980 600 0 0 {name=l102 lab=trk2_late_b}
-C {lab_pin.sym} 1020 630 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 1020 600 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=ILATE2P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 430 0 1 {name=l105 lab=trk2_late}
-C {lab_pin.sym} 980 400 0 0 {name=l106 lab=trk2_late_b}
-C {lab_pin.sym} 1020 370 0 1 {name=l107 lab=VDD}
-C {lab_pin.sym} 1020 400 0 1 {name=l108 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MCLAMPLATE2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l277 lab=trk2_late}
+C {lab_pin.sym} -20 200 0 0 {name=l278 lab=pd}
+C {lab_pin.sym} 20 230 0 1 {name=l279 lab=VSS}
+C {lab_pin.sym} 20 200 0 1 {name=l280 lab=VSS}
+T {Holds trk2_late low in power-down like MCLAMP2. Minimum size, it only sinks leakage} 80 180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=ILATE2N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l281 lab=trk2_late_b}
+C {lab_pin.sym} -20 600 0 0 {name=l282 lab=trk2_late}
+C {lab_pin.sym} 20 630 0 1 {name=l283 lab=VSS}
+C {lab_pin.sym} 20 600 0 1 {name=l284 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=ILATE2P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 430 0 1 {name=l285 lab=trk2_late_b}
+C {lab_pin.sym} -20 400 0 0 {name=l286 lab=trk2_late}
+C {lab_pin.sym} 20 370 0 1 {name=l287 lab=VDD}
+C {lab_pin.sym} 20 400 0 1 {name=l288 lab=VDD}
+T {Complement of trk2_late for MTRACK2P. Minimum size, PMOS twice as wide for even edges} 140 480 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=R2 w=0.5e-6 l=47.97e-6 model=rppd body=sub! spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 1200 170 0 1 {name=l109 lab=OUT}
 C {lab_pin.sym} 1200 230 0 1 {name=l110 lab=tail2}
@@ -181,11 +162,12 @@ C {lab_pin.sym} 1680 230 0 1 {name=l115 lab=tail2}
 C {lab_pin.sym} 1640 200 0 0 {name=l116 lab=trk2_late_b}
 C {lab_pin.sym} 1680 170 0 1 {name=l117 lab=top2}
 C {lab_pin.sym} 1680 200 0 1 {name=l118 lab=VDD}
-T {OUT side: small against 250 kOhm at crest and trough} 1800 180 0 0 0.25 0.25 {}
+T {OUT side on trk2_late: opens at the phi1 edge after the sample. Small against 250 kOhm at crest and trough.
+Sized as MTRACK1N and MTRACK1P for the same charge balance} 1800 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 200 0 0 {name=CU2 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 170 0 1 {name=l119 lab=top2}
 C {lab_pin.sym} 2100 230 0 1 {name=l120 lab=bottom2}
-T {2 pF unit, top plate on the node that is shared} 2180 180 0 0 0.25 0.25 {}
+T {2 pF unit, top plate on the node that is shared. Its ratio to CT and CF sets alpha} 2180 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=MBOTTOM2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 470 0 1 {name=l121 lab=VDACL}
 C {lab_pin.sym} 1480 500 0 0 {name=l122 lab=trk2}
@@ -196,7 +178,8 @@ C {lab_pin.sym} 1680 530 0 1 {name=l125 lab=VDACL}
 C {lab_pin.sym} 1640 500 0 0 {name=l126 lab=trk2_b}
 C {lab_pin.sym} 1680 470 0 1 {name=l127 lab=bottom2}
 C {lab_pin.sym} 1680 500 0 1 {name=l128 lab=VDACL}
-T {VDACL side: gate straight from the input, opens first} 1800 480 0 0 0.25 0.25 {}
+T {VDACL side on trk2: opens at the phi2 edge, half a clock before the OUT side.
+1u: 36 kOhm at ss_cold against CU's 2 pF, settled well within the half clock} 1800 480 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 750 0 0 {name=MREST2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 720 0 1 {name=l129 lab=VDACL}
 C {lab_pin.sym} 1480 750 0 0 {name=l130 lab=rest_on}
@@ -207,7 +190,8 @@ C {lab_pin.sym} 1680 780 0 1 {name=l133 lab=VDACL}
 C {lab_pin.sym} 1640 750 0 0 {name=l134 lab=rest_on_b}
 C {lab_pin.sym} 1680 720 0 1 {name=l135 lab=bottom2}
 C {lab_pin.sym} 1680 750 0 1 {name=l136 lab=VDACL}
-T {Bottom plate on VDACL while sharing, and until the top plate has left} 1800 730 0 0 0.25 0.25 {}
+T {Bottom plate on VDACL while sharing, and until the top plate has left.
+2u: half the share switch's resistance, so VDACL holds the plate while the charge moves} 1800 730 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=MSHARE2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 470 0 1 {name=l137 lab=top2}
 C {lab_pin.sym} 2380 500 0 0 {name=l138 lab=share_on}
@@ -218,8 +202,9 @@ C {lab_pin.sym} 2580 530 0 1 {name=l141 lab=top2}
 C {lab_pin.sym} 2540 500 0 0 {name=l142 lab=share_on_b}
 C {lab_pin.sym} 2580 470 0 1 {name=l143 lab=transfer}
 C {lab_pin.sym} 2580 500 0 1 {name=l144 lab=VDACL}
-T {2u: the share settles in under 100 ns at ss_cold, where this TG is 36 kOhm um at worst} 2700 480 0 0 0.25 0.25 {}
-T {Share and dump: CT leaves VG before the CU plates arrive, and returns after they leave} -400 1100 0 0 0.4 0.4 {}
+T {1u, kept as drawn. The half-clock share leaves the two top plates 11 mV apart at ss_cold (sim/dc_loop/period.py)} 2700 480 0 0 0.25 0.25 {}
+T {Share and dump: CT leaves VG at the phi2 edge where share rises, before the CU plates arrive at phi1,
+and returns at the phi1 edge half a clock after the share ends} -400 1100 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 1300 0 0 {name=MCLAMP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 1270 0 1 {name=l145 lab=share}
 C {lab_pin.sym} -420 1300 0 0 {name=l146 lab=pd}
@@ -235,28 +220,23 @@ C {lab_pin.sym} -380 1530 0 1 {name=l153 lab=share_b}
 C {lab_pin.sym} -420 1500 0 0 {name=l154 lab=share}
 C {lab_pin.sym} -380 1470 0 1 {name=l155 lab=VDD}
 C {lab_pin.sym} -380 1500 0 1 {name=l156 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=ISLOW3N1 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1670 0 1 {name=l157 lab=share_late}
-C {lab_pin.sym} -20 1700 0 0 {name=l158 lab=share_b}
-C {lab_pin.sym} 20 1730 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 20 1700 0 1 {name=l160 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=ISLOW3P1 l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l161 lab=share_late}
-C {lab_pin.sym} -20 1500 0 0 {name=l162 lab=share_b}
-C {lab_pin.sym} 20 1470 0 1 {name=l163 lab=VDD}
-C {lab_pin.sym} 20 1500 0 1 {name=l164 lab=VDD}
-T {L = 8u: break-before-make of a few ns} 140 1580 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1700 0 0 {name=ILATE3N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1670 0 1 {name=l165 lab=share_late_b}
-C {lab_pin.sym} 580 1700 0 0 {name=l166 lab=share_late}
-C {lab_pin.sym} 620 1730 0 1 {name=l167 lab=VSS}
-C {lab_pin.sym} 620 1700 0 1 {name=l168 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=ILATE3P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1530 0 1 {name=l169 lab=share_late_b}
-C {lab_pin.sym} 580 1500 0 0 {name=l170 lab=share_late}
-C {lab_pin.sym} 620 1470 0 1 {name=l171 lab=VDD}
-C {lab_pin.sym} 620 1500 0 1 {name=l172 lab=VDD}
-T {Restores the slow edge, so no switch gate sees it} 740 1580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MCLAMPLATE3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l289 lab=share_late}
+C {lab_pin.sym} -20 1300 0 0 {name=l290 lab=pd}
+C {lab_pin.sym} 20 1330 0 1 {name=l291 lab=VSS}
+C {lab_pin.sym} 20 1300 0 1 {name=l292 lab=VSS}
+T {Holds share_late low in power-down like MCLAMP3. Minimum size, it only sinks leakage} 80 1280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=ILATE3N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 1 {name=l293 lab=share_late_b}
+C {lab_pin.sym} -20 1700 0 0 {name=l294 lab=share_late}
+C {lab_pin.sym} 20 1730 0 1 {name=l295 lab=VSS}
+C {lab_pin.sym} 20 1700 0 1 {name=l296 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=ILATE3P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l297 lab=share_late_b}
+C {lab_pin.sym} -20 1500 0 0 {name=l298 lab=share_late}
+C {lab_pin.sym} 20 1470 0 1 {name=l299 lab=VDD}
+C {lab_pin.sym} 20 1500 0 1 {name=l300 lab=VDD}
+T {Complement of share_late for the NOR and the NAND. Minimum size, PMOS twice as wide for even edges} 140 1580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1700 0 0 {name=INORSHAREN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1670 0 1 {name=l173 lab=share_on}
 C {lab_pin.sym} 1180 1700 0 0 {name=l174 lab=share_b}
@@ -277,7 +257,8 @@ C {lab_pin.sym} 1360 1460 0 1 {name=l185 lab=share_on}
 C {lab_pin.sym} 1320 1430 0 0 {name=l186 lab=share_late_b}
 C {lab_pin.sym} 1360 1400 0 1 {name=l187 lab=INORSHARE_stack1}
 C {lab_pin.sym} 1360 1430 0 1 {name=l188 lab=VDD}
-T {Rises after the slow edge, falls at once} 1480 1580 0 0 0.25 0.25 {}
+T {share_on = share and share_late: from the phi1 edge after share rises to the next phi2 edge.
+Drives two 1u NMOS gates and ISHAREB, with its two 1u PMOS in series} 1480 1580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1700 0 0 {name=ISHAREBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1670 0 1 {name=l189 lab=share_on_b}
 C {lab_pin.sym} 1780 1700 0 0 {name=l190 lab=share_on}
@@ -309,7 +290,8 @@ C {lab_pin.sym} 1360 2030 0 1 {name=l209 lab=rest_on}
 C {lab_pin.sym} 1320 2000 0 0 {name=l210 lab=share_late_b}
 C {lab_pin.sym} 1360 1970 0 1 {name=l211 lab=VDD}
 C {lab_pin.sym} 1360 2000 0 1 {name=l212 lab=VDD}
-T {Rises at once, falls after the slow edge, so the top plates leave first} 1480 2080 0 0 0.25 0.25 {}
+T {rest_on = share or share_late: from the phi2 edge where share rises to the phi1 edge half a clock after it falls,
+so the top plates leave first. 0.5u drives two 2u NMOS gates and IRESTB} 1480 2080 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2200 0 0 {name=IRESTBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2170 0 1 {name=l213 lab=rest_on_b}
 C {lab_pin.sym} 1780 2200 0 0 {name=l214 lab=rest_on}
@@ -340,7 +322,8 @@ C {lab_pin.sym} 1360 2460 0 1 {name=l233 lab=ct_on}
 C {lab_pin.sym} 1320 2430 0 0 {name=l234 lab=pd}
 C {lab_pin.sym} 1360 2400 0 1 {name=l235 lab=INORCT_stack1}
 C {lab_pin.sym} 1360 2430 0 1 {name=l236 lab=VDD}
-T {CT leaves VG after the bottom plates are on VDACL and returns after they leave; pd opens it} 1480 2580 0 0 0.25 0.25 {}
+T {ct_on = not (rest_on or pd): CT leaves VG as the bottom plates go to VDACL and returns after they leave. pd opens it.
+0.3u drives MCTN and ICTB} 1480 2580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2700 0 0 {name=ICTBN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2670 0 1 {name=l237 lab=ct_on_b}
 C {lab_pin.sym} 1780 2700 0 0 {name=l238 lab=ct_on}
@@ -372,6 +355,12 @@ C {sg13g2_pr/cap_cmim.sym} 2800 2100 0 0 {name=CT2 model=cap_cmim w=36.46e-6 l=3
 C {lab_pin.sym} 2800 2070 0 1 {name=l255 lab=transfer}
 C {lab_pin.sym} 2800 2130 0 1 {name=l256 lab=VSS}
 T {CT = 4 pF as two CU units, so alpha = 2 CU CT / ((2 CU + CT) CF) = 0.25 is a unit ratio} 2600 2200 0 0 0.25 0.25 {}
+T {Complement of trk1 for MBOTTOM1P. Minimum size, PMOS twice as wide for even edges} -320 -420 0 0 0.25 0.25 {}
+T {Complement of trk2 for MBOTTOM2P. Minimum size, PMOS twice as wide for even edges} -320 480 0 0 0.25 0.25 {}
+T {Complement of share for the NOR and the NAND. Minimum size, PMOS twice as wide for even edges} -320 1580 0 0 0.25 0.25 {}
+T {Holds share low in power-down, so a floating input draws no current. Minimum size, it only sinks leakage} -320 1280 0 0 0.25 0.25 {}
+T {Drives two 2u PMOS gates} 1940 2080 0 0 0.25 0.25 {}
+T {Drives MCTP's 1u gate} 1940 2580 0 0 0.25 0.25 {}
 T {CT switch well: VDACL while running, VDD in power-down} -400 2400 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2500 0 0 {name=MWELLP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 2470 0 1 {name=l257 lab=VDD}

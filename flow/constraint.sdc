@@ -42,7 +42,7 @@ set_input_delay -clock phi1 -min [expr {$period - 12.0}] [get_ports rstb]
 set_multicycle_path -setup 2 -from [get_ports rstb] -to [get_clocks phi2]
 
 # Settle the phi1 outputs before phi2 rises
-set phi1_outputs [get_ports {sel[*] park drive code[*]}]
+set phi1_outputs [get_ports {sel[*] park drive code[*] trk1_late trk2_late share_late}]
 set_output_delay -clock phi1 -max $half $phi1_outputs
 set_output_delay -clock phi1 -min 0.0 $phi1_outputs
 

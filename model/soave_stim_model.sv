@@ -147,8 +147,16 @@ module soave_stim_model (
         .trk1(trk1),
         .trk2(trk2),
         .share(share),
+        .trk1_late(),
+        .trk2_late(),
+        .share_late(),
         .code(code_latched)
     );
+
+    // The late strobes are left open. They only time dc_loop's OUT-side
+    // switches and the share against the samples, which stay on the phi2
+    // edges of trk1 and trk2. The circuit dumps half a clock after share
+    // falls, and the model dumps as share falls, with the same step.
 
     assign driven = drive && !pd;
 

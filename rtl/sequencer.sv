@@ -14,6 +14,9 @@ module sequencer (
     output logic        trk1,
     output logic        trk2,
     output logic        share,
+    output logic        trk1_late,
+    output logic        trk2_late,
+    output logic        share_late,
     output logic [3:0]  code
 );
 
@@ -142,6 +145,21 @@ module sequencer (
                 if (position == SHARE && tracked && !trk1 && !trk2 && seen_epoch == code_epoch) share <= 1'b1;
                 if (position == DUMP) tracked <= 1'b0;
             end
+        end
+    end
+
+    // Late copies of the DC-loop strobes, half a clock behind on phi1.
+    // They time dc_loop's OUT-side track switches and the share against the
+    // phi2 edges of the strobes, with no delay cell in the analog block.
+    always_ff @(posedge phi1 or negedge rstb) begin
+        if (!rstb) begin
+            trk1_late <= 1'b0;
+            trk2_late <= 1'b0;
+            share_late <= 1'b0;
+        end else begin
+            trk1_late <= trk1;
+            trk2_late <= trk2;
+            share_late <= share;
         end
     end
 

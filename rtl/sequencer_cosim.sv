@@ -16,7 +16,7 @@ module sequencer_cosim (
     output logic [7:0]  sel_byte2,
     output logic [7:0]  sel_byte1,
     output logic [7:0]  control,
-    output logic [7:0]  wake
+    output logic [7:0]  late
 );
 
     // Inputs, first node first: code[3:0], n[13:0], rstb, phi2, phi1
@@ -28,14 +28,17 @@ module sequencer_cosim (
         .code_pin(in[20:17]),
         .sel({sel_byte8, sel_byte7, sel_byte6, sel_byte5, sel_byte4, sel_byte3, sel_byte2, sel_byte1}),
         .park(control[0]),
-        .drive(wake[0]),
+        .drive(late[0]),
         .trk1(control[1]),
         .trk2(control[2]),
         .share(control[3]),
+        .trk1_late(late[1]),
+        .trk2_late(late[2]),
+        .share_late(late[3]),
         .code(control[7:4])
     );
 
-    // Spare bits of the wake-up byte
-    assign wake[7:1] = '0;
+    // Spare bits of the byte with drive and the late strobes
+    assign late[7:4] = '0;
 
 endmodule

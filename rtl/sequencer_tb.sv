@@ -9,6 +9,7 @@ module sequencer_tb;
     logic [3:0]  code_pin = 4'd7;
     logic [64:1] sel;
     logic        park, drive, trk1, trk2, share;
+    logic        trk1_late, trk2_late, share_late;
     logic [3:0]  code;
 
     int failures = 0;
@@ -54,11 +55,37 @@ module sequencer_tb;
     endfunction
 
     task automatic count_unknown(input string when);
-        if ((^{sel, park, drive, trk1, trk2, share, code}) === 1'bx) begin
+        if ((^{sel, park, drive, trk1, trk2, share, trk1_late, trk2_late, share_late, code}) === 1'bx) begin
             unknown++;
-            $display("UNKNOWN output %s at clock %0d: sel %h park %b drive %b trk %b%b share %b code %b", when, clocks, sel, park, drive, trk1, trk2, share, code);
+            $display("UNKNOWN output %s at clock %0d: sel %h park %b drive %b trk %b%b share %b late %b%b%b code %b", when, clocks,
+                     sel, park, drive, trk1, trk2, share, trk1_late, trk2_late, share_late, code);
         end
     endtask
+
+    // Take the strobes at each phi1 edge as the late strobes' reference.
+    // The strobes move on phi2 only, so they are steady at a phi1 edge.
+    logic [2:0] late_expected = '0;
+    bit         late_known = 0;
+
+    always @(posedge phi1 or negedge rstb) begin
+        if (!rstb) begin
+            late_known = 0;
+        end else begin
+            late_expected = {trk1, trk2, share};
+            late_known = 1;
+        end
+    end
+
+    // Check the late strobes in the middle of each phase, low in reset
+    always @(negedge phi1 or negedge phi2) begin
+        if (!rstb || !late_known)
+            check({trk1_late, trk2_late, share_late} === 3'b000,
+                  $sformatf("late strobes %b in reset or before the first phi1 edge", {trk1_late, trk2_late, share_late}));
+        else
+            check({trk1_late, trk2_late, share_late} === late_expected,
+                  $sformatf("late strobes %b, expected %b from the strobes at the last phi1 edge",
+                            {trk1_late, trk2_late, share_late}, late_expected));
+    end
 
     // Reference index of position p
     function automatic int index_of(input int p);
@@ -86,6 +113,7 @@ module sequencer_tb;
         clock_once();
         count_unknown("in reset");
         check(ones(sel) == 0 && park && !drive && !trk1 && !trk2 && !share, "reset state is not k = 0 in park with OUT undriven");
+        check(!trk1_late && !trk2_late && !share_late, "a late strobe is high in reset");
         #100 rstb = 1;
 
         // Hold OUT undriven while the bias and VDACQ settle

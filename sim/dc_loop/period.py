@@ -61,11 +61,15 @@ def array_pwl(error):
     return " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
 
 
-def strobe_pwl(edges):
-    """Logic strobe that changes 5 ns after CLK falls in the step, with 1 ns edges."""
+def strobe_pwl(edges, late=False):
+    """Logic strobe that changes 5 ns after CLK falls in the step, with 1 ns edges.
+
+    A late strobe is the sequencer's copy on phi1, which changes 5 ns after CLK
+    rises at the start of the next step, half a clock later.
+    """
     points, state = [(0.0, 0)], 0
     for p in edges:
-        t = step_time(p) + PERIOD / 2 + 5e-9
+        t = step_time(p + 1) + 5e-9 if late else step_time(p) + PERIOD / 2 + 5e-9
         points += [(t, state), (t + 1e-9, 1 - state)]
         state = 1 - state
     return " ".join(f"{t:.6e} {{{v}*vdd}}" for t, v in points)
@@ -116,7 +120,7 @@ def deck(corner, error, group, vmid=VMID):
         f"meas tran {node}_{key} find v({path}) at={times[key] - 2e-9:.6e}"
         for node, path, key in [("top1", "xloop.top1", "crest"), ("top2", "xloop.top2", "trough"),
                                 ("vl", "vdacl", "crest"), ("vl", "vdacl", "trough")])
-    order = [("bottom_open", "trk1", "fall"), ("track_open", "xloop.trk1_late", "fall"),
+    order = [("bottom_open", "trk1", "fall"), ("track_open", "trk1_late", "fall"),
              ("ct_open", "xloop.ct_on", "fall"), ("share_close", "xloop.share_on", "rise"),
              ("share_open", "xloop.share_on", "fall"), ("rest_open", "xloop.rest_on", "fall"),
              ("ct_close", "xloop.ct_on", "rise")]
@@ -163,10 +167,13 @@ bresidual residual 0 V=V(OUT)-2*V(VG)+V(ARR)
 vtrk1 trk1 0 PWL({strobe_pwl([TRACK, CREST])})
 vtrk2 trk2 0 PWL({strobe_pwl([TRACK, TROUGH])})
 vshare share 0 PWL({strobe_pwl([SHARE, DUMP])})
-xloop OUT VG VDACL trk1 trk2 share 0 VDD VDD 0 dc_loop
+vtrk1_late trk1_late 0 PWL({strobe_pwl([TRACK, CREST], late=True)})
+vtrk2_late trk2_late 0 PWL({strobe_pwl([TRACK, TROUGH], late=True)})
+vshare_late share_late 0 PWL({strobe_pwl([SHARE, DUMP], late=True)})
+xloop OUT VG VDACL trk1 trk2 share trk1_late trk2_late share_late 0 VDD VDD 0 dc_loop
 
 .save v(residual) v(OUT) v(VG) v(vdacl) v(xloop.transfer) v(xloop.top1) v(xloop.top2) v(trk1)
-+ v(xloop.trk1_late) v(xloop.ct_on) v(xloop.share_on) v(xloop.rest_on)
++ v(trk1_late) v(xloop.ct_on) v(xloop.share_on) v(xloop.rest_on)
 .tran 1n {step_time(STOP):.6e} 0 5n
 
 .control
@@ -195,6 +202,7 @@ def main():
     parser.add_argument("--corner", nargs="+", default=list(CORNERS))
     parser.add_argument("--groups", action="store_true", help="attribute the injected charge to each switch group")
     parser.add_argument("--vmid", type=float, default=VMID, help="DAC level VDACQ = VDACL in volts")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     arguments = parser.parse_args()
     RUN.mkdir(exist_ok=True)
     cf = 8e-12
@@ -208,7 +216,7 @@ def main():
             cases += [(0.0, group) for group in GROUPS]
         print(f"period: {corner}, {len(cases)} runs", flush=True)
         paths = [deck(corner, error, group, arguments.vmid) for error, group in cases]
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             results = list(pool.map(simulate, paths))
         step = {case: result["r_end"] - result["r_start"] for case, result in zip(cases, results)}
 

@@ -23,7 +23,10 @@ vfloat float 0 {vdd / 2}
 rtrk1 float trk1 10meg
 rtrk2 float trk2 10meg
 rshare float share 10meg
-xloop OUT VG VDACL trk1 trk2 share pd pdb VDD 0 dc_loop
+rtrk1_late float trk1_late 10meg
+rtrk2_late float trk2_late 10meg
+rshare_late float share_late 10meg
+xloop OUT VG VDACL trk1 trk2 share trk1_late trk2_late share_late pd pdb VDD 0 dc_loop
 
 .tran 10n 20u
 .control
@@ -36,6 +39,6 @@ meas tran inputs_max max v(trk1) from=10u to=20u
 meas tran ct_gate find v(xloop.ct_on) at=20u
 meas tran share_gate find v(xloop.share_on) at=20u
 meas tran rest_gate find v(xloop.rest_on) at=20u
-meas tran track_gate find v(xloop.trk1_late) at=20u
+meas tran track_gate find v(trk1_late) at=20u
 .endc
 .end

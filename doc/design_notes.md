@@ -152,3 +152,26 @@ The first routed sequencer read a setup slack of -386.87 ns at the slow corner, 
 ## Step length limited by the drift in hold
 
 `make model-sweep` runs the model from N = 1 up at each corner to its 16th period, with the drift that the drift bench reads in hold as the model's drift. The loop removes a quarter of the mean's error once a period, so a leakage current into VG leaves a sawtooth of one period on OUT whose second harmonic grows 6 dB for each doubling of N. The model kept harmonics within -50 dBc up to N = 32 at tt and ss_cold (1.12 and 0.85 mV/ms) and N = 128 at ff_hot (0.23 mV/ms). The same model at N = 1 and tt reads HD2 of -81.0 dBc where the transistor sine reads -92.4 dBc (CI run of 24 December at 01:58), so the leakage in operation is at least 11 dB below the hold-state figure. The drift at tt and ss_cold comes from the input pair's gate current, which the off switches balance only at ff_hot (see "Drift within a period"). The usable range of N stays an open item until a bench measures the drift in operation.
+
+## DC-loop strobes from the phase edges
+
+`dc_loop` made the late copies of trk1, trk2 and share with 0.15/8 um inverters, whose slow ramps cost simulator steps. The sequencer now registers each strobe again on the next phi1 edge as trk1_late, trk2_late and share_late, half a clock after the strobe, and the cell takes each through one minimum inverter with its own power-down clamp. The slow, restoring and late inverters of the three chains are gone, and the cell holds 56 transistors in place of 63, none of them long. The switch sizes are unchanged.
+
+The VDACL side still opens first, at the phi2 edge, and the OUT side follows at phi1, 390.6 ns later. The share now lasts from phi1 to the next phi2, half a clock where it lasted a whole clock before, and CT returns to VG on the phi1 edge half a clock after the share ends. The OUT side and the CT switch therefore move on the phi1 edges where the array steps, which the plan kept free of DC-loop edges.
+
+sim/dc_loop/period.py read these figures, before and after the change.
+
+| Corner | alpha before | alpha after | Charge into VG before | after | Settled mean shift before | after |
+|---|---|---|---|---|---|---|
+| tt | 0.2403 | 0.2300 | -0.174 fC | -0.098 fC | +0.090 mV | +0.053 mV |
+| ss_cold | 0.2380 | 0.2268 | +0.164 fC | +0.958 fC | -0.086 mV | -0.528 mV |
+
+The whole-generator mean bench at tt without mismatch (`signoff sim signoff/soave_stim.toml mean --corner tt --samples 0`) read a mean offset of 0.438 mV and alpha of 0.251 after the change. No run of the nominal case before the change was made, and the record of the 12 mismatch samples holds offsets of 0.02 to 1.27 mV and alpha of 0.21 to 0.23. The routed sequencer (`make flow`) read 2.570 ns of setup slack and 0.101 ns of hold slack with no violations, with the three late strobes budgeted as phi1 outputs.
+
+## Share cut short at ss_cold
+
+The half-clock share does not settle at ss_cold. A probe of the period bench at mean = VG showed the two CU top plates 400 mV apart when the share starts and still 11 mV apart when it ends, with a time constant of about 100 ns through the 1 um share switches. The transfer node then does not reach the plates' average, and the loop puts +0.96 fC a period into VG, which moves its settled mean by -0.53 mV against -0.09 mV before. The same shortfall lowers alpha by about 4% at tt and ss_cold. The share switches keep their size here. A wider share switch would settle the half clock but changes the charge that the switches put into VG, and it was not tried.
+
+## Power-down bench stalled at node VREF
+
+After the strobe change the powerdown_output bench stopped at tt with 'timestep too small' at node VREF at 0.23 us, inside the supply ramp, and gave no figure. Runs of the same deck with a 100 ns maximum step, and with gear steps, both passed and read 2.112 nA, as the bench read before the change. The bench now limits the step to 100 ns and keeps the trapezoidal steps that the sign-off configuration sets.
