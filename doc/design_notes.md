@@ -168,6 +168,8 @@ sim/dc_loop/period.py read these figures, before and after the change.
 
 The whole-generator mean bench at tt without mismatch (`signoff sim signoff/soave_stim.toml mean --corner tt --samples 0`) read a mean offset of 0.438 mV and alpha of 0.251 after the change. No run of the nominal case before the change was made, and the record of the 12 mismatch samples holds offsets of 0.02 to 1.27 mV and alpha of 0.21 to 0.23. The routed sequencer (`make flow`) read 2.570 ns of setup slack and 0.101 ns of hold slack with no violations, with the three late strobes budgeted as phi1 outputs.
 
+The change did not make the simulated clock cheaper. sim/soave_stim/clock_cost.sp at tt took 5,629 Newton iterations over its 20 stepping clocks, 281 a clock, as before. The slow ramps were not what set the pace, and the late strobes add their own edges at phi1.
+
 ## Share cut short at ss_cold
 
 The half-clock share does not settle at ss_cold. A probe of the period bench at mean = VG showed the two CU top plates 400 mV apart when the share starts and still 11 mV apart when it ends, with a time constant of about 100 ns through the 1 um share switches. The transfer node then does not reach the plates' average, and the loop puts +0.96 fC a period into VG, which moves its settled mean by -0.53 mV against -0.09 mV before. The same shortfall lowers alpha by about 4% at tt and ss_cold. The share switches keep their size here. A wider share switch would settle the half clock but changes the charge that the switches put into VG, and it was not tried.
