@@ -86,6 +86,7 @@ Vshare share 0 0
 Vtrk1_late trk1_late 0 0
 Vtrk2_late trk2_late 0 0
 Vshare_late share_late 0 0
+Vshare_done share_done 0 0
 Vcode0 codeq0 0 {vdd}
 Vcode1 codeq1 0 {vdd}
 Vcode2 codeq2 0 {vdd}
@@ -96,7 +97,7 @@ Vcode3 codeq3 0 0
 Xclock CLK PD phi1 phi2 rstb pd_core pdb_core IBIAS VDDL VDD 0 clock_bias
 Xdac VREF codeq0 codeq1 codeq2 codeq3 VDACQ VDACL pd_core pdb_core VDD 0 string_dac
 Xintegrator inn_pin vg_integrator OUT VDACQ IBIAS park drive pd_core pdb_core VDD 0 integrator
-Xloop OUT vg_loop VDACL trk1 trk2 share trk1_late trk2_late share_late pd_core pdb_core VDD 0 dc_loop
+Xloop OUT vg_loop VDACL trk1 trk2 share trk1_late trk2_late share_late share_done pd_core pdb_core VDD 0 dc_loop
 Xarray VA VB vg_array sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 sel64 pd_core pdb_core VDD 0 sine_array
 Vinn VG inn_pin 0
 Vintegrator VG vg_integrator 0

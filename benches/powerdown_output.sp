@@ -27,6 +27,7 @@ Rshare logic_low share 1k
 Rtrk1_late logic_low trk1_late 1k
 Rtrk2_late logic_low trk2_late 1k
 Rshare_late logic_low share_late 1k
+Rshare_done logic_low share_done 1k
 Rcode0 logic_low codeq0 1k
 Rcode1 logic_low codeq1 1k
 Rcode2 logic_low codeq2 1k
@@ -97,7 +98,7 @@ Rsel63 logic_low sel63 1k
 Rsel64 logic_low sel64 1k
 
 * Core, every block as transistors
-Xcore VDD 0 VREF VA VB CLK PD OUT phi1 phi2 rstb sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 sel64 park drive trk1 trk2 share trk1_late trk2_late share_late codeq0 codeq1 codeq2 codeq3 VDDL soave_stim_core
+Xcore VDD 0 VREF VA VB CLK PD OUT phi1 phi2 rstb sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 sel64 park drive trk1 trk2 share trk1_late trk2_late share_late share_done codeq0 codeq1 codeq2 codeq3 VDDL soave_stim_core
 
 * OUT held at the trough of CODE 0, then at the crest of CODE 15
 .param out_level=0.28

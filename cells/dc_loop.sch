@@ -14,6 +14,7 @@ C {ipin.sym} -900 -700 0 0 {name=p_share lab=share}
 C {ipin.sym} -900 -640 0 0 {name=p_trk1_late lab=trk1_late}
 C {ipin.sym} -900 -580 0 0 {name=p_trk2_late lab=trk2_late}
 C {ipin.sym} -900 -520 0 0 {name=p_share_late lab=share_late}
+C {ipin.sym} -900 -490 0 0 {name=p_share_done lab=share_done}
 C {ipin.sym} -900 -460 0 0 {name=p_pd lab=pd}
 C {ipin.sym} -900 -400 0 0 {name=p_pdb lab=pdb}
 C {iopin.sym} -900 -340 0 0 {name=p_VDD lab=VDD}
@@ -22,9 +23,10 @@ T {Every switch is opened through pd. pdb only moves the CT switch's well} -900 
 T {The sequencer moves trk1, trk2 and share on phi2, and trk1_late, trk2_late and share_late on the next phi1, half a clock later.
 At the end of tracking the VDACL side opens at the phi2 edge, which takes the sample on the bottom plate, and the OUT side opens at phi1.
 At the start of tracking the bottom plate returns to VDACL at phi2 and the top plate to OUT at phi1.
-share puts the bottom plates on VDACL and takes CT off VG at phi2. The share itself lasts from the next phi1 edge to the phi2 edge where share falls.
-CT returns to VG at the phi1 edge half a clock after the share ends, one gate after the bottom plates leave VDACL.
-The OUT side opens and CT returns on phi1 edges, where the array steps. No delay is drawn in the cell} 400 -1150 0 0 0.25 0.25 {}
+share puts the bottom plates on VDACL and takes CT off VG at phi2. The share itself lasts a whole clock, from the phi1 edge where share_late rises to the one where it falls.
+share_done, share_late again on the next phi2 edge, holds the bottom plates on VDACL and CT off VG until the phi2 edge half a clock after the top plates leave.
+CT returns to VG there, one gate after the bottom plates leave VDACL. Only the OUT-side track switches and the share switches move on phi1 edges, where the array steps,
+and neither touches VG then. No delay is drawn in the cell} 400 -1150 0 0 0.25 0.25 {}
 T {Sampling branch 1: CU1 tracks OUT while trk1 and trk1_late are high} -400 -900 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -700 0 0 {name=MCLAMP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -730 0 1 {name=l1 lab=trk1}
@@ -113,7 +115,7 @@ C {lab_pin.sym} 2580 -370 0 1 {name=l69 lab=top1}
 C {lab_pin.sym} 2540 -400 0 0 {name=l70 lab=share_on_b}
 C {lab_pin.sym} 2580 -430 0 1 {name=l71 lab=transfer}
 C {lab_pin.sym} 2580 -400 0 1 {name=l72 lab=VDACL}
-T {1u, kept as drawn. The half-clock share leaves the two top plates 11 mV apart at ss_cold (sim/dc_loop/period.py)} 2700 -420 0 0 0.25 0.25 {}
+T {1u, kept as drawn. About 100 ns against the plates at ss_cold, so the whole-clock share settles, where half a clock left them 11 mV apart} 2700 -420 0 0 0.25 0.25 {}
 T {Sampling branch 2: CU2 tracks OUT while trk2 and trk2_late are high} -400 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=MCLAMP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 170 0 1 {name=l73 lab=trk2}
@@ -202,9 +204,9 @@ C {lab_pin.sym} 2580 530 0 1 {name=l141 lab=top2}
 C {lab_pin.sym} 2540 500 0 0 {name=l142 lab=share_on_b}
 C {lab_pin.sym} 2580 470 0 1 {name=l143 lab=transfer}
 C {lab_pin.sym} 2580 500 0 1 {name=l144 lab=VDACL}
-T {1u, kept as drawn. The half-clock share leaves the two top plates 11 mV apart at ss_cold (sim/dc_loop/period.py)} 2700 480 0 0 0.25 0.25 {}
+T {1u, kept as drawn. About 100 ns against the plates at ss_cold, so the whole-clock share settles, where half a clock left them 11 mV apart} 2700 480 0 0 0.25 0.25 {}
 T {Share and dump: CT leaves VG at the phi2 edge where share rises, before the CU plates arrive at phi1,
-and returns at the phi1 edge half a clock after the share ends} -400 1100 0 0 0.4 0.4 {}
+and returns at the phi2 edge where share_done falls, half a clock after the plates leave} -400 1100 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 1300 0 0 {name=MCLAMP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 1270 0 1 {name=l145 lab=share}
 C {lab_pin.sym} -420 1300 0 0 {name=l146 lab=pd}
@@ -236,29 +238,36 @@ C {lab_pin.sym} 20 1530 0 1 {name=l297 lab=share_late_b}
 C {lab_pin.sym} -20 1500 0 0 {name=l298 lab=share_late}
 C {lab_pin.sym} 20 1470 0 1 {name=l299 lab=VDD}
 C {lab_pin.sym} 20 1500 0 1 {name=l300 lab=VDD}
-T {Complement of share_late for the NOR and the NAND. Minimum size, PMOS twice as wide for even edges} 140 1580 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1700 0 0 {name=INORSHAREN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Complement of share_late for ISHAREON and the NAND. Minimum size, PMOS twice as wide for even edges} 140 1580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1850 0 0 {name=MCLAMPDONE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1820 0 1 {name=l309 lab=share_done}
+C {lab_pin.sym} -20 1850 0 0 {name=l310 lab=pd}
+C {lab_pin.sym} 20 1880 0 1 {name=l311 lab=VSS}
+C {lab_pin.sym} 20 1850 0 1 {name=l312 lab=VSS}
+T {Holds share_done low in power-down like MCLAMP3. Minimum size, it only sinks leakage} 80 1830 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=IDONEN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l313 lab=share_done_b}
+C {lab_pin.sym} -20 2200 0 0 {name=l314 lab=share_done}
+C {lab_pin.sym} 20 2230 0 1 {name=l315 lab=VSS}
+C {lab_pin.sym} 20 2200 0 1 {name=l316 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=IDONEP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2030 0 1 {name=l317 lab=share_done_b}
+C {lab_pin.sym} -20 2000 0 0 {name=l318 lab=share_done}
+C {lab_pin.sym} 20 1970 0 1 {name=l319 lab=VDD}
+C {lab_pin.sym} 20 2000 0 1 {name=l320 lab=VDD}
+T {Complement of share_done for the NAND. Minimum size, PMOS twice as wide for even edges} 140 2080 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1700 0 0 {name=ISHAREONN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1670 0 1 {name=l173 lab=share_on}
-C {lab_pin.sym} 1180 1700 0 0 {name=l174 lab=share_b}
+C {lab_pin.sym} 1180 1700 0 0 {name=l174 lab=share_late_b}
 C {lab_pin.sym} 1220 1730 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 1220 1700 0 1 {name=l176 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=INORSHAREP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1530 0 1 {name=l177 lab=INORSHARE_stack1}
-C {lab_pin.sym} 1180 1500 0 0 {name=l178 lab=share_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=ISHAREONP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1530 0 1 {name=l177 lab=share_on}
+C {lab_pin.sym} 1180 1500 0 0 {name=l178 lab=share_late_b}
 C {lab_pin.sym} 1220 1470 0 1 {name=l179 lab=VDD}
 C {lab_pin.sym} 1220 1500 0 1 {name=l180 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1700 0 0 {name=INORSHAREN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1360 1670 0 1 {name=l181 lab=share_on}
-C {lab_pin.sym} 1320 1700 0 0 {name=l182 lab=share_late_b}
-C {lab_pin.sym} 1360 1730 0 1 {name=l183 lab=VSS}
-C {lab_pin.sym} 1360 1700 0 1 {name=l184 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 1430 0 0 {name=INORSHAREP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 1460 0 1 {name=l185 lab=share_on}
-C {lab_pin.sym} 1320 1430 0 0 {name=l186 lab=share_late_b}
-C {lab_pin.sym} 1360 1400 0 1 {name=l187 lab=INORSHARE_stack1}
-C {lab_pin.sym} 1360 1430 0 1 {name=l188 lab=VDD}
-T {share_on = share and share_late: from the phi1 edge after share rises to the next phi2 edge.
-Drives two 1u NMOS gates and ISHAREB, with its two 1u PMOS in series} 1480 1580 0 0 0.25 0.25 {}
+T {share_on = share_late: a whole clock from the phi1 edge after share rises.
+Drives two 1u NMOS gates and ISHAREB. Sizes of the NOR it replaces, so the edges are no slower} 1480 1580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1700 0 0 {name=ISHAREBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1670 0 1 {name=l189 lab=share_on_b}
 C {lab_pin.sym} 1780 1700 0 0 {name=l190 lab=share_on}
@@ -270,7 +279,7 @@ C {lab_pin.sym} 1780 1500 0 0 {name=l194 lab=share_on}
 C {lab_pin.sym} 1820 1470 0 1 {name=l195 lab=VDD}
 C {lab_pin.sym} 1820 1500 0 1 {name=l196 lab=VDD}
 T {Drives two 1u PMOS gates} 1940 1580 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2200 0 0 {name=INANDRESTN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2200 0 0 {name=INANDRESTN1 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2170 0 1 {name=l197 lab=rest_on}
 C {lab_pin.sym} 1180 2200 0 0 {name=l198 lab=share_b}
 C {lab_pin.sym} 1220 2230 0 1 {name=l199 lab=INANDREST_stack1}
@@ -280,18 +289,30 @@ C {lab_pin.sym} 1220 2030 0 1 {name=l201 lab=rest_on}
 C {lab_pin.sym} 1180 2000 0 0 {name=l202 lab=share_b}
 C {lab_pin.sym} 1220 1970 0 1 {name=l203 lab=VDD}
 C {lab_pin.sym} 1220 2000 0 1 {name=l204 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 2270 0 0 {name=INANDRESTN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 2270 0 0 {name=INANDRESTN2 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 2240 0 1 {name=l205 lab=INANDREST_stack1}
 C {lab_pin.sym} 1320 2270 0 0 {name=l206 lab=share_late_b}
-C {lab_pin.sym} 1360 2300 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 1360 2300 0 1 {name=l207 lab=INANDREST_stack2}
 C {lab_pin.sym} 1360 2270 0 1 {name=l208 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 2000 0 0 {name=INANDRESTP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 2030 0 1 {name=l209 lab=rest_on}
 C {lab_pin.sym} 1320 2000 0 0 {name=l210 lab=share_late_b}
 C {lab_pin.sym} 1360 1970 0 1 {name=l211 lab=VDD}
 C {lab_pin.sym} 1360 2000 0 1 {name=l212 lab=VDD}
-T {rest_on = share or share_late: from the phi2 edge where share rises to the phi1 edge half a clock after it falls,
-so the top plates leave first. 0.5u drives two 2u NMOS gates and IRESTB} 1480 2080 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 2340 0 0 {name=INANDRESTN3 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 2310 0 1 {name=l301 lab=INANDREST_stack2}
+C {lab_pin.sym} 1460 2340 0 0 {name=l302 lab=share_done_b}
+C {lab_pin.sym} 1500 2370 0 1 {name=l303 lab=VSS}
+C {lab_pin.sym} 1500 2340 0 1 {name=l304 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2000 0 0 {name=INANDRESTP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1500 2030 0 1 {name=l305 lab=rest_on}
+C {lab_pin.sym} 1460 2000 0 0 {name=l306 lab=share_done_b}
+C {lab_pin.sym} 1500 1970 0 1 {name=l307 lab=VDD}
+C {lab_pin.sym} 1500 2000 0 1 {name=l308 lab=VDD}
+T {rest_on = share or share_late or share_done: from the phi2 edge where share rises to the phi2 edge a clock after it falls,
+so the top plates leave half a clock first. share_late overlaps share and share_done by half a clock each, so rest_on has no gap.
+PMOS 0.5u as before. NMOS 0.75u in a stack of three pull down as the 0.5u stack of two did, so CT returns with the same edge.
+Drives two 2u NMOS gates and IRESTB} 1480 2400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2200 0 0 {name=IRESTBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2170 0 1 {name=l213 lab=rest_on_b}
 C {lab_pin.sym} 1780 2200 0 0 {name=l214 lab=rest_on}
@@ -357,7 +378,7 @@ C {lab_pin.sym} 2800 2130 0 1 {name=l256 lab=VSS}
 T {CT = 4 pF as two CU units, so alpha = 2 CU CT / ((2 CU + CT) CF) = 0.25 is a unit ratio} 2600 2200 0 0 0.25 0.25 {}
 T {Complement of trk1 for MBOTTOM1P. Minimum size, PMOS twice as wide for even edges} -320 -420 0 0 0.25 0.25 {}
 T {Complement of trk2 for MBOTTOM2P. Minimum size, PMOS twice as wide for even edges} -320 480 0 0 0.25 0.25 {}
-T {Complement of share for the NOR and the NAND. Minimum size, PMOS twice as wide for even edges} -320 1580 0 0 0.25 0.25 {}
+T {Complement of share for the NAND. Minimum size, PMOS twice as wide for even edges} -320 1580 0 0 0.25 0.25 {}
 T {Holds share low in power-down, so a floating input draws no current. Minimum size, it only sinks leakage} -320 1280 0 0 0.25 0.25 {}
 T {Drives two 2u PMOS gates} 1940 2080 0 0 0.25 0.25 {}
 T {Drives MCTP's 1u gate} 1940 2580 0 0 0.25 0.25 {}

@@ -47,7 +47,7 @@ set_output_delay -clock phi1 -max $half $phi1_outputs
 set_output_delay -clock phi1 -min 0.0 $phi1_outputs
 
 # Settle the DC-loop strobes before phi1 rises
-set phi2_outputs [get_ports {trk1 trk2 share}]
+set phi2_outputs [get_ports {trk1 trk2 share share_done}]
 set_output_delay -clock phi2 -max $half $phi2_outputs
 set_output_delay -clock phi2 -min 0.0 $phi2_outputs
 

@@ -132,7 +132,7 @@ module soave_stim_model (
 
     // Sequencer
     logic [64:1] sel;
-    logic        park, drive, trk1, trk2, share;
+    logic        park, drive, trk1, trk2, share, share_done;
     logic [3:0]  code_latched;
 
     sequencer sequencer_core (
@@ -150,13 +150,15 @@ module soave_stim_model (
         .trk1_late(),
         .trk2_late(),
         .share_late(),
+        .share_done(share_done),
         .code(code_latched)
     );
 
-    // The late strobes are left open. They only time dc_loop's OUT-side
-    // switches and the share against the samples, which stay on the phi2
-    // edges of trk1 and trk2. The circuit dumps half a clock after share
-    // falls, and the model dumps as share falls, with the same step.
+    // Leave trk1_late, trk2_late and share_late open. They only time
+    // dc_loop's OUT-side switches and the share against the samples, which
+    // stay on the phi2 edges of trk1 and trk2. The circuit dumps as CT
+    // returns to VG at the phi2 edge where share_done falls, a clock after
+    // share falls, and the model dumps on that edge too.
 
     assign driven = drive && !pd;
 
@@ -190,13 +192,13 @@ module soave_stim_model (
     int          index = 0;
     logic [64:1] sel_before = '0;
     logic [3:0]  code_before = 'x;
-    logic        trk1_before = 0, trk2_before = 0, share_before = 0;
+    logic        trk1_before = 0, trk2_before = 0, share_before = 0, share_done_before = 0;
 
     initial out = 0.0;
 
     // Update OUT at every event that moves charge or a switch. While OUT is
     // undriven it keeps its last driven value (0 V before the first drive).
-    always @(clk or pd or sel or park or drive or code_latched or trk1 or trk2 or share) begin
+    always @(clk or pd or sel or park or drive or code_latched or trk1 or trk2 or share or share_done) begin
         if (ready) begin
             real dq_top, vp_new;
 
@@ -235,12 +237,13 @@ module soave_stim_model (
             // Take the mean of both samples at share
             if (share_before !== 1'b1 && share === 1'b1) sample_mean = (sample_crest + sample_trough) / 2.0;
 
-            // Dump CT into VG as share ends
-            if (share_before === 1'b1 && share === 1'b0 && holding) out += -alpha * (sample_mean - vp) + loop_injection;
+            // Dump CT into VG as share_done ends
+            if (share_done_before === 1'b1 && share_done === 1'b0 && holding) out += -alpha * (sample_mean - vp) + loop_injection;
 
             trk1_before = trk1;
             trk2_before = trk2;
             share_before = share;
+            share_done_before = share_done;
         end
     end
 

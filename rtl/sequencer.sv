@@ -17,6 +17,7 @@ module sequencer (
     output logic        trk1_late,
     output logic        trk2_late,
     output logic        share_late,
+    output logic        share_done,
     output logic [3:0]  code
 );
 
@@ -161,6 +162,17 @@ module sequencer (
             trk2_late <= trk2;
             share_late <= share;
         end
+    end
+
+    // End of the share window, half a clock after share_late.
+    // dc_loop holds its bottom plates on VDACL and CT off VG while share,
+    // share_late or share_done is high. share_late overlaps both of the
+    // others, so the window has no gap at the phi2 edge where share falls,
+    // and CT returns to VG on the phi2 edge a clock after share falls, away
+    // from the array's steps on phi1.
+    always_ff @(posedge phi2 or negedge rstb) begin
+        if (!rstb) share_done <= 1'b0;
+        else share_done <= share_late;
     end
 
 endmodule

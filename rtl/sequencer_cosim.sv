@@ -35,10 +35,11 @@ module sequencer_cosim (
         .trk1_late(late[1]),
         .trk2_late(late[2]),
         .share_late(late[3]),
+        .share_done(late[4]),
         .code(control[7:4])
     );
 
-    // Spare bits of the byte with drive and the late strobes
-    assign late[7:4] = '0;
+    // Spare bits of the byte with drive, the late strobes and share_done
+    assign late[7:5] = '0;
 
 endmodule

@@ -9,7 +9,7 @@ module sequencer_tb;
     logic [3:0]  code_pin = 4'd7;
     logic [64:1] sel;
     logic        park, drive, trk1, trk2, share;
-    logic        trk1_late, trk2_late, share_late;
+    logic        trk1_late, trk2_late, share_late, share_done;
     logic [3:0]  code;
 
     int failures = 0;
@@ -55,10 +55,10 @@ module sequencer_tb;
     endfunction
 
     task automatic count_unknown(input string when);
-        if ((^{sel, park, drive, trk1, trk2, share, trk1_late, trk2_late, share_late, code}) === 1'bx) begin
+        if ((^{sel, park, drive, trk1, trk2, share, trk1_late, trk2_late, share_late, share_done, code}) === 1'bx) begin
             unknown++;
-            $display("UNKNOWN output %s at clock %0d: sel %h park %b drive %b trk %b%b share %b late %b%b%b code %b", when, clocks,
-                     sel, park, drive, trk1, trk2, share, trk1_late, trk2_late, share_late, code);
+            $display("UNKNOWN output %s at clock %0d: sel %h park %b drive %b trk %b%b share %b late %b%b%b done %b code %b", when, clocks,
+                     sel, park, drive, trk1, trk2, share, trk1_late, trk2_late, share_late, share_done, code);
         end
     endtask
 
@@ -87,6 +87,93 @@ module sequencer_tb;
                             {trk1_late, trk2_late, share_late}, late_expected));
     end
 
+    // Take share_late at each phi2 edge as share_done's reference.
+    // share_late moves on phi1 only, so it is steady at a phi2 edge.
+    logic done_expected = 0;
+    bit   done_known = 0;
+
+    always @(posedge phi2 or negedge rstb) begin
+        if (!rstb) begin
+            done_known = 0;
+        end else begin
+            done_expected = share_late;
+            done_known = 1;
+        end
+    end
+
+    // Check share_done at the end of each phase, low in reset
+    always @(negedge phi1 or negedge phi2) begin
+        if (!rstb || !done_known)
+            check(share_done === 1'b0, $sformatf("share_done %b in reset or before the first phi2 edge", share_done));
+        else
+            check(share_done === done_expected,
+                  $sformatf("share_done %b, expected %b from share_late at the last phi2 edge", share_done, done_expected));
+    end
+
+    // Follow the DC loop's share window edge by edge. The bottom plates go
+    // to VDACL and CT leaves VG with share at a phi2 edge, the top plates
+    // join (share_late) at the next phi1 edge and leave at a phi1 edge as
+    // many clocks later as share lasts, and the window closes at the phi2
+    // edge after that. Nothing else may move a DC-loop strobe, park or CODE
+    // inside the window.
+    int         phase_edges = 0;
+    int         window_opened = 0, share_fell = 0, plates_joined = 0, plates_left = 0;
+    int         windows = 0;
+    bit         window_before = 0, share_before = 0, plates_before = 0;
+    logic [3:0] window_code;
+
+    always @(posedge phi1 or posedge phi2 or negedge rstb) begin
+        bit at_phi1, window_now;
+        if (!rstb) begin
+            window_before = 0;
+            share_before = 0;
+            plates_before = 0;
+        end else begin
+            at_phi1 = phi1;
+            phase_edges++;
+
+            // Read the outputs after the flops have moved
+            #1;
+            window_now = share || share_late || share_done;
+
+            if (window_now && !window_before) begin
+                check(!at_phi1 && share && !share_late && !share_done, "the share window opened other than with share at a phi2 edge");
+                window_opened = phase_edges;
+                window_code = code;
+            end
+            if (!share && share_before) begin
+                check(!at_phi1, "share fell at a phi1 edge");
+                share_fell = phase_edges;
+            end
+            if (share_late && !plates_before) begin
+                check(at_phi1 && window_before && phase_edges == window_opened + 1,
+                      "the top plates did not join at the phi1 edge after the window opened");
+                plates_joined = phase_edges;
+            end
+            if (!share_late && plates_before) begin
+                check(at_phi1 && phase_edges == share_fell + 1 && phase_edges - plates_joined >= 2,
+                      $sformatf("the top plates left %0d phase edges after they joined and %0d after share fell, not a whole clock or more and 1",
+                                phase_edges - plates_joined, phase_edges - share_fell));
+                plates_left = phase_edges;
+            end
+            if (!window_now && window_before) begin
+                check(!at_phi1 && phase_edges == plates_left + 1,
+                      $sformatf("the share window closed %0d phase edges after the top plates left, not at the next phi2 edge",
+                                phase_edges - plates_left));
+                windows++;
+            end
+
+            // Keep tracking, park and CODE still inside the window
+            if (window_now || window_before)
+                check(!trk1 && !trk2 && !park && code === window_code,
+                      $sformatf("trk %b%b park %b code %0d inside the share window", trk1, trk2, park, code));
+
+            window_before = window_now;
+            share_before = share;
+            plates_before = share_late;
+        end
+    end
+
     // Reference index of position p
     function automatic int index_of(input int p);
         return (p <= 64) ? p : 128 - p;
@@ -113,7 +200,7 @@ module sequencer_tb;
         clock_once();
         count_unknown("in reset");
         check(ones(sel) == 0 && park && !drive && !trk1 && !trk2 && !share, "reset state is not k = 0 in park with OUT undriven");
-        check(!trk1_late && !trk2_late && !share_late, "a late strobe is high in reset");
+        check(!trk1_late && !trk2_late && !share_late && !share_done, "a late strobe or share_done is high in reset");
         #100 rstb = 1;
 
         // Hold OUT undriven while the bias and VDACQ settle
@@ -154,6 +241,9 @@ module sequencer_tb;
                 check(!park, "park during stepping");
                 if (p == 96) tracked = 1;
                 check(share == (p == 65 && tracked == 1), $sformatf("share is %0b at p = %0d", share, p));
+                check(share_late == (tracked == 1 && ((p == 65 && c > 0) || (p == 66 && c == 0))),
+                      $sformatf("share_late is %0b at p = %0d, clock %0d of the step", share_late, p, c));
+                check(share_done == share_late, $sformatf("share_done is %0b, share_late %0b at the end of a clock", share_done, share_late));
                 check(trk1 == ((p >= 96 && tracked == 1) || (p == 0 && c < steps - 1)),
                       $sformatf("trk1 is %0b at p = %0d, clock %0d of the step", trk1, p, c));
                 check(trk2 == (tracked == 1 && (p >= 96 || p < 64 || (p == 64 && c < steps - 1))),
@@ -193,6 +283,7 @@ module sequencer_tb;
     bit  model_tracked = 0;
     int  model_shares = 0;
     bit  model_dump_due = 0;
+    int  model_dump_wait = 0;
     real model_shift = 0.0;
     real amplitude;
 
@@ -213,7 +304,7 @@ module sequencer_tb;
     endfunction
 
     task automatic count_model_unknown(input string when);
-        if ((^{model.sel, model.park, model.drive, model.trk1, model.trk2, model.share, model.code_latched, driven}) === 1'bx
+        if ((^{model.sel, model.park, model.drive, model.trk1, model.trk2, model.share, model.share_done, model.code_latched, driven}) === 1'bx
             || out != out) begin
             unknown++;
             $display("UNKNOWN model output %s at clock %0d: sel %h park %b drive %b trk %b%b share %b code %b driven %b out %f",
@@ -234,7 +325,7 @@ module sequencer_tb;
     task automatic check_powered_down(input string when);
         check(driven === 1'b0, $sformatf("OUT driven %s", when));
         check(ones(model.sel) == 0 && model.park === 1'b1, $sformatf("sequencer not in reset %s", when));
-        check(!model.trk1 && !model.trk2 && !model.share, $sformatf("DC-loop switch closed %s", when));
+        check(!model.trk1 && !model.trk2 && !model.share && !model.share_done, $sformatf("DC-loop switch closed %s", when));
         check(out == out, $sformatf("OUT is not a number %s", when));
     endtask
 
@@ -287,10 +378,14 @@ module sequencer_tb;
         real level = park_level(model.code_latched);
         real expected;
 
-        // Remove alpha of the mean's shift at the dump, and add the injection
-        if (p == 66 && c == 0 && model_dump_due) begin
-            model_shift = (1.0 - model.alpha) * model_shift + model.loop_injection;
-            model_dump_due = 0;
+        // Remove alpha of the mean's shift at the dump, a clock after share
+        // falls, and add the injection
+        if (model_dump_due) begin
+            model_dump_wait--;
+            if (model_dump_wait == 0) begin
+                model_shift = (1.0 - model.alpha) * model_shift + model.loop_injection;
+                model_dump_due = 0;
+            end
         end
         expected = level + model_shift + amplitude * $cos(3.14159265358979 * k / 64.0);
 
@@ -306,9 +401,12 @@ module sequencer_tb;
 
         // Share at p = 65 the samples of this run, crest VP + A and trough VP - A
         check(model.share === (model_tracked && p == 65), $sformatf("share is %b at p = %0d", model.share, p));
+        check(model.share_done === (model_tracked && ((p == 65 && c > 0) || (p == 66 && c == 0))),
+              $sformatf("share_done is %b at p = %0d, clock %0d of the step", model.share_done, p, c));
         if (p == 65 && c == 0 && model.share) begin
             model_shares++;
             model_dump_due = 1;
+            model_dump_wait = model_length + 1;
             check(near(model.sample_crest, level + model_shift + amplitude),
                   $sformatf("crest sample %.6f V, expected %.6f V", model.sample_crest, level + model_shift + amplitude));
             check(near(model.sample_trough, level + model_shift - amplitude),
@@ -434,6 +532,8 @@ module sequencer_tb;
         model_steps(128 + 40);
         check(model_shares == 1, $sformatf("%0d shares in the first period at N = 0, not 1", model_shares));
 
+        check(windows > 0, "no share window closed");
+        $display("sequencer_tb: %0d share windows followed edge by edge", windows);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown);
         $finish(0);

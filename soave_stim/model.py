@@ -151,14 +151,14 @@ def loop_deck(setting):
 Vdd VDD 0 {{vdd}}
 
 * Hold CT on VG with every CU switch open
-Xhold out_hold vg_hold vdacl_hold 0 0 0 0 0 0 0 VDD VDD 0 dc_loop
+Xhold out_hold vg_hold vdacl_hold 0 0 0 0 0 0 0 0 VDD VDD 0 dc_loop
 Vout_hold out_hold 0 {{0.55 + 0}}
 Vdacl_hold vdacl_hold 0 {{0.55 + 0}}
 Vvg_hold vg_hold 0 dc {{0.55 + 0}} ac 1
 
 * Share the CU top plates with CT's top plate, their bottom plates on VDACL
 * and CT off VG. The transfer node is reached by its flattened name.
-Xshare out_share vg_share vdacl_share 0 0 VDD 0 0 VDD 0 VDD VDD 0 dc_loop
+Xshare out_share vg_share vdacl_share 0 0 VDD 0 0 VDD 0 0 VDD VDD 0 dc_loop
 Vout_share out_share 0 {{0.55 + 0}}
 Vdacl_share vdacl_share 0 {{0.55 + 0}}
 Vvg_share vg_share 0 {{0.55 + 0}}
@@ -212,7 +212,8 @@ Vtrk2 trk2 0 0
 Vshare share 0 0
 Vtrk1_late trk1_late 0 0
 Vtrk2_late trk2_late 0 0
-Vshare_late share_late 0 0"""
+Vshare_late share_late 0 0
+Vshare_done share_done 0 0"""
 
 
 def core(setting, park, out_line, strobes=STROBES_OPEN):
@@ -240,7 +241,7 @@ Vcode0 codeq0 0 {{vdd}}
 Vcode1 codeq1 0 {{vdd}}
 Vcode2 codeq2 0 {{vdd}}
 Vcode3 codeq3 0 0
-Xcore VDD 0 VREF VA VB CLK PD OUT phi1 phi2 rstb {SELECTS} park drive trk1 trk2 share trk1_late trk2_late share_late codeq0 codeq1 codeq2 codeq3 VDDL soave_stim_core
+Xcore VDD 0 VREF VA VB CLK PD OUT phi1 phi2 rstb {SELECTS} park drive trk1 trk2 share trk1_late trk2_late share_late share_done codeq0 codeq1 codeq2 codeq3 VDDL soave_stim_core
 
 * Tie every node to ground through 1 TOhm for the operating point, as the
 * noise and drift benches do. The loop's CU plates sit between open switches.
@@ -302,17 +303,18 @@ def dump_deck(setting, resistance):
     The resistance from VG to OUT gives the operating point, and the leakage
     into VG through it sets OUT's error against VG, which the dump corrects.
     """
-    strobes = """* Track OUT with both CUs, hold CU1 and then CU2, share, and dump half a
-* clock after share falls, with the sequencer's order, its late copies
-* 0.39 us behind, and the edges of its bridges
+    strobes = """* Track OUT with both CUs, hold CU1 and then CU2, share, and dump a clock
+* after share falls, with the sequencer's order, its late copies 0.39 us
+* behind, share_done 0.39 us behind share_late, and the edges of its bridges
 Vtrk1 trk1 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 Vtrk2 trk2 0 pwl(0 {vdd} 2.4u {vdd} 2.401u 0)
 Vshare share 0 pwl(0 0 3u 0 3.001u {vdd} 3.78u {vdd} 3.781u 0)
 Vtrk1_late trk1_late 0 pwl(0 {vdd} 2.39u {vdd} 2.391u 0)
 Vtrk2_late trk2_late 0 pwl(0 {vdd} 2.79u {vdd} 2.791u 0)
-Vshare_late share_late 0 pwl(0 0 3.39u 0 3.391u {vdd} 4.17u {vdd} 4.171u 0)"""
+Vshare_late share_late 0 pwl(0 0 3.39u 0 3.391u {vdd} 4.17u {vdd} 4.171u 0)
+Vshare_done share_done 0 pwl(0 0 3.78u 0 3.781u {vdd} 4.56u {vdd} 4.561u 0)"""
     load = f"""* Electrode load, and a DC path from VG for the operating point only.
-* Its time constant with CF, 8 ms or more, leaves the 5.2 us run alone.
+* Its time constant with CF, 8 ms or more, leaves the 5.6 us run alone.
 Cload OUT 0 100p
 Rload OUT load_return 10k
 Vload load_return 0 {{0.55 + 0}}
@@ -322,10 +324,10 @@ Roperating xcore.VG OUT {resistance:g}"""
 
 .control
 set num_threads=1
-tran 2n 5.2u
+tran 2n 5.6u
 meas tran sample_v avg v(OUT) from=1.8u to=1.95u
 meas tran before_v avg v(OUT) from=3.2u to=3.35u
-meas tran after_v avg v(OUT) from=4.95u to=5.2u
+meas tran after_v avg v(OUT) from=5.35u to=5.6u
 meas tran vg_v avg v(xcore.VG) from=3.2u to=3.35u
 print sample_v
 print before_v

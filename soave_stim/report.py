@@ -45,7 +45,11 @@ def sine(path):
 
 
 def dumps(time, share, start, positions, level):
-    """Clock indices of the dumps, each at p = 66 after a share."""
+    """Clock indices of the dumps, each at p = 67 after a share.
+
+    CT returns to VG at the phi2 edge a clock after share falls, in the middle
+    of p = 67, so the sample at the end of p = 66 still holds the old mean.
+    """
     indices, after = [], start
     while True:
         try:
@@ -53,7 +57,7 @@ def dumps(time, share, start, positions, level):
         except measure.RecordError:
             return indices
         first = int(np.ceil((shared - start) / record.CLOCK_PERIOD)) - 1
-        later = [i for i in np.flatnonzero(positions == 66) if i >= first]
+        later = [i for i in np.flatnonzero(positions == 67) if i >= first]
         if later:
             indices.append(int(later[0]))
         after = shared + record.CLOCK_PERIOD

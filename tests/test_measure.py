@@ -163,14 +163,14 @@ def test_period_ramp_read_beside_harmonics(ramp):
 
 def test_fitted_mean_of_part_of_a_period():
     print("measure: the mean fitted over 32 steps after a dump")
-    positions = np.arange(66, 98)
+    positions = np.arange(67, 99)
     samples = measure.ideal_staircase(positions, 0.5523, 0.2)
     assert measure.fitted_mean(samples, positions) == pytest.approx(0.5523, abs=1e-6)
 
 
 def test_fitted_mean_needs_enough_steps():
     print("measure: too few steps to fit a mean")
-    positions = np.arange(66, 70)
+    positions = np.arange(67, 71)
     with pytest.raises(measure.RecordError, match="too few"):
         measure.fitted_mean(np.zeros(4), positions)
 

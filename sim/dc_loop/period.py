@@ -103,8 +103,8 @@ def deck(corner, error, group, vmid=VMID):
     netlist.write_text(variant_netlist(group, setting["vdd"]))
     times = {
         "before": step_time(SHARE) + PERIOD / 4,
-        "during": step_time(DUMP) + PERIOD / 4,
-        "after": step_time(DUMP + 1) + PERIOD / 4,
+        "during": step_time(DUMP + 1) + PERIOD / 4,
+        "after": step_time(DUMP + 2) + PERIOD / 4,
         "start": step_time(START + 2) + PERIOD / 4,
         "end": step_time(START + 2 + 128) + PERIOD / 4,
         "crest": step_time(CREST) + PERIOD / 2 + 5e-9,
@@ -170,7 +170,8 @@ vshare share 0 PWL({strobe_pwl([SHARE, DUMP])})
 vtrk1_late trk1_late 0 PWL({strobe_pwl([TRACK, CREST], late=True)})
 vtrk2_late trk2_late 0 PWL({strobe_pwl([TRACK, TROUGH], late=True)})
 vshare_late share_late 0 PWL({strobe_pwl([SHARE, DUMP], late=True)})
-xloop OUT VG VDACL trk1 trk2 share trk1_late trk2_late share_late 0 VDD VDD 0 dc_loop
+vshare_done share_done 0 PWL({strobe_pwl([SHARE + 1, DUMP + 1])})
+xloop OUT VG VDACL trk1 trk2 share trk1_late trk2_late share_late share_done 0 VDD VDD 0 dc_loop
 
 .save v(residual) v(OUT) v(VG) v(vdacl) v(xloop.transfer) v(xloop.top1) v(xloop.top2) v(trk1)
 + v(trk1_late) v(xloop.ct_on) v(xloop.share_on) v(xloop.rest_on)
@@ -233,6 +234,8 @@ def main():
               f"before the OUT side; CT leaves VG {(base['t_share_close'] - base['t_ct_open']) * 1e9:.2f} ns "
               f"before the share, the top plates leave {(base['t_rest_open'] - base['t_share_open']) * 1e9:.2f} ns "
               f"before the bottom plates and {(base['t_ct_close'] - base['t_share_open']) * 1e9:.2f} ns before the dump")
+        print(f"  {corner}: the share lasts {(base['t_share_open'] - base['t_share_close']) * 1e9:.2f} ns, "
+              f"CT is off VG for {(base['t_ct_close'] - base['t_ct_open']) * 1e9:.2f} ns")
         print(f"  {corner}: share opening step {(base['r_during'] - base['r_before']) * 1e3:+.4f} mV, "
               f"dump step {(base['r_after'] - base['r_during']) * 1e3:+.4f} mV, "
               f"transfer - VG before dump {(base['x_during'] - base['vg_during']) * 1e3:+.4f} mV")

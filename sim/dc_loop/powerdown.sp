@@ -26,7 +26,8 @@ rshare float share 10meg
 rtrk1_late float trk1_late 10meg
 rtrk2_late float trk2_late 10meg
 rshare_late float share_late 10meg
-xloop OUT VG VDACL trk1 trk2 share trk1_late trk2_late share_late pd pdb VDD 0 dc_loop
+rshare_done float share_done 10meg
+xloop OUT VG VDACL trk1 trk2 share trk1_late trk2_late share_late share_done pd pdb VDD 0 dc_loop
 
 .tran 10n 20u
 .control

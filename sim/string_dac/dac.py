@@ -42,7 +42,7 @@ vout OUT 0 0.55
 vvg VG 0 0.55
 vtrk trk 0 {{vdd}}
 vshare share 0 0
-xloop OUT VG VDACL trk trk share trk trk share pd pdb VDD 0 dc_loop
+xloop OUT VG VDACL trk trk share trk trk share share pd pdb VDD 0 dc_loop
 xinput VDACQ 0 cap_cmim w=5e-6 l=5e-6 m=1
 """
 

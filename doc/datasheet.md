@@ -47,7 +47,7 @@ The amplitude scales with VB - VA. The CODE pins move the mean only, since VA an
 
 The sequencer advances the array index once every N clocks, on a rising CLK edge. Position p counts 0 to 127 through the period, with the crest at p = 0 and the trough at p = 64. Capacitors 1 to k sit on VB and the rest on VA, where k = p up to the trough and 128 - p after it. Each step moves exactly one capacitor, so OUT is a staircase with one step per N clocks.
 
-The DC loop's two sampling capacitors track OUT from p = 96 and hold at the end of the crest and the trough steps. At p = 65 the plates that tracked OUT share their charge with a transfer capacitor, and on the rising CLK edge half a clock after the share ends the transfer capacitor returns to the virtual ground and removes a fraction alpha of the mean's error. Alpha is 0.25 by the capacitor ratio, and the mean bench reads 0.21 to 0.23 in its 12 mismatch samples (CI). The mean then settles on VDACQ plus the OTA's offset.
+The DC loop's two sampling capacitors track OUT from p = 96 and hold at the end of the crest and the trough steps. At p = 65 the transfer capacitor leaves the virtual ground, half a clock later the plates that tracked OUT share their charge with it for a whole clock, and on the falling CLK edge half a clock after the share ends the transfer capacitor returns to the virtual ground and removes a fraction alpha of the mean's error. Alpha is 0.25 by the capacitor ratio, and the mean bench reads 0.21 to 0.23 in its 12 mismatch samples (CI). The mean then settles on VDACQ plus the OTA's offset.
 
 ### Wake-up
 

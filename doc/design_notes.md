@@ -166,14 +166,46 @@ sim/dc_loop/period.py read these figures, before and after the change.
 | tt | 0.2403 | 0.2300 | -0.174 fC | -0.098 fC | +0.090 mV | +0.053 mV |
 | ss_cold | 0.2380 | 0.2268 | +0.164 fC | +0.958 fC | -0.086 mV | -0.528 mV |
 
-The whole-generator mean bench at tt without mismatch (`signoff sim signoff/soave_stim.toml mean --corner tt --samples 0`) read a mean offset of 0.438 mV and alpha of 0.251 after the change. No run of the nominal case before the change was made, and the record of the 12 mismatch samples holds offsets of 0.02 to 1.27 mV and alpha of 0.21 to 0.23. The routed sequencer (`make flow`) read 2.570 ns of setup slack and 0.101 ns of hold slack with no violations, with the three late strobes budgeted as phi1 outputs.
+The whole-generator mean bench at tt without mismatch (`signoff sim signoff/soave_stim.toml mean --corner tt --samples 0`) read a mean offset of 0.438 mV and alpha of 0.251 after the change. That reading counted the sample at the end of p = 66 as the first after the dump, which this change had moved behind it, and the same record read at p = 67 gives 0.760 mV and 0.214 (see "Mean read one step early"). No run of the nominal case before the change was made, and the record of the 12 mismatch samples holds offsets of 0.02 to 1.27 mV and alpha of 0.21 to 0.23. The routed sequencer (`make flow`) read 2.570 ns of setup slack and 0.101 ns of hold slack with no violations, with the three late strobes budgeted as phi1 outputs.
 
 The change did not make the simulated clock cheaper. sim/soave_stim/clock_cost.sp at tt took 5,629 Newton iterations over its 20 stepping clocks, 281 a clock, as before. The slow ramps were not what set the pace, and the late strobes add their own edges at phi1.
 
 ## Share cut short at ss_cold
 
-The half-clock share does not settle at ss_cold. A probe of the period bench at mean = VG showed the two CU top plates 400 mV apart when the share starts and still 11 mV apart when it ends, with a time constant of about 100 ns through the 1 um share switches. The transfer node then does not reach the plates' average, and the loop puts +0.96 fC a period into VG, which moves its settled mean by -0.53 mV against -0.09 mV before. The same shortfall lowers alpha by about 4% at tt and ss_cold. The share switches keep their size here. A wider share switch would settle the half clock but changes the charge that the switches put into VG, and it was not tried.
+The half-clock share does not settle at ss_cold. A probe of the period bench at mean = VG showed the two CU top plates 400 mV apart when the share starts and still 11 mV apart when it ends, with a time constant of about 100 ns through the 1 um share switches. The transfer node then does not reach the plates' average, and the loop puts +0.96 fC a period into VG, which moves its settled mean by -0.53 mV against -0.09 mV before. The same shortfall lowers alpha by about 4% at tt and ss_cold. The share switches keep their size here. A wider share switch would settle the half clock but changes the charge that the switches put into VG, and it was not tried. The share now lasts a whole clock again (see the next section).
 
 ## Power-down bench stalled at node VREF
 
 After the strobe change the powerdown_output bench stopped at tt with 'timestep too small' at node VREF at 0.23 us, inside the supply ramp, and gave no figure. Runs of the same deck with a 100 ns maximum step, and with gear steps, both passed and read 2.112 nA, as the bench read before the change. The bench now limits the step to 100 ns and keeps the trapezoidal steps that the sign-off configuration sets.
+
+## Whole-clock share on the phase edges
+
+The share is ordered over two clocks, and every edge of it sits on a phase edge. A further sequencer output, share_done, registers share_late again on the next phi2 edge. dc_loop takes it through a minimum inverter with its own power-down clamp, drives share_on from share_late alone, and makes rest_on from share, share_late and share_done with a three-input NAND. With t0 the phi2 edge where share rises and T the clock, the edges at N = 1 fall as the table shows.
+
+| Edge | Time | Phase | What moves |
+|---|---|---|---|
+| rest_on rises | t0 | phi2 | CT leaves VG, both bottom plates go to VDACL |
+| share_on rises | t0 + T/2 | phi1 | The CU top plates join the transfer node |
+| share_on falls | t0 + 3T/2 | phi1 | The top plates leave, after a whole clock of sharing |
+| rest_on falls | t0 + 2T | phi2 | CT returns to VG, the bottom plates are released |
+
+share_late overlaps share and share_done by half a clock each, so rest_on has no gap at the phi2 edge where share falls and share_done rises. At N of 2 or more share lasts N clocks and the share and the window grow with it. Only the share switches and the OUT-side track switches move on phi1 edges, where the array steps, and neither touches VG then. The CT switch and the bottom-plate switches move on phi2 edges only. No switch changed size. The three series NMOS of the NAND are 0.75 um, so rest_on falls as fast as it did from the 0.5 um pair, and ct_on moves with the same edge as before. The cell holds 59 transistors.
+
+The dump now comes at the phi2 edge a clock after share falls, in the middle of p = 67 at N = 1 and in the second clock of p = 66 at larger N. rtl/sequencer.sv moves nothing else in that window. trk1 and trk2 rise again only at p = 96, a CODE change and its park come only where the index passes the mean at p = 32 and p = 96, N is taken at the crest, and the clearing of tracked at p = 66 only gates the next share. `make logic` follows every share window edge by edge and fails if tracking, park or CODE move inside it. The model dumps as share_done falls, on the circuit's edge.
+
+sim/dc_loop/period.py read these figures at tt and ss_cold (`python3 sim/dc_loop/period.py --corner tt ss_cold --jobs 1`). The share lasts 781.2 ns, CT is off VG for 1562.5 ns, and CT returns 390.8 ns (tt) and 390.9 ns (ss_cold) after the top plates leave.
+
+| Corner | Figure | Before both changes | Half-clock share | Whole-clock share |
+|---|---|---|---|---|
+| tt | alpha | 0.2403 | 0.2300 | 0.2405 |
+| tt | Charge into VG a period | -0.174 fC | -0.098 fC | -0.079 fC |
+| tt | Settled mean shift | +0.090 mV | +0.053 mV | +0.041 mV |
+| ss_cold | alpha | 0.2380 | 0.2268 | 0.2382 |
+| ss_cold | Charge into VG a period | +0.164 fC | +0.958 fC | +0.232 fC |
+| ss_cold | Settled mean shift | -0.086 mV | -0.528 mV | -0.122 mV |
+
+The whole-generator mean bench at tt without mismatch (`signoff sim signoff/soave_stim.toml mean --corner tt --samples 0 --out build/strobes2/mean_tt`) read a mean offset of 0.611 mV and alpha of 0.229, against 0.760 mV and 0.214 for the half-clock share read the same way. At tt the loop bench read 74.3 deg of phase margin, the drift bench 1.1175 mV/ms and the noise bench 68.93 uV, against 74.3 deg, 1.1177 mV/ms and 68.93 uV after the first change. The routed sequencer (`make flow`) read 2.658 ns of setup slack and 0.082 ns of hold slack with no violations, with share_done budgeted as a phi2 output.
+
+## Mean read one step early
+
+The mean bench's reader fits the mean after each dump from the first step sample that follows it. It took the sample at the end of p = 66, a choice made while CT returned as share fell. Once CT returned at the phi1 edge that ends p = 66, that sample came 30 ns before the dump, and one old-mean sample entered each fit. The record of the half-clock share shows OUT still at 341.55 mV at that sample and 344.9 mV after the dump. The reader now starts at p = 67, where CT returns in the middle of the step, 360 ns before the sample. Read at p = 66, the whole-clock record would give 0.482 mV and 0.266.
