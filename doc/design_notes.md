@@ -102,7 +102,7 @@ Every switch opened in power-down, so the top plates floated and leaked to 0.37 
 
 The former `array_switch` made its break-before-make from four long-channel delay stages and held 13 devices, 832 of the generator's 1,224. The present cell has two transmission gates and two inverters, all at L = 0.13 um. I1 (minimum size, its NMOS source on pd) turns sel into x, and I2 turns x into y. x drives MNA and MPB, y drives MPA and MNB. Break-before-make comes from the threshold gap on each net. MNA, with its source on VA, conducts only above about VA + Vtn, and MPB, with its source on VB, only below about VB - |Vtp|. In power-down pd is at VDD, so I1 cannot pull x low, and gate A holds every top plate on VA.
 
-The first sizes (I2 at 0.3/0.15 um) let both gates conduct together in the switch_overlap bench. With TOP held at 0.70 V a rising sel left MPA on after MPB had closed, for 28.5 ps at ss_cold. With TOP at 0.40 V a falling sel left MNB on after MNA had closed, for 31.6 ps at ff_hot. I2's switching point rises with the supply, so at ff_hot y began to fall only as x reached VA + Vtn. Equal I2 devices of 1 um cleared every case but 12.8 ps at ff_hot. The cell now has MP2 at 1.5 um and MN2 at 2 um. That switches I2 at x = 0.56, 0.52 and 0.60 V at tt, ss_cold and ff_hot (DC sweep of the cell), and the larger I2 gates also slow the x edge. The bench then read no overlap at any level or corner, with a shortest gap of 16.7, 16.4 and 15.6 ps at tt, ss_cold and ff_hot (`signoff sim signoff/soave_stim.toml switch_overlap`).
+The first sizes (I2 at 0.3/0.15 um) let both gates conduct together in the switch_overlap bench. With TOP held at 0.70 V a rising sel left MPA on after MPB had closed, for 28.5 ps at ss_cold. With TOP at 0.40 V a falling sel left MNB on after MNA had closed, for 31.6 ps at ff_hot. I2's switching point rises with the supply, so at ff_hot y began to fall only as x reached VA + Vtn. Trials with larger I2 devices, whose junction areas were left at the first sizes, showed the lever. Equal devices of 1 um still overlapped for 12.8 ps at ff_hot, and equal devices of 1.5 um for 4.2 ps once their junction areas were right. The cell now has MP2 at 1.5 um and MN2 at 2 um. That switches I2 at x = 0.56, 0.52 and 0.60 V at tt, ss_cold and ff_hot (`sim/run.sh array_switch trip.sp tt ss_cold ff_hot`), and the larger I2 gates also slow the x edge. The bench then read no overlap at any level or corner, with a shortest gap of 16.7, 16.4 and 15.6 ps at tt, ss_cold and ff_hot (`signoff sim signoff/soave_stim.toml switch_overlap`).
 
 The bench takes each gate's current from its two devices' channel currents. The currents of the VA and VB pins also carry the gate edges' feedthrough. A twin cell with VA, VB and TOP at one level cancelled that only to 1 to 2% of the on current at tt, the size of the 1% threshold, and the pin method then read about 50 ps of overlap where the channel currents showed about 5 ps.
 
