@@ -152,3 +152,34 @@ The first routed sequencer read a setup slack of -386.87 ns at the slow corner, 
 ## Step length limited by the drift in hold
 
 `make model-sweep` runs the model from N = 1 up at each corner to its 16th period, with the drift that the drift bench reads in hold as the model's drift. The loop removes a quarter of the mean's error once a period, so a leakage current into VG leaves a sawtooth of one period on OUT whose second harmonic grows 6 dB for each doubling of N. The model kept harmonics within -50 dBc up to N = 32 at tt and ss_cold (1.12 and 0.85 mV/ms) and N = 128 at ff_hot (0.23 mV/ms). The same model at N = 1 and tt reads HD2 of -81.0 dBc where the transistor sine reads -92.4 dBc (CI run of 24 December at 01:58), so the leakage in operation is at least 11 dB below the hold-state figure. The drift at tt and ss_cold comes from the input pair's gate current, which the off switches balance only at ff_hot (see "Drift within a period"). The usable range of N stays an open item until a bench measures the drift in operation.
+
+## Steps that settle nonlinearly at ss_cold
+
+The sine bench reads its harmonics at the end of each clock, but the electrode sees the continuous output. The settle deck (sim/integrator/settle.sp, run with `sim/run.sh integrator settle.sp CORNER` and read with `python3 sim/integrator/settle.py CORNER`) steps the schematic array with its drawn top-plate coupling through one period into the driving integrator. It reads these worst harmonics of 2 to 9, at the clock end and over 64 uniform points a clock.
+
+| Corner | Clock end | Continuous | Whole generator, clock end and continuous |
+|---|---|---|---|
+| tt | -84.2 dBc | -82.6 dBc | -92.4 and -77.6 dBc |
+| ss_cold | -79.9 dBc | -67.1 dBc | -78.6 and -65.2 dBc |
+| ff_hot | -76.7 dBc | -76.2 dBc | -75.1 and -76.3 dBc |
+
+The deck gives the generator's gap at ss_cold and ff_hot. At tt its continuous figure is 5 dB better than the generator's, so the generator holds a further contributor at tt that the deck leaves out. Without the coupling the schematic array is short by about 0.5 fF a weight and reads -67.5 dBc of third harmonic at the clock end, so prepare_settle.py adds it back from layout/top_coupling.txt.
+
+The cause is the switch pair that puts CF on OUT (MCON and MCOP, 20 um each). At ss_cold both halves are close to off near the mean, where the NMOS has 0.53 V and the PMOS, with its well on VDD, 0.55 V of gate drive. The pair reads 1.13, 3.14 and 2.49 kOhm at 0.50, 0.55 and 0.60 V (196 Ohm at tt and 76 Ohm at ff_hot at 0.55 V), so the CF current of each step sees a time constant of 9 to 25 ns that follows OUT. The clock-end samples do not see it, since no current flows at the clock end. A scratch deck with the array replaced by one MIM and an ideal staircase, run at ss_cold, put the steps back in line only when this switch was shorted, one candidate at a time.
+
+| Change in the scratch deck at ss_cold | Clock end | Continuous | Spread of the large steps at 18% of a clock |
+|---|---|---|---|
+| None | -87.4 dBc | -66.9 dBc | 0.53 mV |
+| Output switches MPS and MNS shorted | -86.6 dBc | -67.3 dBc | 0.49 mV |
+| Miller switches MKON and MKOP shorted | -88.1 dBc | -66.9 dBc | 0.49 mV |
+| CF switches MCON and MCOP shorted | -84.8 dBc | -85.8 dBc | 0.11 mV |
+
+Neither stage slews. Over a large up step the input pair's drain current moves from 3.90 to 3.54 uA, and the output stage's NMOS current from 27.9 to 19.5 uA (26.5 to 35.3 uA on a down step) while the minimum selectors stay off. Up and down steps differ because the switch's resistance peaks just above the mean, so steps that end above and below it see different time constants.
+
+Three attempts, each with MCOP's well moved to OUT, which takes away its body effect:
+
+- Both halves 40 um. The scratch deck read a gap of 6.6 dB at ss_cold, short of the 3 dB aimed at.
+- Both halves 80 um. The settle deck read -79.7 dBc at the clock end and -79.9 dBc continuous at ss_cold. The loop bench read 74.3, 68.6 and 74.5 deg, and the noise bench 68.9 and 64.1 uV at tt and ss_cold, as before. The power-down output bench then read 2.90 nA at ff_hot against 1.26 nA, and that row already misses its 1 nA. The gate and overlap currents of the wider switches on OUT make the difference (integrator alone in power-down, OUT at 0.83 V: 1.65 nA more, 1.13 nA of it from the width and the rest from the well).
+- Both halves 160 um. The scratch deck read a gap of -0.4 dB, with still more switch area on OUT in power-down.
+
+The sheet is unchanged, because each attempt that meets the aim makes the power-down output row worse. A switch that sits at a fixed voltage would settle linearly at any width. One such change puts the isolating switch between CF's top plate and VG, which stays at 0.55 V, and it reaches the wake-up order and the drift. At ff_hot the scratch deck also shows a smaller second mechanism, -81.5 dBc of continuous second harmonic against -87.3 dBc at the clock end, which shorting the CF switch does not change. It is not traced yet.
