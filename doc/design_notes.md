@@ -221,3 +221,34 @@ The whole-generator mean bench at tt without mismatch (`signoff sim signoff/soav
 ## Mean read one step early
 
 The mean bench's reader fits the mean after each dump from the first step sample that follows it. It took the sample at the end of p = 66, a choice made while CT returned as share fell. Once CT returned at the phi1 edge that ends p = 66, that sample came 30 ns before the dump, and one old-mean sample entered each fit. The record of the half-clock share shows OUT still at 341.55 mV at that sample and 344.9 mV after the dump. The reader now starts at p = 67, where CT returns in the middle of the step, 360 ns before the sample. Read at p = 66, the whole-clock record would give 0.482 mV and 0.266.
+
+## Steps that settle nonlinearly at ss_cold
+
+The sine bench reads its harmonics at the end of each clock, but the electrode sees the continuous output. The settle deck (sim/integrator/settle.sp, run with `sim/run.sh integrator settle.sp CORNER` and read with `python3 sim/integrator/settle.py CORNER`) steps the schematic array with its drawn top-plate coupling through one period into the driving integrator. It reads these worst harmonics of 2 to 9, at the clock end and over 64 uniform points a clock.
+
+| Corner | Clock end | Continuous | Whole generator, clock end and continuous |
+|---|---|---|---|
+| tt | -84.2 dBc | -82.6 dBc | -92.4 and -77.6 dBc |
+| ss_cold | -79.9 dBc | -67.1 dBc | -78.6 and -65.2 dBc |
+| ff_hot | -76.7 dBc | -76.2 dBc | -75.1 and -76.3 dBc |
+
+The deck gives the generator's gap at ss_cold and ff_hot. At tt its continuous figure is 5 dB better than the generator's, so the generator holds a further contributor at tt that the deck leaves out. Without the coupling the schematic array is short by about 0.5 fF a weight and reads -67.5 dBc of third harmonic at the clock end, so prepare_settle.py adds it back from layout/top_coupling.txt.
+
+The cause is the switch pair that puts CF on OUT (MCON and MCOP, 20 um each). At ss_cold both halves are close to off near the mean, where the NMOS has 0.53 V and the PMOS, with its well on VDD, 0.55 V of gate drive. The pair reads 1.13, 3.14 and 2.49 kOhm at 0.50, 0.55 and 0.60 V (196 Ohm at tt and 76 Ohm at ff_hot at 0.55 V), so the CF current of each step sees a time constant of 9 to 25 ns that follows OUT. The clock-end samples do not see it, since no current flows at the clock end. A scratch deck with the array replaced by one MIM and an ideal staircase, run at ss_cold, put the steps back in line only when this switch was shorted, one candidate at a time.
+
+| Change in the scratch deck at ss_cold | Clock end | Continuous | Spread of the large steps at 18% of a clock |
+|---|---|---|---|
+| None | -87.4 dBc | -66.9 dBc | 0.53 mV |
+| Output switches MPS and MNS shorted | -86.6 dBc | -67.3 dBc | 0.49 mV |
+| Miller switches MKON and MKOP shorted | -88.1 dBc | -66.9 dBc | 0.49 mV |
+| CF switches MCON and MCOP shorted | -84.8 dBc | -85.8 dBc | 0.11 mV |
+
+Neither stage slews. Over a large up step the input pair's drain current moves from 3.90 to 3.54 uA, and the output stage's NMOS current from 27.9 to 19.5 uA (26.5 to 35.3 uA on a down step) while the minimum selectors stay off. Up and down steps differ because the switch's resistance peaks just above the mean, so steps that end above and below it see different time constants.
+
+Three attempts, each with MCOP's well moved to OUT, which takes away its body effect:
+
+- Both halves 40 um. The scratch deck read a gap of 6.6 dB at ss_cold, short of the 3 dB aimed at.
+- Both halves 80 um. The settle deck read -79.7 dBc at the clock end and -79.9 dBc continuous at ss_cold. The loop bench read 74.3, 68.6 and 74.5 deg, and the noise bench 68.9 and 64.1 uV at tt and ss_cold, as before. The power-down output bench then read 2.90 nA at ff_hot against 1.26 nA, and that row already misses its 1 nA. The gate and overlap currents of the wider switches on OUT make the difference (integrator alone in power-down, OUT at 0.83 V: 1.65 nA more, 1.13 nA of it from the width and the rest from the well).
+- Both halves 160 um. The scratch deck read a gap of -0.4 dB, with still more switch area on OUT in power-down.
+
+The sheet is unchanged, because each attempt that meets the aim makes the power-down output row worse. A switch that sits at a fixed voltage would settle linearly at any width. One such change puts the isolating switch between CF's top plate and VG, which stays at 0.55 V, and it reaches the wake-up order and the drift. At ff_hot the scratch deck also shows a smaller second mechanism, -81.5 dBc of continuous second harmonic against -87.3 dBc at the clock end, which shorting the CF switch does not change. It is not traced yet.
