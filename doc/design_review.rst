@@ -38,7 +38,7 @@ Findings of the first review
    * - DR5
      - serious
      - Kit-cell drivers in the array cells leak about 1.1 uA at ff_hot.
-     - Drivers drawn in ``array_switch`` with long-channel pull-ups and stacked pull-downs.
+     - Drivers drawn in ``array_switch``, first with long-channel pull-ups and stacked pull-downs, now two minimum-length inverters whose first pulls down through pd, which rises to VDD in power-down. A cell draws 6.7 nA at ff_hot with sel low (sim/array_switch/leak.sp), over the 3 nA planned and under the former cell's 7.8 nA.
      - Bench ``supply`` prints power-down current per block (row supply_powerdown). The CI run of 23 December at 08:05 read 0.364 uA at ff_hot, averaged over 16 to 20 us after the supply ramp, once the power-on reset has charged (doc/design_notes.md).
    * - DR6
      - serious
@@ -223,6 +223,91 @@ The plan of the next two pieces of work went to one fresh reviewer with the spec
      - Reworking the clock edges after tuning the DC loop's charge balance undoes the balance and every recorded run.
      - The benches keep the pulse clock of the recorded runs, and the bench clock trials that would have moved the edges were dropped (doc/design_notes.md).
      - Every CI figure of the README comes from the run of 24 December at 01:58, made with the present clocking and DC loop.
+
+Cases of the fourth review
+--------------------------
+
+The generator with its drawn array, model and flow was read again, netlists, sequencer and records, and the findings sit just outside what the benches judged. R4-6 and R4-13 are repaired first, since every later run depends on the cost of a simulated clock. The other cases are not repaired yet and keep their failing case here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 28 30 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, result
+   * - R4-1
+     - serious
+     - OUT spikes 20.3 to 29.1 mV above the mean in the clock in which the wake-up park opens, and the wake-up row stops at the end of park.
+     - Not repaired yet.
+     - Bench ``wakeup`` prints release_glitch_mv, listed in signoff/pending as release_glitch.
+   * - R4-2
+     - serious
+     - Drift in hold of 1.12 mV/ms at tt and 2.65 mV/ms at ff, 85 C, 1.08 V, from the input pair's gate current, and the drift row is judged at ff_hot alone.
+     - Not repaired yet.
+     - Bench ``drift``, row drift_hot, and the crossing run listed as crossing_drift.
+   * - R4-3
+     - serious
+     - Output switches on in power-down tunnel 1.26 nA into OUT at 0.83 V.
+     - Not repaired yet.
+     - Row powerdown_output, listed in signoff/pending.
+   * - R4-4
+     - serious
+     - Both CUs touch the undriven electrode in the settle clocks.
+     - Not repaired yet.
+     - Listed in signoff/pending as long_powerdown.
+   * - R4-5
+     - serious
+     - The sine at CODE 15 at ss_cold and the kit-cell runs stop at node VREF.
+     - Not repaired yet.
+     - Listed in signoff/pending as sine_code15_ss_cold, kitcell_wakeup and dr2_storage_preset.
+   * - R4-6
+     - serious
+     - 832 of the generator's 1,224 PSP devices sat in the 64 array cells, 13 each with four long-channel delay stages, and the DC loop's strobes had 0.15/8 um ramps. A clock cost 281 Newton iterations and CI took 67 to 75 minutes.
+     - ``array_switch`` holds two transmission gates and two inverters at L = 0.13 um, and break-before-make comes from the threshold gap on the two shared gate nets. The DC loop's late strobes are registered in the sequencer on the phase edges, with the share over a whole clock. The whole-generator decks take KLU.
+     - Row switch_gap in bench ``switch_overlap``: no overlap at any corner, the shortest gap 16.7, 16.4 and 15.6 ps at tt, ss_cold and ff_hot (design runs of 24 December). sim/soave_stim/clock_cost.sp at tt: 254 iterations and 1.46 s of CPU a clock against 281 and 2.45 s before, one run each with Sparse 1.3, 0.60 of the former seconds against the half asked (listed as clock_cost). CI time in the README.
+   * - R4-7
+     - serious
+     - N and CODE are copied from the pins with no synchronizer.
+     - Not repaired yet.
+     - None yet.
+   * - R4-8
+     - serious
+     - The flow judged setup at the slow corner and hold at the fast corner only, skipped clock nets in its routed check, and used the short rule deck.
+     - Not repaired yet. The locked flow rows now name the worst over both corners.
+     - Bench ``flow``.
+   * - R4-9
+     - serious
+     - model_mc takes design values for everything but the weights.
+     - Not repaired yet.
+     - Bench ``model_mc``.
+   * - R4-10
+     - moderate
+     - The code that makes the model's parameters and the reports of the mean, wake-up and CODE steps have no tests.
+     - Not repaired yet.
+     - None yet.
+   * - R4-11
+     - moderate
+     - The sine array is 0.41 mm2 for 8 pF of MIM, and CF sits in the undrawn integrator.
+     - The smaller switch cell narrows the array from 1,518 um to 1,088 um. CF stays in the integrator until the core is drawn.
+     - signoff/sine_array.toml: DRC and LVS clean, extracted weights 0.0004 fF common and 0.0305 fF rms, coupling spread 0.112 fF.
+   * - R4-12
+     - moderate
+     - The documents carried figures of two runs, and four of five schematics had no wires.
+     - Not repaired yet beyond the README's table and the datasheet's results, which come from one run.
+     - None yet.
+   * - R4-13
+     - serious
+     - The sine bench read its harmonics from one sample a clock, where the continuous output read -77.6 and -65.2 dBc at tt and ss_cold against -92.4 and -78.6.
+     - Bench ``sine`` resamples OUT at 32 points a clock over the same last period, with a step guide that holds ngspice to a 32nd of a clock there, and hd_max_dbc is the worse of the two figures. The large steps settle nonlinearly because the CF switches MCON and MCOP are nearly off near the mean at ss_cold (1.1 to 3.1 kOhm against OUT).
+     - Row harmonics at every corner. Before the switch change the bench read -75.9 and -64.7 dBc continuous against -91.0 and -78.8 dBc at the clock ends (tt, ss_cold). Three attempts at wider CF switches in sim/integrator/settle.sp met the 3 dB aim only at 80 um, where powerdown_output rose to 2.90 nA, so the aim is listed as continuous_settling.
+   * - R4-14
+     - moderate
+     - The active current leaves out the sequencer's own current.
+     - Not repaired yet.
+     - Bench ``supply``.
 
 Design runs
 -----------

@@ -252,3 +252,14 @@ Three attempts, each with MCOP's well moved to OUT, which takes away its body ef
 - Both halves 160 um. The scratch deck read a gap of -0.4 dB, with still more switch area on OUT in power-down.
 
 The sheet is unchanged, because each attempt that meets the aim makes the power-down output row worse. A switch that sits at a fixed voltage would settle linearly at any width. One such change puts the isolating switch between CF's top plate and VG, which stays at 0.55 V, and it reaches the wake-up order and the drift. At ff_hot the scratch deck also shows a smaller second mechanism, -81.5 dBc of continuous second harmonic against -87.3 dBc at the clock end, which shorting the CF switch does not change. It is not traced yet.
+
+## Clock cost before and after the eight-device switch
+
+sim/soave_stim/clock_cost.sp counts Newton iterations and CPU seconds over 20 stepping clocks of the whole generator at tt from 80 us. It ran once on the sources before the change (commit 5fb8315) and once after the array switch and the DC loop's strobes had changed (commit df3fa7e), both with Sparse 1.3 on this machine, the first beside five other ngspice runs and the second beside two.
+
+| Sources | Iterations a clock | CPU seconds a clock |
+|---|---|---|
+| Before, 13-device switch, slow strobes | 281.5 | 2.45 |
+| After, 8-device switch, phase-edge strobes | 253.7 | 1.46 |
+
+The seconds fell to 0.60 of their former value, short of the half that was the bar and the quarter aimed at. The device count fell by about a quarter and the iterations by a tenth. A time-point histogram of the former generator had shown about 28 of its 50 time points a clock in the 40 ns after each CLK rising edge, where the non-overlap ramp, the phase edges, the select edge and the integrator's step all fall, and that cluster remains. The whole-generator decks now take KLU, which gave the typical sine to 0.003 dB and 0.01 mV of the Sparse run (sine bench at tt, 24 December).
