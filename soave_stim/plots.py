@@ -57,7 +57,7 @@ def sine(spec, output, run):
     axis.set_ylabel("Level (dBc)")
     axis.set_ylim(floor, 5)
     axis.legend(loc="upper right")
-    save(figure, output, "spectrum.png", f"Output spectrum, last period, tt ({run})")
+    save(figure, output, "spectrum.png", f"Output spectrum of the clock-end samples, last period, tt ({run})")
 
     # Draw the output from the supply ramp
     figure, axis = plt.subplots(figsize=SIZE)
@@ -192,9 +192,9 @@ def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from the runs' records")
     parser.add_argument("--signoff", required=True, type=Path, help="the generator's signoff run folder")
     parser.add_argument("--run", required=True, help="the name of that run, printed in the titles")
-    parser.add_argument("--design", required=True, type=Path, help="the design runs' folder")
-    parser.add_argument("--sweep", required=True, type=Path, help="the model's N sweep folder")
-    parser.add_argument("--sweep-run", required=True, help="the name of the sweep's run")
+    parser.add_argument("--design", type=Path, help="the design runs' folder, if harmonics_code.png is to be redrawn")
+    parser.add_argument("--sweep", type=Path, help="the model's N sweep folder, if harmonics_n.png is to be redrawn")
+    parser.add_argument("--sweep-run", help="the name of the sweep's run")
     parser.add_argument("--out", required=True, type=Path)
     arguments = parser.parse_args()
     spec = arguments.signoff / "spec"
@@ -205,9 +205,17 @@ def main():
     wakeup(spec, arguments.out, arguments.run)
     loop_gain(spec, arguments.out, arguments.run)
     mean_samples(spec, arguments.out, arguments.run)
-    harmonics_code(spec, arguments.design, arguments.out, arguments.run)
-    harmonics_steps(arguments.sweep, arguments.out, arguments.sweep_run)
     model_histogram(spec / "values.csv", arguments.out, arguments.run)
+
+    # Redraw the design runs' plots only where their folders are given
+    if arguments.design:
+        harmonics_code(spec, arguments.design, arguments.out, arguments.run)
+    else:
+        print("plots: harmonics_code.png not redrawn, no design runs' folder given")
+    if arguments.sweep:
+        harmonics_steps(arguments.sweep, arguments.out, arguments.sweep_run or "model sweep")
+    else:
+        print("plots: harmonics_n.png not redrawn, no sweep folder given")
 
 
 if __name__ == "__main__":

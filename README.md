@@ -16,31 +16,32 @@ SOAVE-STIM is a switched-capacitor sine stimulus generator for an electrochemica
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 98e7385 with an empty HOME, started on 24 December at 01:58. The transistor benches run every analog block as transistors from its schematic, the drawn sine array extracted, and the sequencer in Icarus through d_cosim. The model benches run the real-number model with parameters from block simulations at the same corner.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit df3fa7e with an empty HOME, started on 24 December at 14:40. The transistor benches run every analog block as transistors from its schematic, the drawn sine array extracted, and the sequencer in Icarus through d_cosim. The model benches run the real-number model with parameters from block simulations at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| harmonics | at most -50 dBc | -92.4 | -78.6 | -75.1 | extracted array in the generator | met |
-| array_harmonics | at most -50 dBc | -96.1 | -81.6 | -77.2 | extracted array alone | met |
+| harmonics | at most -50 dBc, worse of clock-end and continuous | -74.7 | -65.0 | -75.0 | extracted array in the generator | met |
+| array_harmonics | at most -50 dBc | -98.0 | -78.8 | -79.1 | extracted array alone | met |
 | amplitude_typ | 196 to 204 mV, tt | 199.89 | | | extracted array in the generator | met |
 | amplitude | 190 to 210 mV | 199.89 | 199.63 | 200.20 | extracted array in the generator | met |
-| mean_offset | at most 2 mV, 12 mismatch samples at tt | 0.02 to 1.27 | | | extracted array in the generator | met in all 12 samples |
+| mean_offset | at most 2 mV, 12 mismatch samples at tt | 0.02 to 1.23 | | | extracted array in the generator | met in all 12 samples |
 | noise | at most 100 uV | 68.9 | 64.2 | 77.7 | schematic, .noise estimate with sampled kT/C | met |
 | noise_low | at most 50 uV, stretch | 68.9 | 64.2 | 77.7 | schematic | missed, gates nothing |
 | wakeup | at most 256 clocks | 130 | 130 | 130 | extracted array in the generator | met |
 | wakeup_excursion | at most 10 mV | 1.95 | 4.37 | 1.58 | extracted array in the generator | met |
 | bias_startup | at most 10 us | 0.198 | 0.249 | 0.168 | schematic | met |
 | phase_margin | at least 55 deg | 74.3 | 68.6 | 74.4 | schematic | met |
-| supply_active | at most 140 uA, tt | 57.9 | | | extracted array in the generator | met |
-| supply_powerdown | at most 2 uA, ff_hot | | | 1.679 | extracted array in the generator | met |
-| powerdown_output | at most 1 nA, ff_hot | | | 1.26 | extracted array in the core | missed, listed |
+| supply_active | at most 140 uA, tt | 57.8 | | | extracted array in the generator | met |
+| supply_powerdown | at most 2 uA, ff_hot | | | 1.575 | extracted array in the generator | met |
+| powerdown_output | at most 1 nA, ff_hot | | | 1.27 | extracted array in the core | missed, listed |
 | drift_hot | at most 0.6 mV/ms, ff_hot | | | 0.208 | extracted array in the core | met |
+| switch_gap | at least 0 ps | 16.7 | 16.4 | 15.6 | schematic of one array cell | met |
 | model_amplitude | within 1 % of transistors, tt | 0.179 % | | | model against the extracted array in the generator | met |
-| model_harmonics | at most -60 dBc over 200 seeds, stretch | -73.3 worst | | | model with each seed's extracted array | met |
+| model_harmonics | at most -60 dBc over 200 seeds, stretch | -74.2 worst | | | model with each seed's extracted array | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | Icarus | met |
-| flow_setup, flow_hold, flow_violations | slack 0 ns or more, no violation | 2.508 ns, 0.099 ns, 0 | | | OpenROAD, slow and fast Liberty | met |
+| flow_setup, flow_hold, flow_violations | slack 0 ns or more, no violation | 2.658 ns, 0.082 ns, 0 | | | OpenROAD, worst of slow and fast Liberty | met |
 
-The rows wakeup_excursion, powerdown_output and drift_hot are the project's own, added from the third review of the plan (doc/design_review.rst). The array_harmonics row is judged by signoff/sine_array.toml, which also runs DRC and LVS on the drawn array.
+The harmonics row takes the worse of the harmonics of the clock-end samples (-90.4, -77.1 and -75.0 dBc) and of the continuous output resampled at 32 points a clock (-74.7, -65.0 and -75.1 dBc). The rows wakeup_excursion, powerdown_output and drift_hot are the project's own, added from the third review of the plan, and switch_gap from the fourth (doc/design_review.rst). The array_harmonics row is judged by signoff/sine_array.toml, which also runs DRC and LVS on the drawn array.
 
 ## Getting started
 
@@ -79,7 +80,7 @@ The drawn array is 128 half plates mirrored about its centre on Metal5 islands j
 
 | Bench | Kind | Rows |
 |---|---|---|
-| `sine` | deck, whole generator from a supply ramp and park, DFT of the last 128 steps | amplitude, amplitude_typ, harmonics |
+| `sine` | deck, whole generator from a supply ramp and park, DFT of the last 128 steps at each clock's end and of the continuous output at 32 points a clock, the worse of the two judged | amplitude, amplitude_typ, harmonics |
 | `mean` | deck, whole generator with 80 fC pushed into VG after park, the settled mean from the first two corrections | mean_offset |
 | `wakeup` | deck, whole generator from PD release at 12 us | wakeup, wakeup_excursion |
 | `noise` | deck, `.noise` of the core in hold, with the sampled terms added by soave_stim/noise.py | noise, noise_low |
@@ -93,9 +94,9 @@ The drawn array is 128 half plates mirrored about its centre on Metal5 islands j
 | `logic` | command, the Icarus testbench of the sequencer and the model | logic_bench, logic_reset |
 | `flow` | command, the sequencer routed by the stock flow and timed at each Liberty corner | flow_setup, flow_hold, flow_violations |
 | `array` | deck, the extracted array alone over one period into a held VG (signoff/sine_array.toml) | array_harmonics |
-| `switch_overlap` | deck, one `array_switch` cell at three held TOP levels, channel currents of both gates around each sel edge, measured by soave_stim/overlap.py | none, figures printed |
+| `switch_overlap` | deck, one `array_switch` cell at three held TOP levels, channel currents of both gates around each sel edge, measured by soave_stim/overlap.py | switch_gap |
 
-The whole-generator decks start from zero with `uic` after a 1 us supply ramp, because the operating point in power-down does not converge at every corner. They take trapezoidal steps of at most 100 ns, and a step guide (benches/step_guide*.inc, written by `python3 -m soave_stim.guide`) holds the step to 10 ns through the ramp and the PD release and to 1 ns at the release and the next four clock edges.
+The whole-generator decks start from zero with `uic` after a 1 us supply ramp, because the operating point in power-down does not converge at every corner. They take trapezoidal steps of at most 100 ns with the KLU solver, and a step guide (benches/step_guide*.inc, written by `python3 -m soave_stim.guide`) holds the step to 10 ns through the ramp and the PD release, to 1 ns at the release and the next four clock edges, and in the sine decks to a 32nd of a clock over the last period.
 
 Four planted faults show that the checks catch a slip:
 
@@ -125,7 +126,7 @@ Longer runs are make targets that call `signoff sim` on sim/design.toml, which a
 
 ## Run time
 
-The CI run above took 72 minutes on 8 cores, with a design run of the model's sweep sharing the machine for its first 15 minutes. That is within the 120 minutes that CI allows and over the 35 aimed at. The mean bench's 12 samples of about 20 minutes each need two rounds of 8 cores, and a whole-generator clock costs 281 Newton iterations at typical with the pulse clock that the benches keep (doc/design_notes.md).
+The CI run above took 52 minutes on an otherwise idle machine with 8 cores, 41 of them in the spec benches and 10 in the planted faults. That is within the 120 minutes that CI allows and over the 40 asked, and signoff/pending lists it as ci_time. A whole-generator clock costs 254 Newton iterations and 1.46 s of CPU at typical (sim/soave_stim/clock_cost.sp), against 281 iterations and 2.45 s before the array switch shrank to eight devices (doc/design_notes.md).
 
 ## Open items
 

@@ -63,33 +63,36 @@ PD high stops both clock phases, turns off the bias, the OTA, the DAC strings an
 
 ## Results
 
-Each figure comes from the run named in its column. "CI" is `.ci/run` on a clean clone of commit 98e7385 with an empty HOME, started on 24 December at 01:58. The transistor runs have every analog block as transistors from its schematic, the drawn sine array extracted, and the sequencer in Icarus. The model runs use the real-number model with parameters from block simulations at the same corner. The plots are drawn by `make plots` from the records of the CI run of 24 December at 00:33 on commit 65251cf, which ran the same circuits and benches, and from the design runs named in their titles.
+Each figure comes from the run named in its column. "CI" is `.ci/run` on a clean clone of commit df3fa7e with an empty HOME, started on 24 December at 14:40. The transistor runs have every analog block as transistors from its schematic, the drawn sine array extracted, and the sequencer in Icarus. The model runs use the real-number model with parameters from block simulations at the same corner. The spectrum, waveform, wake-up, loop-gain, mean and model plots are drawn by `python3 -m soave_stim.plots` from the records of the same CI run. The plots against CODE and N come from the design runs named in their titles, made on the former array switch.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
 | Amplitude | 196 to 204 mV at tt, 190 to 210 mV | 199.89 | 199.63 | 200.20 | extracted array in the generator | CI |
-| Largest of HD2 to HD9 | at most -50 dBc | -92.4 | -78.6 | -75.1 | extracted array in the generator | CI |
-| Largest of HD2 to HD9, array alone | at most -50 dBc | -96.1 | -81.6 | -77.2 | extracted array | CI |
-| Mean offset, 12 mismatch samples | at most 2 mV | 0.02 to 1.27 | | | extracted array in the generator | CI |
+| Largest of HD2 to HD9, worse of clock-end and continuous | at most -50 dBc | -74.7 | -65.0 | -75.0 | extracted array in the generator | CI |
+| Largest of HD2 to HD9, clock-end samples | | -90.4 | -77.1 | -75.0 | extracted array in the generator | CI |
+| Largest of HD2 to HD9, continuous output | | -74.7 | -65.0 | -75.1 | extracted array in the generator | CI |
+| Largest of HD2 to HD9, array alone | at most -50 dBc | -98.0 | -78.8 | -79.1 | extracted array | CI |
+| Mean offset, 12 mismatch samples | at most 2 mV | 0.02 to 1.23 | | | extracted array in the generator | CI |
 | Output noise, 10 Hz to 100 kHz | at most 100 uVrms | 68.9 | 64.2 | 77.7 | schematic, .noise estimate with sampled kT/C | CI |
 | Wake-up | at most 256 clocks | 130 | 130 | 130 | extracted array in the generator | CI |
 | Wake-up excursion | at most 10 mV | 1.95 | 4.37 | 1.58 | extracted array in the generator | CI |
 | Bias start-up | at most 10 us | 0.198 | 0.249 | 0.168 | schematic | CI |
 | Phase margin, worst of hold, share and park | at least 55 deg | 74.3 | 68.6 | 74.4 | schematic | CI |
-| Supply current, generating | at most 140 uA at tt | 57.9 | | | extracted array in the generator | CI |
-| Supply current, power-down | at most 2 uA at ff_hot | 0.052 | | 1.679 | extracted array in the generator | CI |
-| Current into OUT in power-down | at most 1 nA at ff_hot | | | 1.26 | extracted array in the core | CI |
+| Supply current, generating | at most 140 uA at tt | 57.8 | | | extracted array in the generator | CI |
+| Supply current, power-down | at most 2 uA at ff_hot | 0.035 | | 1.575 | extracted array in the generator | CI |
+| Current into OUT in power-down | at most 1 nA at ff_hot | | | 1.27 | extracted array in the core | CI |
 | Drift in hold | at most 0.6 mV/ms at ff_hot | | | 0.208 | extracted array in the core | CI |
+| Break-before-make gap of an array cell | at least 0 ps | 16.7 | 16.4 | 15.6 | schematic of one cell | CI |
 | Model amplitude against transistors | within 1 % at tt | 0.179 % | | | model and extracted array | CI |
-| Model harmonics, 200 mismatch seeds | at most -60 dBc, stretch | -73.3 worst | | | model, each seed's extracted array | CI |
+| Model harmonics, 200 mismatch seeds | at most -60 dBc, stretch | -74.2 worst | | | model, each seed's extracted array | CI |
 | Sequencer testbench | 0 failures, 0 unknown outputs | 0, 0 | | | Icarus | CI |
-| Routed sequencer | slack 0 ns or more, no violation | 2.508 ns setup, 0.099 ns hold, 0 violations | | | OpenROAD, slow and fast Liberty | CI |
+| Routed sequencer | slack 0 ns or more, no violation | 2.658 ns setup, 0.082 ns hold, 0 violations | | | OpenROAD, worst of slow and fast Liberty | CI |
 
-The current into OUT in power-down misses its limit. Of the 1.26 nA, almost all is gate current of the integrator's output switches on OUT. The noise figure adds the DC loop's and the array's sampled kT/C to a `.noise` run of the core in hold, because ngspice has no periodic noise analysis. The routed sequencer's count leaves out KLayout's density and coverage rules, which a block without fill cannot meet and which are judged on the chip after its fill.
+The electrode sees the continuous output, so the harmonics row takes the worse of the two readings. At ss_cold the continuous output reads 12 dB worse than the clock-end samples, because the integrator's CF switches are nearly off near the mean at the cold, slow corner and each step settles with a time constant that depends on the output level. The continuous figure still meets the limit by 15 dB. The current into OUT in power-down misses its limit. Of the 1.27 nA, almost all is gate current of the integrator's output switches on OUT. The noise figure adds the DC loop's and the array's sampled kT/C to a `.noise` run of the core in hold, because ngspice has no periodic noise analysis. The routed sequencer's count leaves out KLayout's density and coverage rules, which a block without fill cannot meet and which are judged on the chip after its fill.
 
-In power-down at ff_hot the supply current divides into 1044 nA in the integrator, 498 nA in the array's switch drivers, 74.9 nA in the clock and bias block, 51.4 nA in the DC loop and 11.6 nA in the DAC, with 7.0 nA from VREF (CI).
+In power-down at ff_hot the supply current divides into 1044 nA in the integrator, 425 nA in the array's switch drivers, 71.9 nA in the clock and bias block, 22.8 nA in the DC loop and 11.6 nA in the DAC, with 7.0 nA from VREF (CI).
 
-![Output spectrum at tt](spectrum.png)
+![Output spectrum of the clock-end samples at tt](spectrum.png)
 
 ![Output from the supply ramp at tt](waveform.png)
 
@@ -101,12 +104,12 @@ In power-down at ff_hot the supply current divides into 1044 nA in the integrato
 
 ## Harmonics against CODE
 
-The transistor runs at the lowest and highest CODE keep every harmonic well inside the limit. At CODE 15 the output reaches 0.83 V at its crest.
+The transistor runs at the lowest and highest CODE keep every harmonic well inside the limit. The runs at CODE 0 and 15 were made on the former array switch and read the clock-end samples only. At CODE 15 the output reaches 0.83 V at its crest.
 
 | CODE | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
 | 0 | | -79.7 dBc | -69.5 dBc | `make sine-codes`, 23 December |
-| 7 | -92.4 dBc | -78.6 dBc | -75.1 dBc | CI |
+| 7 | -74.7 dBc | -65.0 dBc | -75.0 dBc | CI, worse of clock-end and continuous |
 | 15 | | stopped | -72.5 dBc | `make sine-codes`, 23 December |
 
 The run at CODE 15 and ss_cold stopped with 'timestep too small' in its wake-up park and gave no figure.
@@ -123,7 +126,7 @@ A leakage current into the virtual ground makes OUT drift between the loop's cor
 | ss_cold | 0.85 mV/ms | 32 | 313 Hz | 562.2 mV |
 | ff_hot | 0.23 mV/ms | 128 | 78 Hz | 562.4 mV |
 
-These limits are conservative. At N = 1 and tt the model with this drift reads a second harmonic of -81.0 dBc where the transistors read -92.4 dBc, so the leakage in operation is smaller than in the hold bench. No bench measures the drift in operation yet, so you should treat step lengths above these, and the mean offset at N above 1, as unverified.
+These limits are conservative. At N = 1 and tt the model with this drift reads a second harmonic of -81.0 dBc where the transistors read -90.4 dBc at the clock ends (CI run of 24 December at 14:40), so the leakage in operation is smaller than in the hold bench. No bench measures the drift in operation yet, so you should treat step lengths above these, and the mean offset at N above 1, as unverified.
 
 ![Harmonics against N](harmonics_n.png)
 
@@ -131,10 +134,10 @@ These limits are conservative. At N = 1 and tt the model with this drift reads a
 
 ## Layout
 
-The array and its 64 switch cells are drawn as one unit, 1518 um wide. Each capacitor is split into two halves mirrored about the array's centre, a row of dummy capacitors surrounds the array, and the top-plate straps run over a VSS shield, never over the virtual ground. `signoff run signoff/sine_array.toml` passes DRC and LVS on it in the CI run.
+The array and its 64 switch cells are drawn as one unit, 1088 um wide. Each capacitor is split into two halves mirrored about the array's centre, a row of dummy capacitors surrounds the array, and the top-plate straps run over a VSS shield, never over the virtual ground. `signoff run signoff/sine_array.toml` passes DRC and LVS on it in the CI run.
 
 ![Drawn sine array](sine_array_layout.png)
 
 ## Open items
 
-The items that are not met or not run yet are listed in signoff/pending, each with its best figure. Those you should know as a user are the current into OUT in power-down (1.26 nA against 1 nA at ff_hot), the step of 20 to 29 mV on OUT in the clock after the wake-up park opens, the usable step length above, and the wake-up after a power-down longer than 12 us, which is not run.
+The items that are not met or not run yet are listed in signoff/pending, each with its best figure. Those you should know as a user are the current into OUT in power-down (1.27 nA against 1 nA at ff_hot), the continuous output's harmonics at ss_cold, 12 dB above the clock-end figure, the step of 20 to 29 mV on OUT in the clock after the wake-up park opens, the usable step length above, and the wake-up after a power-down longer than 12 us, which is not run.
