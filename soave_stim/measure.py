@@ -10,27 +10,34 @@ class RecordError(ValueError):
     """A record that cannot be measured."""
 
 
-def check_period(samples):
-    """Return one period of clock samples as an array, or raise."""
+def check_period(samples, points=1):
+    """Return one period of samples, points to each of its steps, as an array, or raise."""
     values = np.asarray(samples, dtype=float)
-    if values.ndim != 1 or values.size != STEPS:
-        raise RecordError(f"a period holds {STEPS} clock samples, this one {values.size}")
+    if points < 1 or values.ndim != 1 or values.size != STEPS * points:
+        raise RecordError(f"a period holds {STEPS * points} samples, {points} to each of {STEPS} steps, "
+                          f"this one {values.size}")
     if not np.all(np.isfinite(values)):
         raise RecordError("the period holds samples that are not numbers")
     return values
 
 
-def spectrum(samples):
-    """Peak amplitude and phase of each harmonic of one period, crest first."""
-    values = check_period(samples)
-    bins = np.fft.rfft(values) * 2 / STEPS
+def spectrum(samples, points=1):
+    """Peak amplitude and phase of each harmonic of one period, crest first.
+
+    A period of clock-end samples holds one sample a step. A continuous
+    period holds several uniform samples a step, and a staircase that
+    settles the same way at every step then has no harmonics 2 to 9, so
+    these read the nonlinear part of the settling.
+    """
+    values = check_period(samples, points)
+    bins = np.fft.rfft(values) * 2 / values.size
     bins[0] /= 2
     return bins
 
 
-def amplitude(samples):
+def amplitude(samples, points=1):
     """Peak amplitude of the fundamental. The period must start at its crest."""
-    bins = spectrum(samples)
+    bins = spectrum(samples, points)
     fundamental = bins[1]
 
     # Reject a period that starts at its trough or anywhere but the crest
@@ -40,45 +47,19 @@ def amplitude(samples):
     return abs(fundamental)
 
 
-def harmonics_dbc(samples):
+def harmonics_dbc(samples, points=1):
     """Harmonics 2 to 9 relative to the fundamental, in dBc."""
-    bins = spectrum(samples)
-    fundamental = amplitude(samples)
+    bins = spectrum(samples, points)
+    fundamental = amplitude(samples, points)
     floor = fundamental * 1e-9
     return {order: 20 * np.log10(max(abs(bins[order]), floor) / fundamental) for order in HARMONICS}
 
 
-def worst_harmonic(samples):
+def worst_harmonic(samples, points=1):
     """The largest of harmonics 2 to 9, in dBc, and its order."""
-    levels = harmonics_dbc(samples)
+    levels = harmonics_dbc(samples, points)
     order = max(levels, key=levels.get)
     return levels[order], order
-
-
-def continuous_harmonics(samples, points):
-    """Harmonics 2 to 9 of a continuous period in dBc, and the worst with its order.
-
-    The period holds the given number of uniform samples in each of its 128
-    steps, the first step at the crest. A staircase that settles the same way
-    at every step has no harmonics 2 to 9, so these read the nonlinear part
-    of the settling that the clock-end samples leave out.
-    """
-    values = np.asarray(samples, dtype=float)
-    if points < 1 or values.ndim != 1 or values.size != STEPS * points:
-        raise RecordError(f"a continuous period holds {STEPS} x {points} samples, this one {values.size}")
-    if not np.all(np.isfinite(values)):
-        raise RecordError("the continuous period holds samples that are not numbers")
-    bins = np.fft.rfft(values) * 2 / values.size
-    fundamental = abs(bins[1])
-
-    # Reject a period that starts anywhere but the crest step
-    if bins[1].real <= 0 or abs(np.angle(bins[1])) > np.pi / 8:
-        raise RecordError(f"the continuous fundamental's phase is {np.degrees(np.angle(bins[1])):.0f} deg, "
-                          "not 0 at the crest: the record is sign-flipped or shifted")
-    floor = fundamental * 1e-9
-    levels = {order: 20 * np.log10(max(abs(bins[order]), floor) / fundamental) for order in HARMONICS}
-    order = max(levels, key=levels.get)
-    return levels, levels[order], order
 
 
 def period_ramp(samples):

@@ -88,14 +88,19 @@ def clock_samples(time, output, start, count, clocks_per_step=1):
     return np.interp(moments, time, output)
 
 
-def stepping(time, output, park, level, clocks_per_step=1):
-    """Step samples from the end of the wake-up park, with the step position of each."""
+def step_positions(time, park, level, clocks_per_step=1):
+    """The end of the wake-up park, and the position of each whole step after it."""
     if clocks_per_step < 1:
         raise RecordError(f"a step of {clocks_per_step} clocks")
     start = falling_edge(time, park, level)
     count = int((time[-1] - start) / (clocks_per_step * CLOCK_PERIOD))
-    positions = (32 + np.arange(count)) % STEPS
-    return clock_samples(time, output, start, count, clocks_per_step), positions
+    return start, (32 + np.arange(count)) % STEPS
+
+
+def stepping(time, output, park, level, clocks_per_step=1):
+    """Step samples from the end of the wake-up park, with the step position of each."""
+    start, positions = step_positions(time, park, level, clocks_per_step)
+    return clock_samples(time, output, start, positions.size, clocks_per_step), positions
 
 
 def last_period(samples, positions):
@@ -119,13 +124,8 @@ def continuous_period(time, output, park, level, clocks_per_step=1, points=CONTI
     must lie no further apart than the resampling, or linear interpolation
     would stand in for the settling that the figure measures.
     """
-    samples, positions = stepping(time, output, park, level, clocks_per_step)
-    if len(samples) < STEPS:
-        raise RecordError(f"the record holds {len(samples)} clocks of stepping, less than a period: it is truncated")
-    start = falling_edge(time, park, level)
-    first = len(samples) - STEPS
-    crest = int(np.flatnonzero(positions[first:] == 0)[0])
-    steps = np.roll(np.arange(first, len(samples)), -crest)
+    start, positions = step_positions(time, park, level, clocks_per_step)
+    steps = last_period(np.arange(positions.size), positions)
     spacing = clocks_per_step * CLOCK_PERIOD / points
     fractions = np.arange(1, points + 1) * spacing
     moments = (start + steps[:, None] * clocks_per_step * CLOCK_PERIOD + fractions[None, :] - SAMPLE_LEAD).ravel()

@@ -38,7 +38,7 @@ def sine(path):
 
     # Judge the continuous output too, which the electrode sees
     continuous = record.continuous_period(time, vectors["out"], vectors["park"], threshold(), clocks_per_step())
-    _, continuous_worst, continuous_order = measure.continuous_harmonics(continuous, record.CONTINUOUS_POINTS)
+    continuous_worst, continuous_order = measure.worst_harmonic(continuous, record.CONTINUOUS_POINTS)
     return {
         "amplitude_mv": measure.amplitude(period) * 1e3,
         "hd_max_dbc": max(worst, continuous_worst),

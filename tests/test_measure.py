@@ -238,27 +238,28 @@ def continuous_tone(points, harmonics=None, peak=0.2, mean=0.55):
 
 
 @pytest.mark.parametrize("first, second", [(-55.0, -70.0), (-70.0, -55.0)])
-def test_continuous_harmonics_pick_the_worst_in_both_orders(first, second):
+def test_continuous_period_harmonics_pick_the_worst_in_both_orders(first, second):
     print(f"measure: continuous HD2 at {first} dBc and HD5 at {second} dBc")
-    levels, worst, order = measure.continuous_harmonics(continuous_tone(32, {2: first, 5: second}), 32)
+    levels = measure.harmonics_dbc(continuous_tone(32, {2: first, 5: second}), 32)
+    worst, order = measure.worst_harmonic(continuous_tone(32, {2: first, 5: second}), 32)
     assert worst == pytest.approx(max(first, second), abs=0.5)
     assert order == (2 if first > second else 5)
     assert levels[2] == pytest.approx(first, abs=0.5)
 
 
-def test_continuous_harmonics_catch_a_factor_of_two():
+def test_continuous_period_harmonics_catch_a_factor_of_two():
     print("measure: a continuous third harmonic at -60 dBc and at twice its size")
-    _, single, _ = measure.continuous_harmonics(continuous_tone(32, {3: -60}), 32)
-    _, double, _ = measure.continuous_harmonics(continuous_tone(32, {3: -60 + 20 * np.log10(2)}), 32)
+    single, _ = measure.worst_harmonic(continuous_tone(32, {3: -60}), 32)
+    double, _ = measure.worst_harmonic(continuous_tone(32, {3: -60 + 20 * np.log10(2)}), 32)
     assert double - single == pytest.approx(6.02, abs=0.3)
 
 
-def test_continuous_harmonics_reject_a_flipped_or_short_period():
+def test_continuous_period_harmonics_reject_a_flipped_or_short_period():
     print("measure: a sign-flipped and a short continuous period")
     with pytest.raises(measure.RecordError, match="sign-flipped"):
-        measure.continuous_harmonics(1.1 - continuous_tone(32), 32)
+        measure.worst_harmonic(1.1 - continuous_tone(32), 32)
     with pytest.raises(measure.RecordError, match="holds"):
-        measure.continuous_harmonics(continuous_tone(32)[:-5], 32)
+        measure.worst_harmonic(continuous_tone(32)[:-5], 32)
 
 
 def staircase_record(path, gate=None, level=-60.0, spacing=5e-9, clocks=150):
@@ -305,7 +306,7 @@ def test_continuous_period_of_a_clean_staircase_has_no_harmonics(tmp_path):
     path = staircase_record(tmp_path / "record.txt")
     time, vectors = record.read(path, ["out", "park"])
     period = record.continuous_period(time, vectors["out"], vectors["park"], 0.6)
-    _, worst, _ = measure.continuous_harmonics(period, record.CONTINUOUS_POINTS)
+    worst, _ = measure.worst_harmonic(period, record.CONTINUOUS_POINTS)
     assert worst < -100
 
 
