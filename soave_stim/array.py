@@ -1,12 +1,8 @@
 """Charge staircase of the sine array bench"""
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
-from . import measure, record
+from . import measure, record, report
 
 # Bench step length and how long before each edge a step is sampled
 STEP = 200e-9
@@ -24,22 +20,16 @@ def staircase(time, charge):
     return np.roll(levels, -64)
 
 
+def figures(path):
+    """Harmonics and peak charge of the array bench's record."""
+    time, vectors = record.read(path, ["charge"])
+    period = staircase(time, vectors["charge"])
+    worst, order = measure.worst_harmonic(period)
+    return {"hd_max_dbc": worst, "hd_worst_order": order, "peak_charge_fc": measure.amplitude(period) * 1e15}
+
+
 def main():
-    place = os.environ.get("SIGNOFF_DIR")
-    if not place:
-        sys.exit("array: SIGNOFF_DIR is not set: run this as the array bench's post script")
-    path = Path(place) / "array_charge.txt"
-    print(f"array: reading {path}")
-    try:
-        time, vectors = record.read(path, ["charge"])
-        period = staircase(time, vectors["charge"])
-        worst, order = measure.worst_harmonic(period)
-        peak = measure.amplitude(period)
-    except measure.RecordError as error:
-        sys.exit(f"array: {error}")
-    print(f"hd_max_dbc = {worst:.6g}")
-    print(f"hd_worst_order = {order}")
-    print(f"peak_charge_fc = {peak * 1e15:.6g}")
+    report.post("array", "array_charge.txt", figures)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,10 @@
 """Break-before-make of the array switch"""
 
 import os
-import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import record
+from . import record, report
 from .measure import RecordError
 
 # TOP levels of the bench, in mV, as its column suffixes
@@ -35,15 +33,14 @@ def conduction(time, current, threshold, start, end):
     begin or end with the window itself.
     """
     inside = (time >= start) & (time <= end)
-    moments, excess = time[inside], np.abs(current[inside]) - threshold
+    moments, magnitude = time[inside], np.abs(current[inside])
     if moments.size < 2:
         raise RecordError(f"the record holds no samples from {start * 1e9:.3f} to {end * 1e9:.3f} ns")
 
-    # Interpolate each crossing of the threshold between its two samples
-    above = excess > 0
-    changes = np.flatnonzero(above[:-1] != above[1:])
-    crossings = moments[changes] - excess[changes] * (moments[changes + 1] - moments[changes]) \
-        / (excess[changes + 1] - excess[changes])
+    # Take each crossing of the threshold, either way, interpolated between its samples
+    crossings = np.sort(np.concatenate([record.edges(moments, magnitude, threshold, after=-np.inf, rising=True),
+                                        record.edges(moments, magnitude, threshold, after=-np.inf)]))
+    above = magnitude > threshold
     bounds = [start] if above[0] else []
     bounds += list(crossings)
     if above[-1]:
@@ -108,17 +105,8 @@ def measure(path, vdd):
 
 
 def main():
-    place = os.environ.get("SIGNOFF_DIR")
-    if not place:
-        sys.exit("overlap: SIGNOFF_DIR is not set: run this as the switch_overlap bench's post script")
-    path = Path(place) / "switch_overlap.txt"
-    print(f"overlap: reading {path}")
-    try:
-        figures = measure(path, float(os.environ.get("SIGNOFF_VDD", "1.2")))
-    except RecordError as error:
-        sys.exit(f"overlap: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    report.post("overlap", "switch_overlap.txt", lambda path: measure(path, vdd))
 
 
 if __name__ == "__main__":

@@ -219,18 +219,23 @@ BENCHES = {"sine": sine, "mean": mean, "wakeup": wakeup, "wakeup_again": wakeup_
            "mean_long": mean_long}
 
 
+def post(tool, name, measurement, bench=None):
+    """Measure a record of the bench's run folder and print its figures, or exit with the reason."""
+    try:
+        path = folder() / name
+        print(f"{tool}: reading {path}")
+        figures = measurement(path)
+    except measure.RecordError as error:
+        sys.exit(f"{tool}: {bench}: {error}" if bench else f"{tool}: {error}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
 def print_figures(tool, benches, bench):
     """Measure the run's record with one of the benches' functions and print its figures."""
     if bench not in benches:
         sys.exit(f"{tool}: name one of {', '.join(benches)}")
-    path = folder() / "record.txt"
-    print(f"{tool}: reading {path}")
-    try:
-        figures = benches[bench](path)
-    except measure.RecordError as error:
-        sys.exit(f"{tool}: {bench}: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post(tool, "record.txt", benches[bench], bench)
 
 
 def main():
