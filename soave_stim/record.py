@@ -74,6 +74,34 @@ def largest_distance(time, signal, level, start, stop):
     return float(np.max(np.abs(np.concatenate([signal[inside], ends]) - level)))
 
 
+def staircase_distance(time, signal, start, levels, clocks_per_step=1):
+    """The largest distance of a signal outside its staircase, step by step.
+
+    levels holds the level before the first step and then one level a step.
+    Step k spans a step length from SAMPLE_LEAD before its edge at start,
+    as the clock samples do, and its band runs between the levels of steps
+    k - 1 and k, so the settling of a step counts and its overshoot does.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.size < 2:
+        raise RecordError("a staircase needs a level before its first step and one step")
+    length = clocks_per_step * CLOCK_PERIOD
+    stop = start + (levels.size - 1) * length - SAMPLE_LEAD
+    if not time[0] <= start - SAMPLE_LEAD < stop <= time[-1]:
+        raise RecordError(f"the staircase from {start * 1e6:.2f} to {stop * 1e6:.2f} us lies outside the record "
+                          f"({time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us)")
+    largest = 0.0
+    for step in range(levels.size - 1):
+        first = start + step * length - SAMPLE_LEAD
+        last = first + length
+        inside = (time > first) & (time < last)
+        values = np.concatenate([signal[inside], np.interp([first, last], time, signal)])
+        low, high = sorted(levels[step:step + 2])
+        outside = np.maximum(low - values, values - high)
+        largest = max(largest, float(np.max(outside)))
+    return largest
+
+
 def sample_moments(start, steps, clocks_per_step=1):
     """The moments at the end of the given steps after the edge at start."""
     return start + (np.asarray(steps) + 1) * clocks_per_step * CLOCK_PERIOD - SAMPLE_LEAD

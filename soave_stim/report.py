@@ -13,6 +13,9 @@ TARGET_MEAN = 0.55
 # Clocks after a dump over which the corrected mean is fitted
 AFTER_DUMP = 32
 
+# Stepping clocks after the park that the wake-up excursion judges
+EXCURSION_STEPS = 8
+
 
 def folder():
     place = os.environ.get("SIGNOFF_DIR")
@@ -140,14 +143,21 @@ def wakeup(path, releases=1):
     clocks = (moments[index - 1] - release) / record.CLOCK_PERIOD
 
     # Judge OUT against the mean from release to the end of park
-    excursion = record.largest_distance(time, vectors["out"], TARGET_MEAN, release, start)
+    parked = record.largest_distance(time, vectors["out"], TARGET_MEAN, release, start)
+
+    # Judge the first stepping clocks against the ideal staircase
+    first_steps = np.arange(-1, EXCURSION_STEPS)
+    levels = measure.ideal_staircase(32 + np.maximum(first_steps, 0), middle, peak)
+    stepping = record.staircase_distance(time, vectors["out"], start, levels)
 
     # Take the release glitch before the first array step, one clock after park opens
     parked_level = float(np.interp(start, time, vectors["out"]))
     glitch = record.largest_distance(time, vectors["out"], parked_level, start, record.sample_moments(start, 0))
     return {
         "settle_clocks": float(np.ceil(clocks)),
-        "excursion_mv": excursion * 1e3,
+        "excursion_mv": max(parked, stepping) * 1e3,
+        "excursion_park_mv": parked * 1e3,
+        "excursion_steps_mv": stepping * 1e3,
         "release_glitch_mv": glitch * 1e3,
         "final_amplitude_mv": peak * 1e3,
         "final_mean_mv": middle * 1e3,

@@ -202,6 +202,48 @@ def test_largest_distance_rejects_a_window_beyond_the_record():
         record.largest_distance(time, np.zeros(time.size), 0.55, 5e-6, 12e-6)
 
 
+def stepped_record(levels, spike_step=None, spike=0.0):
+    """A clean staircase from 5 us, one level a clock, with a spike after one edge."""
+    start = 5e-6
+    time = np.arange(0, start + (len(levels) + 1) * record.CLOCK_PERIOD, 5e-9)
+    step = np.clip(np.floor((time - start) / record.CLOCK_PERIOD).astype(int) + 1, 0, len(levels) - 1)
+    signal = np.asarray(levels)[step]
+    if spike_step is not None:
+        edge = start + spike_step * record.CLOCK_PERIOD
+        signal = signal + spike * ((time > edge + 50e-9) & (time < edge + 100e-9))
+    return start, time, signal
+
+
+@pytest.mark.parametrize("spike", [+0.015, -0.015])
+def test_staircase_distance_reads_an_overshoot_of_either_sign(spike):
+    print(f"record: a staircase with a {spike * 1e3:+.0f} mV spike after its third edge")
+    levels = [0.55, 0.55, 0.56, 0.57, 0.575, 0.578]
+    start, time, signal = stepped_record(levels, 2, spike)
+    assert record.staircase_distance(time, signal, start, levels[:-1]) == pytest.approx(0.015 - 0.01 * (spike < 0))
+
+
+def test_staircase_distance_of_a_clean_staircase_is_zero():
+    print("record: a clean staircase, rising and falling")
+    levels = [0.55, 0.55, 0.56, 0.54, 0.545, 0.53]
+    start, time, signal = stepped_record(levels)
+    assert record.staircase_distance(time, signal, start, levels[:-1]) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_staircase_distance_catches_a_step_of_the_wrong_sign():
+    print("record: a staircase whose third step goes down instead of up")
+    levels = [0.55, 0.55, 0.56, 0.57]
+    start, time, signal = stepped_record([0.55, 0.55, 0.56, 0.55])
+    assert record.staircase_distance(time, signal, start, levels) == pytest.approx(0.01)
+
+
+def test_staircase_distance_rejects_a_staircase_beyond_the_record():
+    print("record: more levels than the record holds clocks")
+    levels = [0.55] * 4
+    start, time, signal = stepped_record(levels)
+    with pytest.raises(measure.RecordError):
+        record.staircase_distance(time, signal, start, levels * 3)
+
+
 @pytest.mark.parametrize("clocks", [1, 3])
 def test_stepping_samples_each_step_of_n_clocks(clocks):
     print(f"record: a staircase with {clocks} clocks a step")
