@@ -24,6 +24,12 @@ WAKE_CLOCKS = 70
 FIRST_CREST = 96
 PERIODS = 16
 
+# Limits of a usable step length: every harmonic and the mean's distance
+# from the DAC level at the swept CODE
+HARMONIC_LIMIT = -50
+MEAN_LIMIT = 2e-3
+CODE = 7
+
 
 def steps_record(path):
     """Output and index of each line that the runner wrote, one a step."""
@@ -48,12 +54,32 @@ def last_period(out, driven, park, index):
     return out[start:start + 128]
 
 
+def dac_level(parameters, code=CODE):
+    """The DAC level at a CODE from the parameter file's DAC line."""
+    values = {}
+    for line in Path(parameters).read_text().split("\n"):
+        words = line.split("#")[0].split()
+        if len(words) == 2 and words[0] in ("dac_base", "dac_step"):
+            try:
+                values[words[0]] = float(words[1])
+            except ValueError:
+                raise measure.RecordError(f"{parameters}: unreadable value in '{line}'") from None
+    if len(values) != 2:
+        raise measure.RecordError(f"{parameters}: dac_base or dac_step is missing")
+    return values["dac_base"] + code * values["dac_step"]
+
+
+def usable(worst, mean, level):
+    """Whether a step length keeps its harmonics and its mean within limits."""
+    return worst <= HARMONIC_LIMIT and abs(mean - level) <= MEAN_LIMIT
+
+
 def run(parameters, steps, folder):
     """Run the model at step length N, one record line a step, and return the last period."""
     record = Path(folder) / f"steps_{steps}.txt"
     clocks = WAKE_CLOCKS + (FIRST_CREST + PERIODS * 128 + 2) * steps
     command = ["vvp", "-n", str(RUNNER), f"+model_params={parameters}", f"+model_record={record}",
-               f"+n={steps}", "+code=7", f"+clocks={clocks}", f"+every={steps}"]
+               f"+n={steps}", f"+code={CODE}", f"+clocks={clocks}", f"+every={steps}"]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode:
         raise SystemExit(f"sweep: the model failed at N = {steps}:\n{done.stdout}{done.stderr}")
@@ -72,7 +98,8 @@ def main():
     for corner, parameters in corners.items():
         folder = output / corner
         folder.mkdir(exist_ok=True)
-        usable, failed = 0, False
+        level = dac_level(parameters)
+        longest, failed = 0, False
         for steps in STEPS:
             try:
                 period = run(parameters, steps, folder)
@@ -81,18 +108,19 @@ def main():
                 print(f"sweep: {corner} N = {steps}: no cosine left ({error}), sweep ended", flush=True)
                 break
             amplitude = measure.amplitude(period) * 1e3
-            mean = float(np.mean(period)) * 1e3
-            print(f"sweep: {corner} N = {steps}: {amplitude:.2f} mV, HD{order} {worst:.1f} dBc, mean {mean:.2f} mV", flush=True)
-            lines.append(f"{corner},{steps},{amplitude:.4f},{worst:.2f},{order},{mean:.3f}")
+            mean = float(np.mean(period))
+            print(f"sweep: {corner} N = {steps}: {amplitude:.2f} mV, HD{order} {worst:.1f} dBc, "
+                  f"mean {mean * 1e3:.2f} mV ({(mean - level) * 1e3:+.2f} mV from the DAC level)", flush=True)
+            lines.append(f"{corner},{steps},{amplitude:.4f},{worst:.2f},{order},{mean * 1e3:.3f}")
 
-            # Keep the longest step below the first that misses -50 dBc
-            failed = failed or worst > -50
+            # Keep the longest step below the first that misses a limit
+            failed = failed or not usable(worst, mean, level)
             if not failed:
-                usable = steps
+                longest = steps
             if worst > LAST_LEVEL:
                 print(f"sweep: {corner} N = {steps} is {LAST_LEVEL + 50} dB or more past the limit, sweep ended", flush=True)
                 break
-        print(f"usable_n_{corner} = {usable}")
+        print(f"usable_n_{corner} = {longest}")
 
     table = output / "harmonics_n.csv"
     table.write_text("\n".join(lines) + "\n")

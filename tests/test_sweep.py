@@ -55,3 +55,28 @@ def test_garbled_record_fails(tmp_path):
     record.write_text("0.000 0.55 1 0\n781.250 high 1 0 1\n")
     with pytest.raises(measure.RecordError):
         sweep.steps_record(record)
+
+
+def test_dac_level_read_from_the_parameter_file(tmp_path):
+    print("sweep: the DAC line of a parameter file")
+    parameters = tmp_path / "model.params"
+    parameters.write_text("gain 3000  # OTA\ndac_base 0.48  # CODE 0\ndac_step 0.01  # a code\n")
+    assert sweep.dac_level(parameters) == pytest.approx(0.55)
+    assert sweep.dac_level(parameters, 15) == pytest.approx(0.63)
+
+
+@pytest.mark.parametrize("text", ["dac_base 0.48\n", "dac_base 0.48\ndac_step ten\n"])
+def test_dac_level_needs_both_readable_values(tmp_path, text):
+    print(f"sweep: a parameter file with {text!r}")
+    parameters = tmp_path / "model.params"
+    parameters.write_text(text)
+    with pytest.raises(measure.RecordError):
+        sweep.dac_level(parameters)
+
+
+@pytest.mark.parametrize("worst, mean, expected", [(-60, 0.5515, True), (-49, 0.5515, False),
+                                                   (-60, 0.5525, False), (-60, 0.5475, False),
+                                                   (-60, 0.5485, True)])
+def test_usable_needs_both_the_harmonics_and_the_mean(worst, mean, expected):
+    print(f"sweep: {worst} dBc with the mean at {mean * 1e3:.1f} mV against 550 mV")
+    assert sweep.usable(worst, mean, 0.55) is expected
