@@ -10,7 +10,7 @@ CONFIG := signoff/soave_stim.toml
 , := ,
 
 .PHONY: all setup netlists rtl cells array model logic logic-build test signoff typical weights clean layout weights-extracted \
-	design-runs crossings sine-codes sine-precise code-steps sine-long drift-check wakeup-pulse mean-long model-sweep \
+	design-runs crossings sine-codes sine-precise code-steps sine-long drift-check wakeup-pulse wakeup-long mean-long model-sweep \
 	kitcell-wakeup kitcell-preset vdd-ramp-pd-low flow plots
 
 all: netlists rtl cells array model layout
@@ -109,7 +109,7 @@ DESIGN := sim/design.toml
 CROSSINGS := ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 design = mkdir -p build/design && signoff sim $(DESIGN) $(1) --out build/design/$(2) 2>&1 | tee build/design/$(2).log
 
-design-runs: crossings sine-codes sine-precise code-steps sine-long drift-check wakeup-pulse mean-long model-sweep kitcell-wakeup kitcell-preset vdd-ramp-pd-low
+design-runs: crossings sine-codes sine-precise code-steps sine-long drift-check wakeup-pulse wakeup-long mean-long model-sweep kitcell-wakeup kitcell-preset vdd-ramp-pd-low
 
 # Block benches at the crossings of the specified ranges
 crossings: all
@@ -142,6 +142,10 @@ drift-check: all
 # Wake-up after power-down pulsed while the CUs hold samples
 wakeup-pulse: all
 	$(call design,wakeup_pulse --corner tt,wakeup_pulse)
+
+# Wake-up after a long power-down, with the CU plates where leakage took them
+wakeup-long: all
+	$(call design,wakeup_long --corner ss_cold$(,)ff_hot -j 2,wakeup_long)
 
 # Mean over five corrections against the extrapolated mean
 mean-long: all

@@ -121,7 +121,13 @@ module sequencer (
                 tracked <= 1'b0;
             end
 
-            if (park) begin
+            if (park && !drive) begin
+                // Keep both CUs off OUT while it is undriven after a reset.
+                // Their plates may sit far from OUT after a long power-down,
+                // and OUT has nothing to hold it against their charge.
+                trk1 <= 1'b0;
+                trk2 <= 1'b0;
+            end else if (park) begin
                 // Hold both CUs on OUT while it sits at the mean, so that the
                 // first tracking after a park does not pull OUT from a stale level
                 trk1 <= 1'b1;

@@ -207,7 +207,7 @@ module sequencer_tb;
         while (!drive && settled < 100) begin
             check(park, "no park while OUT is undriven");
             check(ones(sel) == 0, "the array moved while OUT is undriven");
-            if (settled >= 2) check(trk1 && trk2, "the CUs do not track OUT while OUT is undriven");
+            check(!trk1 && !trk2, "a CU tracks OUT while OUT is undriven");
             clock_once();
             settled++;
         end
@@ -346,6 +346,7 @@ module sequencer_tb;
             if (undriven == 2) check(model.rstb === 1'b1, "reset not left at the second rising edge after PD fell");
             if (undriven >= 2) count_model_unknown("after reset");
             check(ones(model.sel) == 0, "the array moved while OUT is undriven");
+            if (driven !== 1'b1) check(!model.trk1 && !model.trk2, "a CU tracks OUT while OUT is undriven");
         end
         check(undriven == 26, $sformatf("OUT first driven in clock %0d after PD fell, not 26", undriven));
 

@@ -51,7 +51,7 @@ The DC loop's two sampling capacitors track OUT from p = 96 and hold at the end 
 
 ### Wake-up
 
-When PD falls, a reset synchronizer on VDD holds the sequencer for two clocks. On its first clock the sequencer takes N and CODE from the pins. For the next 24 clocks OUT stays high impedance while the bias and the DAC strings settle. The integrator then parks OUT at VDACQ for 40 clocks, and in the first 32 of them the array walks from index 0 to index 32 one capacitor a clock. Stepping begins at p = 32, so the sine starts at its mean. Both sampling capacitors track OUT through the park, but the loop shares only samples taken after it, so the first correction comes 162 clocks after stepping begins, 228 clocks after PD falls at N = 1. The output is within 1 % of its amplitude and 5 mV of its mean 130 clocks after PD falls at every corner.
+When PD falls, a reset synchronizer on VDD holds the sequencer for two clocks. On its first clock the sequencer takes N and CODE from the pins. For the next 24 clocks OUT stays high impedance while the bias and the DAC strings settle. The integrator then parks OUT at VDACQ for 40 clocks, and in the first 32 of them the array walks from index 0 to index 32 one capacitor a clock. Stepping begins at p = 32, so the sine starts at its mean. Both sampling capacitors stay off OUT while it is undriven and track it through the park, but the loop shares only samples taken after it, so the first correction comes 162 clocks after stepping begins, 228 clocks after PD falls at N = 1. The output is within 1 % of its amplitude and 5 mV of its mean 130 clocks after PD falls at every corner.
 
 ### Changes of CODE and N
 

@@ -151,7 +151,28 @@ The step guide now holds ngspice to 1 ns steps for 40 ns at a release and at eac
 
 ## Runs that stall at node VREF
 
-Four design runs stopped with 'timestep too small' at node VREF: the sine at CODE 15 at ss_cold at 52.5 us, inside the wake-up park, and the three kit-cell runs (`make kitcell-wakeup`, `make kitcell-preset`, `make vdd-ramp-pd-low`) at fixed moments after a release or into the supply ramp. The kit-cell runs stopped at the same instants under gear and trapezoidal steps, with KLU and SPARSE, with 100 Newton iterations a point and with a 1 TOhm shunt, so the stall is not a matter of tolerance. VREF enters only the string DAC, through 100 Ohm from its source, so the stall points at the string's top switches near VREF at the low supply, but the cause has not been found. The runs and their partial records are listed in signoff/pending.
+Four design runs stopped with 'timestep too small' at node VREF: the sine at CODE 15 at ss_cold at 52.5 us, inside the wake-up park, and the three kit-cell runs (`make kitcell-wakeup`, `make kitcell-preset`, `make vdd-ramp-pd-low`) at fixed moments after a release or into the supply ramp. The kit-cell runs stopped at the same instants under gear and trapezoidal steps, with KLU and SPARSE, with 100 Newton iterations a point and with a 1 TOhm shunt, so the stall is not a matter of tolerance. The next section has the cause, which is not at VREF.
+
+## Stalls named at VREF that start elsewhere
+
+VREF is not the cause of these stalls. ngspice names the first node, in the order in which the netlist creates them, that fails its convergence test. Every generator deck creates VDD, the reference source's node and then VREF before any other node, so VREF is the first node that no source sets, and any failed Newton step anywhere in the generator is reported at VREF. The string DAC alone (sim/string_dac/stall.sp, the bench's supply and reference ramps, CODE 15, PD released at 12 us, the DC loop on VDACL) ran 40 us at ss_cold without a stall.
+
+The runs below took the records in build/vref and changed one thing each.
+
+| Run at ss_cold | Change | Stop | Node named |
+|---|---|---|---|
+| vdd_ramp_pd_low | none | 1.57375 us | VREF |
+| vdd_ramp_pd_low | VREF, VA and VB straight from their sources | 1.57375 us | CLK |
+| vdd_ramp_pd_low | as above, with CLK and PD straight and the generator placed before the sources | 1.57374 us | pd_stage, the first node of `clock_bias` |
+| sine at CODE 15, to 54 us | none | 52.4856 us | none recorded |
+| sine at CODE 15, to 54 us | VREF straight from its source | ran to 54 us | |
+| sine at CODE 15, to 54 us | the 52 tree PMOS wells on VDD | ran to 54 us | |
+| sine at CODE 15, to 54 us | gear steps | ran to 54 us | |
+| sine at CODE 15, to 54 us | 101 Ohm in place of the 100 Ohm reference resistor | ran to 54 us | |
+
+With VREF held by its source the supply-ramp run still stopped at the same instant, and the named node moved to the next one in the order. So the stall does not depend on VREF. The CODE 15 sine passes with any small change, the 1% change of a resistor that no figure depends on included, so its passing runs with VREF changed show nothing about VREF either.
+
+The saved nodes place the two stalls. The supply-ramp run stops 11 ns after a CLK rising edge, while the delay ramp in `clock_bias` (the node ramp, 0.15/6 um NMOS into a 5 um MIM) falls through 0.64 V toward the threshold of the inverter that raises phi1, which clocks the 567 kit cells. Just after the edge the ramp stood at 1.18 V, 0.1 V above VDD. The CODE 15 sine stops 120 ns after drive rises, while the integrator's output stage slews. There the node NGB, between the PMOS XMGBP1 and XMGBP2, alternates between 1.068 and 1.092 V from one step to the next, above VDD. That is the trapezoidal rule ringing on a node of a few femtofarads, and the same run with gear steps passes. The wells on VREF were therefore left as they are, and the string DAC is unchanged. The integrator belongs to other work, and the phi1 edge into the kit cells is not mended yet.
 
 ## Wake-up report that found the first release twice
 
