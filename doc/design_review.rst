@@ -256,12 +256,12 @@ The generator with its drawn array, model and flow was read again, netlists, seq
    * - R4-4
      - serious
      - Both CUs touch the undriven electrode in the settle clocks.
-     - Not repaired yet.
-     - Listed in signoff/pending as long_powerdown.
+     - The sequencer keeps trk1 and trk2 low while drive is low, so the CUs join OUT only when the integrator holds it. ``make logic`` checks it.
+     - Design run ``make wakeup-long`` from the operating point in power-down: 130 clocks, excursion 4.36 and 1.58 mV at ss_cold and ff_hot (3.15 mV at ff_hot with the earlier sequencer), against 10 mV.
    * - R4-5
      - serious
      - The sine at CODE 15 at ss_cold and the kit-cell runs stop at node VREF.
-     - Not repaired yet.
+     - Traced, not repaired. VREF is only the first node that no source sets, which ngspice names for any failed step. The CODE 15 stall is trapezoidal ringing on the integrator's node NGB after drive rises, and the kit-cell stalls need ``clock_bias`` and the kit cells together. The string DAC is unchanged.
      - Listed in signoff/pending as sine_code15_ss_cold, kitcell_wakeup and dr2_storage_preset.
    * - R4-6
      - serious

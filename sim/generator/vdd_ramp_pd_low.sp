@@ -9,9 +9,10 @@ SOAVE-STIM supply ramp with PD low, kit-cell sequencer
 
 * Integrate with gear at reltol 1e-4, allow 100 Newton iterations a time
 * point, shunt every node with 1 TOhm and solve with KLU. Runs at ss_cold
-* still stop with 'timestep too small' at node VREF, at the same moments with
-* gear or trapezoidal steps and with KLU or SPARSE: 2.35 us into the ramp
-* with PD low, and 13.65 us, 1.65 us after a PD release at 12 us.
+* still stop with 'timestep too small', at the same moments with gear or
+* trapezoidal steps and with KLU or SPARSE. ngspice names VREF only because
+* it is the first node that no source sets. clock_bias with the kit cells
+* alone stops the same way (sim/clock_bias/kitcell_edge.sp).
 .options method=gear klu reltol=1e-4 itl4=100 rshunt=1e12
 
 .save v(OUT) v(xdut.park) v(PD) v(xdut.VDDL) v(xdut.rstb) v(xdut.drive) v(xdut.phi1)
