@@ -119,6 +119,7 @@ Longer runs are make targets that call `signoff sim` on sim/design.toml, which a
 | `make code-steps` | CODE steps 7 to 8 and 0 to 15 at tt and ss_cold, and 8 to 7 at tt |
 | `make sine-long`, `make drift-check` | the sine at N = 4 and N = 2, and at reltol 1e-5, at ff_hot |
 | `make wakeup-pulse` | a wake-up after PD pulsed near p = 120 |
+| `make wakeup-long` | a wake-up from the operating point in power-down, which stands for a power-down of unlimited length, at ss_cold and ff_hot |
 | `make mean-long` | the mean over five corrections against the extrapolated one |
 | `make model-sweep` | the model's block parameters at each corner, then harmonics against N |
 | `make kitcell-wakeup`, `make kitcell-preset`, `make vdd-ramp-pd-low` | the whole generator with the sequencer as kit cells |

@@ -170,7 +170,7 @@ The runs below took the records in build/vref and changed one thing each.
 | sine at CODE 15, to 54 us | gear steps | ran to 54 us | |
 | sine at CODE 15, to 54 us | 101 Ohm in place of the 100 Ohm reference resistor | ran to 54 us | |
 
-With VREF held by its source the supply-ramp run still stopped at the same instant, and the named node moved to the next one in the order. So the stall does not depend on VREF. The CODE 15 sine passes with any small change, the 1% change of a resistor that no figure depends on included, so its passing runs with VREF changed show nothing about VREF either.
+With VREF held by its source the supply-ramp run still stopped at the same instant, and the named node moved to the next one in the order. So the stall does not depend on VREF. The CODE 15 sine passed with each of the four changes tried, the 1% change of a resistor that no figure depends on included, so its passing runs with VREF changed show nothing about VREF either.
 
 The saved nodes place the two stalls. The supply-ramp run stops 11 ns after a CLK rising edge, while the delay ramp in `clock_bias` (the node ramp, 0.15/6 um NMOS into a 5 um MIM) falls through 0.64 V toward the threshold of the inverter that raises phi1, which clocks the 567 kit cells. Just after the edge the ramp stood at 1.18 V, 0.1 V above VDD. The CODE 15 sine stops 120 ns after drive rises, while the integrator's output stage slews. There the node NGB, between the PMOS XMGBP1 and XMGBP2, alternates between 1.068 and 1.092 V from one step to the next, above VDD. That is the trapezoidal rule ringing on a node of a few femtofarads, and the same run with gear steps passes. The wells on VREF were therefore left as they are, and the string DAC is unchanged.
 
@@ -193,7 +193,7 @@ The load on the phases and the reset is not the cause, and neither block stops a
 
 The sequencer held trk1 and trk2 high whenever park was high, so both CUs joined OUT through their 250 kOhm resistors during the 24 settle clocks after a reset, while drive was low and OUT undriven. In a long power-down their top plates drift to where leakage takes them, and the benches released PD after 12 us, so no run showed the effect. rtl/sequencer.sv now keeps trk1 and trk2 low while drive is low, and the CUs join OUT on the phi2 edge after drive rises, when the integrator holds OUT at the park level. `make logic` checks that no CU tracks while OUT is undriven, in the sequencer and in the model.
 
-`make wakeup-long` (sim/generator/wakeup_long.sp) starts from the operating point with PD high and the supplies up, which stands for a power-down of unlimited length, and releases PD at 12 us. At that point the CU top plates sit at 0.570 V at ss_cold and 0.214 V at ff_hot, against 0.55 V on OUT. The run at ff_hot was also made with the earlier sequencer, from the same deck.
+`make wakeup-long` (sim/generator/wakeup_long.sp) starts from the operating point with PD high and the supplies up, which stands for a power-down of unlimited length, and releases PD at 12 us. At the operating point the CU top plates sit at 0.570 V at ss_cold and 0.214 V at ff_hot, against 0.55 V on OUT, and at the release at 0.570 and 0.223 V. The run at ff_hot was also made with the earlier sequencer, from the same deck.
 
 | Corner | Sequencer | settle_clocks | excursion_mv | release_glitch_mv |
 |---|---|---|---|---|
@@ -201,7 +201,7 @@ The sequencer held trk1 and trk2 high whenever park was high, so both CUs joined
 | ff_hot | CUs off OUT while undriven | 130 | 1.58 | 29.08 |
 | ff_hot | CUs on OUT through the whole park | 130 | 3.15 | 29.08 |
 
-Both excursions are within the 10 mV of wakeup_excursion. With the earlier sequencer the largest excursion came at 14.0 us, in the settle clocks. With the change it comes at 32.1 us, in the park, and the CU plates reach OUT at 35.0 us. The release glitch is the one listed as release_glitch and does not change. The figures come from `signoff sim sim/design.toml wakeup_long --corner ss_cold,ff_hot -j 2` on 24 December, and the earlier sequencer's run from the same deck with that sequencer compiled in its place. Between the operating point and the release the plates at ff_hot moved by 9 mV, since the sequencer's outputs take their reset values only when the transient starts.
+Both excursions are within the 10 mV of wakeup_excursion. With the earlier sequencer the largest excursion came at 14.0 us, in the settle clocks. With the change it comes at 32.1 us, in the park, and the CU plates reach OUT at 35.0 us. The release glitch is the one listed as release_glitch and does not change. The figures come from `signoff sim sim/design.toml wakeup_long --corner ss_cold,ff_hot -j 2` on 24 December, and the earlier sequencer's run from the same deck with that sequencer compiled in its place. Between the operating point and the release the plates at ff_hot moved by 9 mV. The sequencer's outputs take their reset values only when the transient starts, which is the likely reason.
 
 ## Wake-up report that found the first release twice
 
