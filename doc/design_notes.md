@@ -189,6 +189,8 @@ Smaller decks under sim/clock_bias place the kit-cell stall between `clock_bias`
 
 The load on the phases and the reset is not the cause, and neither block stops alone. What the two do together in the ramp is not found yet, so the kit-cell rows stay open.
 
+The kit-cell runs were made again with the new sequencer at ss_cold. `vdd_ramp_pd_low` stopped in the supply ramp at 0.576 us at ss_cold and 0.794 us at tt, where it had stopped at 1.574 us with the earlier sequencer, and `kitcell_preset` stopped at 14.07 us, after the same reset as before (rstb 1.64 clocks after the release, index 0, OUT within 0.64 mV of 0.55 V). `kitcell_wakeup`, limited to 14 us of simulated time, passed its former stall at 12.51 us and reached 14 us in 12.0 minutes, 1.17 us a minute, with OUT within 0.59 mV of 0.55 V. The moments move with any change of the netlist, as the table above shows for the sine.
+
 ## CUs on the undriven output after a long power-down
 
 The sequencer held trk1 and trk2 high whenever park was high, so both CUs joined OUT through their 250 kOhm resistors during the 24 settle clocks after a reset, while drive was low and OUT undriven. In a long power-down their top plates drift to where leakage takes them, and the benches released PD after 12 us, so no run showed the effect. rtl/sequencer.sv now keeps trk1 and trk2 low while drive is low, and the CUs join OUT on the phi2 edge after drive rises, when the integrator holds OUT at the park level. `make logic` checks that no CU tracks while OUT is undriven, in the sequencer and in the model.
