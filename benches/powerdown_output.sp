@@ -2,17 +2,17 @@ SOAVE-STIM output current in power-down, whole core
 
 .include ../spice/soave_stim.spice
 
-* Supply ramp in 1 us with PD held high, references rising with it
-Vdd VDD 0 pwl(0 0 1u {vdd})
-Vref vref_source 0 pwl(0 0 1u {0.9 + 0})
+* Supplies and references settled, PD high and the clock stopped low
+Vdd VDD 0 {vdd}
+Vref vref_source 0 {0.9 + 0}
 Rref vref_source VREF 100
-Va va_source 0 pwl(0 0 1u {0.35 + 0})
+Va va_source 0 {0.35 + 0}
 Rva va_source VA 100
-Vb vb_source 0 pwl(0 0 1u {0.75 + 0})
+Vb vb_source 0 {0.75 + 0}
 Rvb vb_source VB 100
-Vclk clk_source 0 pulse(0 {vdd} 0 2n 2n 388.625n 781.25n)
+Vclk clk_source 0 0
 Rclk clk_source CLK 50
-Vpd pd_source 0 pwl(0 0 1u {vdd})
+Vpd pd_source 0 {vdd}
 Rpd pd_source PD 50
 
 * Sequencer outputs held low, as its isolation gates hold them while the logic
@@ -102,33 +102,33 @@ Xcore VDD 0 VREF VA VB CLK PD OUT phi1 phi2 rstb sel1 sel2 sel3 sel4 sel5 sel6 s
 
 * OUT held at the trough of CODE 0, then at the crest of CODE 15
 .param out_level=0.28
-Vout out_source 0 pwl(0 0 1u {out_level})
+Vout out_source 0 {out_level}
 Vmeter out_source OUT 0
 
-* Start from zero with uic after the supply ramp, as the generator benches do,
-* since the operating point in power-down fails at some corners. VG, MID and
-* the other floating nodes reach their leakage balance within about 30 us.
-* Limit the step to 100 ns. With 200 ns the typical run stopped with
-* 'timestep too small' at node VREF at 0.23 us, inside the supply ramp.
+* Read the settled state of a long power-down as an operating point. The CU
+* and loop plates settle over seconds behind off switches, so a transient
+* window of some microseconds still holds their charging currents.
+* Tie every node to ground through 1 TOhm, as the drift bench does, since the
+* plates between open switches leave Newton no solution otherwise. The shunt
+* on OUT carries v(OUT)/1e12, which the figures take off.
+.option rshunt=1e12
+
 .control
 set num_threads=1
-save i(Vmeter) v(OUT) v(xcore.VG)
 
-* OUT at 0.28 V, kept in shell variables across the reset
-tran 20n 60u 0 100n uic
-meas tran current_low_a avg i(Vmeter) from=50u to=60u
-let current_low_na = current_low_a*1e9
+* OUT at 0.28 V, kept in a shell variable across the second operating point
+op
+let current_low_na = (i(Vmeter) - v(OUT)/1e12)*1e9
 set current_low_text = "$&current_low_na"
 
 * OUT at 0.83 V
 alterparam out_level=0.83
 reset
-tran 20n 60u 0 100n uic
-meas tran current_high_a avg i(Vmeter) from=50u to=60u
+op
+let current_high_na = (i(Vmeter) - v(OUT)/1e12)*1e9
 
 * Current from the holding source into OUT, in nA
 let current_low_na = $current_low_text
-let current_high_na = current_high_a*1e9
 let magnitudes = vector(2)
 let magnitudes[0] = abs(current_low_na)
 let magnitudes[1] = abs(current_high_na)

@@ -263,3 +263,30 @@ sim/soave_stim/clock_cost.sp counts Newton iterations and CPU seconds over 20 st
 | After, 8-device switch, phase-edge strobes | 253.7 | 1.46 |
 
 The seconds fell to 0.60 of their former value, short of the half that was the bar and the quarter aimed at. The device count fell by about a quarter and the iterations by a tenth. A time-point histogram of the former generator had shown about 28 of its 50 time points a clock in the 40 ns after each CLK rising edge, where the non-overlap ramp, the phase edges, the select edge and the integrator's step all fall, and that cluster remains. The whole-generator decks now take KLU, which gave the typical sine to 0.003 dB and 0.01 mV of the Sparse run (sine bench at tt, 24 December).
+
+## Output spike at the park release
+
+In the clock in which the wake-up park opened, OUT rose 20 to 29 mV above the mean and came back within the clock. The wake-up deck with the integrator's nodes saved (sim/generator/wakeup_nodes.sp, `signoff sim sim/design.toml wakeup_nodes --corner tt`) showed the cause at tt. Within 100 ns of RUN rising, NK went to VDD, so the park boost of 2.7 uA through MIK and MKS stopped at once. GN fell 26 mV and X had to rise 29.5 mV, and on the way X overshot by 38 mV and OUT by 22.7 mV. The integrator deck sim/integrator/boost_release.sp (`python3 sim/integrator/run.py boost_release --corners tt`) read 26.8 mV as it stood, and 0.24 mV both with MKS held on and with the boost removed, so the boost's step makes nearly all of the spike.
+
+The boost stays, since it holds the park loop's phase margin. Without it the loop bench read 63.1 and 57.7 deg of park margin at tt and ss_cold in a scratch copy, against 74.3 and 68.5 deg with it. MKS's gate is now KG, which a PB mirror of about 50 nA charges into 0.5 pF once parking ends (MKR, MKU, CK), and MKS is a 0.5/1 um source follower. The boost then fades over some 0.3 V of KG, and the loop moves X through CC instead of OUT taking the step. MKD still clears KG within a gate delay when parking starts. The wake-up bench read these figures, each with `signoff sim signoff/soave_stim.toml wakeup --corner CORNER`. The last column is the largest distance of OUT from the band between the previous and present ideal step levels in the 8 stepping clocks after park, from `python3 sim/generator/excursion.py RECORD --vdd VDD`.
+
+| Corner | Release glitch | Wake-up | Excursion to the end of park | Outside the staircase, 8 clocks after park |
+|---|---|---|---|---|
+| tt | 1.77 mV (was 24.9) | 130 clocks | 1.16 mV | 1.72 mV (was 24.6) |
+| ss_cold | 0.96 mV (was 20.3) | 130 clocks | 2.84 mV | 0.88 mV |
+| ff_hot | 2.78 mV (was 29.1) | 130 clocks | 1.10 mV | 2.67 mV |
+
+The loop bench (`python3 sim/integrator/run.py loop`) read 74.3, 68.5 and 74.4 deg at tt, ss_cold and ff_hot, as before.
+
+The CODE park is not mended by this. The CODE step from 7 to 8 (`signoff sim sim/design.toml code_step --corner tt --at code=7 --at code_next=8`) still reads 28.6 mV of park distance at tt. Its peak is not at the release but 50 ns after the CODE park starts, where OUT falls to 532 mV against a new mean of 560.8 mV and is back within 200 ns. That is the same boost arriving as a step, since MKD clears KG at once and OUT is driven during a CODE park. A current-limited pull-down of KG would be the next attempt. The run at ss_cold was not made.
+
+## Current into OUT in power-down, output switches off
+
+MKOP and MCOP now take their gates from CFONB, the inverse of CFON, and MS2P from PONB, the inverse of PON. In operation these equal JOIN and POB, one inverter later. In power-down they are high, so every switch on OUT is off. MPDM, MPDF and MPDC (0.15/0.13 um PMOS, gates on pdb) hold MID, CFB and CCB at OUT in power-down. A rail would not do there, since the off switch half whose gate sits at that rail would then see no gate drive against it and leak some nanoamperes per micrometre into OUT. The power-down output bench now reads an operating point with PD high, with 1 TOhm shunts as the drift bench has them, since the plates behind open switches take seconds to settle.
+
+| Sources | OUT at 0.28 V, ff_hot | OUT at 0.83 V, ff_hot | Row at tt |
+|---|---|---|---|
+| Before, same operating point bench | -1.15 nA | 2.25 nA | not run |
+| Switches off in power-down | -1.91 nA | 0.15 nA | 0.25 nA |
+
+The row still misses at ff_hot, now at the low level. With their gates at VDD and OUT at 0.28 V, the PMOS halves tunnel through their gate overlaps into OUT and into the nodes that the small devices tie to OUT. MKOP gives 276 pA, MS2P 208 pA and MCOP 138 pA, and MPS, whose gate was already at VDD, 140 pA (operating point, OUT at 0.28 V, ff_hot). Before the change the gates of the first three were low, and their current flowed at 0.83 V through their channels instead. The drift bench read 1.118, 0.939 and 0.208 mV/ms at tt, ss_cold and ff_hot, as before, and the wake-up figures above hold the change.
