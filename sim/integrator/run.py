@@ -27,7 +27,7 @@ CORNERS = {
     "ff_hot_wcs": ("ff", "wcs", "wcs", 85, 1.32),
 }
 SIGNOFF_CORNERS = ["tt", "ss_cold", "ff_hot"]
-BENCHES = ["gain", "quiescent", "noise", "park_release", "offset", "wake", "clamp", "boost_release"]
+BENCHES = ["gain", "quiescent", "noise", "park_release", "offset", "wake", "clamp", "boost_release", "code_park"]
 ROOT = HERE.parents[1]
 SIGNOFF_DECKS = {"loop": ROOT / "benches/loop.sp"}
 CORE_DECKS = {"powerdown_output": ROOT / "benches/powerdown_output.sp", "drift": ROOT / "benches/drift.sp"}

@@ -268,7 +268,7 @@ The seconds fell to 0.60 of their former value, short of the half that was the b
 
 In the clock in which the wake-up park opened, OUT rose 20 to 29 mV above the mean and came back within the clock. The wake-up deck with the integrator's nodes saved (sim/generator/wakeup_nodes.sp, `signoff sim sim/design.toml wakeup_nodes --corner tt`) showed the cause at tt. Within 100 ns of RUN rising, NK went to VDD, so the park boost of 2.7 uA through MIK and MKS stopped at once. GN fell 26 mV and X had to rise 29.5 mV, and on the way X overshot by 38 mV and OUT by 22.7 mV. The integrator deck sim/integrator/boost_release.sp (`python3 sim/integrator/run.py boost_release --corners tt`) read 26.8 mV as it stood, and 0.24 mV both with MKS held on and with the boost removed, so the boost's step makes nearly all of the spike.
 
-The boost stays, since it holds the park loop's phase margin. Without it the loop bench read 63.1 and 57.7 deg of park margin at tt and ss_cold in a scratch copy, against 74.3 and 68.5 deg with it. MKS's gate is now KG, which a PB mirror of about 50 nA charges into 0.5 pF once parking ends (MKR, MKU, CK), and MKS is a 0.5/1 um source follower. The boost then fades over some 0.3 V of KG, and the loop moves X through CC instead of OUT taking the step. MKD still clears KG within a gate delay when parking starts. The wake-up bench read these figures, each with `signoff sim signoff/soave_stim.toml wakeup --corner CORNER`. The last column is the largest distance of OUT from the band between the previous and present ideal step levels in the 8 stepping clocks after park, from `python3 sim/generator/excursion.py RECORD --vdd VDD`.
+The boost stays, since it holds the park loop's phase margin. Without it the loop bench read 63.1 and 57.7 deg of park margin at tt and ss_cold in a scratch copy, against 74.3 and 68.5 deg with it. MKS's gate is now KG, which a PB mirror of about 50 nA charges into 0.5 pF once parking ends (MKR, MKU, CK), and MKS is a 0.5/1 um source follower. The boost then fades over some 0.3 V of KG, and the loop moves X through CC instead of OUT taking the step. MKD still clears KG within a gate delay when parking starts. The wake-up bench read these figures, each with `signoff sim signoff/soave_stim.toml wakeup --corner CORNER`. The last column is the report's excursion_steps_mv, the largest distance of OUT from the band between the previous and present ideal step levels in the 8 stepping clocks after park. The wake-up report, run again on the same three records, printed the same figures.
 
 | Corner | Release glitch | Wake-up | Excursion to the end of park | Outside the staircase, 8 clocks after park |
 |---|---|---|---|---|
@@ -278,7 +278,29 @@ The boost stays, since it holds the park loop's phase margin. Without it the loo
 
 The loop bench (`python3 sim/integrator/run.py loop`) read 74.3, 68.5 and 74.4 deg at tt, ss_cold and ff_hot, as before.
 
-The CODE park is not mended by this. The CODE step from 7 to 8 (`signoff sim sim/design.toml code_step --corner tt --at code=7 --at code_next=8`) still reads 28.6 mV of park distance at tt. Its peak is not at the release but 50 ns after the CODE park starts, where OUT falls to 532 mV against a new mean of 560.8 mV and is back within 200 ns. That is the same boost arriving as a step, since MKD clears KG at once and OUT is driven during a CODE park. A current-limited pull-down of KG would be the next attempt. The run at ss_cold was not made.
+The CODE park is not mended by this. The CODE step from 7 to 8 (`signoff sim sim/design.toml code_step --corner tt --at code=7 --at code_next=8`) still reads 28.6 mV of park distance at tt. Its peak is not at the release but 50 ns after the CODE park starts, where OUT falls to 532 mV against a new mean of 560.8 mV and is back within 200 ns. That is the same boost arriving as a step, since MKD clears KG at once and OUT is driven during a CODE park. The next section mends it.
+
+## Park boost in a CODE park
+
+In a CODE park drive stays high and OUT stays driven, while MS1 and MS2 close the park loop from OUT to VG. MKD cleared KG within a gate delay, so the 2.7 uA boost reached GN as a step, MN pulled 48 times the step from OUT before the loop could lower X, and OUT fell 28 mV in the first 50 ns. The integrator deck sim/integrator/code_park.sp (`python3 sim/integrator/run.py code_park`) wakes the integrator as boost_release.sp does and then parks it for 8 clocks with drive high, with VDACQ 10 mV higher from the park's start. It read the dip as it stood, 28.0, 23.7 and 32.5 mV below the new level at tt, ss_cold and ff_hot, against the 9.7 mV of the step itself.
+
+KG now falls through MKD and MKI, a 0.15/4 um mirror of IBIAS that sinks about 0.14 uA, so KG leaves VDD at about 0.27 V/us and the boost comes in over the second to fifth clock of the park. OUT dips 1.1 mV on the way at tt, in the third clock. MKP clears KG in power-down, where IBIAS is off, so the wake-up park still starts with its boost. Sinks of 0.28 and 0.07 uA (0.15/2 and 0.15/8 um) gave the same park figure at tt. The shorter one brings the boost in within three clocks with a 1.2 mV dip, and the longer one leaves it half on at the end of an 8-clock park. The middle one was taken.
+
+| Integrator deck, after | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Lowest OUT in the park, from the end level | -9.72 mV | -9.68 mV | -9.54 mV |
+| Highest OUT in the park, from the end level | +0.60 mV | +4.35 mV | +0.58 mV |
+| Step | 9.71 mV | 9.68 mV | 9.50 mV |
+
+At ss_cold the park loop overshoots the step by 4.3 mV in its first 100 ns, before the boost arrives, and stays within the step's own distance. The whole generator read these figures with `signoff sim sim/design.toml code_step --corner C --at code=7 --at code_next=8 --out build/outstage2/code_step_C`.
+
+| code_step, CODE 7 to 8 | tt | ss_cold |
+|---|---|---|
+| Park distance | 7.62 mV (was 28.6) | 7.94 mV |
+| Step of the mean | 10.30 mV | 11.50 mV |
+| Mean before, first period after | 550.49, 560.79 mV | 550.29, 561.79 mV |
+
+The park distance now comes 134 ns (tt) and 348 ns (ss_cold) after the park starts, where OUT stands at 553.2 and 553.9 mV. It is the park loop taking up the charge on CF as MS1 and MS2 short it, which the integrator deck does not hold since its CF starts at 0 V. The loop bench read 74.25, 68.52 and 74.41 deg, since its operating point has KG at ground as before.
 
 ## Current into OUT in power-down, output switches off
 
@@ -290,3 +312,63 @@ MKOP and MCOP now take their gates from CFONB, the inverse of CFON, and MS2P fro
 | Switches off in power-down | -1.91 nA | 0.15 nA | 0.25 nA |
 
 The row still misses at ff_hot, now at the low level. With their gates at VDD and OUT at 0.28 V, the PMOS halves tunnel through their gate overlaps into OUT and into the nodes that the small devices tie to OUT. MKOP gives 276 pA, MS2P 208 pA and MCOP 138 pA, and MPS, whose gate was already at VDD, 140 pA (operating point, OUT at 0.28 V, ff_hot). Before the change the gates of the first three were low, and their current flowed at 0.83 V through their channels instead. The drift bench read 1.118, 0.939 and 0.208 mV/ms at tt, ss_cold and ff_hot, as before, and the wake-up figures above hold the change.
+
+## Current into OUT in power-down, gates and wells at OUT
+
+sim/integrator/powerdown_split.py takes the folder of a powerdown_output run, puts a 0 V source on every device terminal that meets OUT or a node held at OUT in power-down (MID, CFB, CCB, and tail1 and tail2 of the DC loop), and runs the two operating points again. It prints each device's share and its PSP current parts (channel, gate overlap, junction, GIDL). Each probe node carries its own 1 TOhm shunt, so the sum reads about 17 pA below the bench at 0.28 V. The tables give the bench's sign, the current from the holding source into OUT, so a device that pushes current into OUT counts negative. All figures are at ff_hot. The runs before the change are `signoff sim signoff/soave_stim.toml powerdown_output --corner ff_hot --out build/outstage2/pdo_ff_hot` followed by `python3 sim/integrator/powerdown_split.py build/outstage2/pdo_ff_hot/spec/powerdown_output/ff_hot`.
+
+| Device, before | OUT at 0.28 V | Parts at 0.28 V | OUT at 0.83 V |
+|---|---|---|---|
+| MKOP | -768 pA | gate overlap -277, junction gate edge -486 | -316 pA |
+| MPS | -387 pA | drain overlap -230, drain junction -307, GIDL +134 | -158 pA |
+| MCOP | -384 pA | gate overlap -139, junction gate edge -243 | -157 pA |
+| MS2P | -208 pA | gate overlap -208 | -57 pA |
+| MCJP | -95 pA | gate overlap -34, junction -61 | -38 pA |
+| MNS | -52 pA | drain overlap | +72 pA |
+| MS1P | +7 pA | | +414 pA (channel) |
+| MKON, MS2N, MCON | +23 pA | | +327 pA (gate overlap) |
+| Sum of probes | -1896 pA | | +192 pA |
+
+Two causes make nearly all of it. The oxide of every switch on OUT had a gate at a rail, VDD for the PMOS halves and ground for the NMOS halves, and tunnelled through its overlap. MKOP and MCOP had their wells at VDD, so their source and drain junctions stood 1.04 V reverse biased at the low level and leaked along the gate edge. The change attacks both.
+
+- MKOP's well is on CCB and MCOP's on CFB, as MS2P's well has long been on MID. Their junctions then see no voltage in power-down. While the switches run, the well sits at the inner terminal, which is OUT through the switch, so the junction toward OUT carries no forward bias. While drive is low the well follows DN, and OUT would have to rise some 0.5 V above DN to forward it.
+- CFON, CFONB, PON and PONB follow OUT in power-down. MGCN2 and MGBN2, once the pull-downs of CFON and PON on pd, are now 0.15/0.13 um NMOS switches from each net to OUT, and MFIZ and MPIZ do the same for CFONB and PONB. The pull-ups on pd (MGCP2, MGBP2, MFIQ, MPIQ) are 0.15/1 um, and every pull-down of the four drivers returns through the footer rail VSSG and two stacked 0.5/0.13 um NMOS (MFT1, MFT2) that open in power-down.
+
+Three attempts failed on the way and are kept out.
+
+| Attempt | OUT at 0.28 V | OUT at 0.83 V | Cause |
+|---|---|---|---|
+| Gates held at OUT, pull-ups 1/0.13 um, pull-downs to ground | -12.19 nA | -5.93 nA | the off pull-ups leaked 2.7 to 3.1 nA into each held net, and the hold switch passed it to OUT |
+| Scratch copy, MPS's gate at OUT as well | +0.14 nA | +14.4 nA | MPS's source DP is held at ground, so at VGS = 0 its 40 um leak from OUT |
+| Scratch copy, a stacked PMOS header instead of the long pull-ups | -1.15 nA | +0.05 nA | two short PMOS in series still leak some hundred picoamperes each at ff_hot |
+
+With long pull-ups alone, one 0.15 um NMOS pull-down per net still drew 0.2 to 0.37 nA out of OUT (+0.29 and +1.84 nA in a scratch copy), hence the stacked footer. The pull-ups on pd are the price. Each of them must stay off in power-down, where a PMOS at VGS = 0 leaks about 0.6 nA per micrometre at L = 1 um and ff_hot, so each is 0.15/1 um and its edge is slow. PON now rises slowly at the start of a CODE park, and the CODE step figures above hold that. CFON rises once, when drive rises after the wake-up park, and there the Miller capacitor reaches OUT about 9 ns after MPS and MNS do at ss_cold, against 1 ns before. The output stage then runs briefly without its compensation, and OUT moves more as drive rises. The integrator deck sim/integrator/code_park.sp prints this as drive_high_mv and drive_low_mv. Its records read 6.25 mV at ss_cold and 2.62 mV at tt with the 0.15/1 um MGCP2, against 1.51 and -0.76 mV before the change.
+
+| MGCP2, CFON's pull-up on pd | OUT as drive rises, ss_cold | Power-down, OUT at 0.28 V, ff_hot |
+|---|---|---|
+| 0.15/1 um, taken | 6.25 mV | -0.68 nA |
+| 0.5/1 um | 4.20 mV | -0.97 nA, scratch copy |
+| 1/1 um | 2.97 mV | -1.18 nA, scratch copy |
+| 0.5/0.13 um, CFON = NOR(driveb, pd) so both pull-ups are off in power-down | 1.63 mV | -1.55 nA, scratch copy |
+
+No pull-up both holds the row and keeps the former edge. The 0.15/1 um device was taken, since the wake-up excursion stays within its limit with it (table below). A MIM capacitor from drive to CFON, which would lift CFON at the edge and leak nothing, was not tried.
+
+The runs after the change are `signoff sim signoff/soave_stim.toml powerdown_output --corner C --out build/outstage2/pdo3_C` and the split on the ff_hot run.
+
+| Device, after | OUT at 0.28 V | OUT at 0.83 V |
+|---|---|---|
+| MPS | -387 pA | -158 pA |
+| MCJP | -96 pA | -38 pA |
+| MGBN2, MGCN2 | -111 pA | -97 pA |
+| MNS | -52 pA | +72 pA |
+| MFIZ, MPIZ | +7 pA | +66 pA |
+| MS1P | +6 pA | +414 pA |
+| Sum of probes | -663 pA | +384 pA |
+
+| Corner | OUT at 0.28 V | OUT at 0.83 V | Row (at most 1 nA at ff_hot) |
+|---|---|---|---|
+| tt | -0.016 nA | 0.247 nA | 0.25 nA |
+| ss_cold | 0.005 nA | 0.070 nA | 0.07 nA |
+| ff_hot | -0.680 nA (was -1.91) | 0.334 nA (was 0.15) | 0.68 nA, met |
+
+MPS is now the largest part at the low level. Its source DP is held at ground so that MP's leakage has a path other than OUT, which keeps its gate and well at VDD. At the high level the largest part is MS1P, the VG side of the park switch, whose gate RUN is low in power-down, so that VG's leakage reaches OUT through MID. The loop bench (`python3 sim/integrator/run.py loop`) read 74.25, 68.52 and 74.41 deg of phase margin at tt, ss_cold and ff_hot after the change.
