@@ -10,7 +10,7 @@ CONFIG := signoff/soave_stim.toml
 , := ,
 
 .PHONY: all setup netlists rtl cells array model logic logic-build test signoff typical weights clean layout weights-extracted \
-	design-runs crossings sine-codes sine-precise code-steps sine-long drift-check wakeup-pulse mean-long model-sweep \
+	design-runs crossings sine-codes sine-precise code-steps sine-long drift-check drift-operation wakeup-pulse mean-long model-sweep \
 	kitcell-wakeup kitcell-preset vdd-ramp-pd-low flow plots
 
 all: netlists rtl cells array model layout
@@ -109,7 +109,7 @@ DESIGN := sim/design.toml
 CROSSINGS := ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 design = mkdir -p build/design && signoff sim $(DESIGN) $(1) --out build/design/$(2) 2>&1 | tee build/design/$(2).log
 
-design-runs: crossings sine-codes sine-precise code-steps sine-long drift-check wakeup-pulse mean-long model-sweep kitcell-wakeup kitcell-preset vdd-ramp-pd-low
+design-runs: crossings sine-codes sine-precise code-steps sine-long drift-check drift-operation wakeup-pulse mean-long model-sweep kitcell-wakeup kitcell-preset vdd-ramp-pd-low
 
 # Block benches at the crossings of the specified ranges
 crossings: all
@@ -138,6 +138,13 @@ sine-long: all
 drift-check: all
 	$(call design,sine_strict --corner ff_hot,sine_strict)
 	$(call design,sine_long --corner ff_hot --at steps=2,sine_long_2)
+
+# Drift in operation: the transistor sine at N = 4 (a period of 512 clocks),
+# whose report fits the ramp of OUT over the last period, and the share
+# switches' current into VG with CU1 holding the CODE 15 crest
+drift-operation: all
+	$(call design,sine_long --corner tt$(,)ff_hot -j 2 --at steps=4,drift_operation)
+	$(call design,share_leakage --corner tt$(,)ss_cold$(,)ff_hot$(,)ff_hot_low -j 2,drift_operation_share)
 
 # Wake-up after power-down pulsed while the CUs hold samples
 wakeup-pulse: all

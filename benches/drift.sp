@@ -112,6 +112,10 @@ Roperating VG OUT 1e9
 * noise bench does. The hold state leaves the loop capacitors between open
 * switches, and without the shunts Newton finds no solution at tt and ss_cold.
 * Each shunt carries 0.55 pA at VG's level, which the sums below take off.
+* The shunts also sit on nodes inside the cells that ride on VG: the gate
+* node inside the input device, the inner plate node of each MIM unit on VG
+* (8 CF units, 2 CT units) and the transfer node behind the closed CT switch.
+* Those 12 shunts carry 6.6 pA, more than the leakage itself.
 .option rshunt=1e12
 
 * Electrode load
@@ -126,10 +130,14 @@ op
 * Current leaving VG through each block pin, in pA. The input pair's gate
 * is the INN pin, the park switch's VG side is the integrator's VG pin (CF is
 * MIM only), the CT switch is the dc_loop's pin, and the array holds only MIM.
-* Each pin node has a shunt of its own, which is taken off.
-let inn_gate_pa = (i(Vinn) - v(inn_pin)/1e12)*1e12
-let park_switch_pa = (i(Vintegrator) - v(vg_integrator)/1e12)*1e12
-let ct_switch_pa = (i(Vloop) - v(vg_loop)/1e12)*1e12
+* Each pin node has a shunt of its own, which is taken off with those of the
+* inner nodes named above. The input device's gate node sits at the pin's
+* level, so its shunt is a second v(inn_pin)/1e12.
+let inn_gate_pa = (i(Vinn) - 2*v(inn_pin)/1e12)*1e12
+let cf_shunts = v(xintegrator.xcf1.1) + v(xintegrator.xcf2.1) + v(xintegrator.xcf3.1) + v(xintegrator.xcf4.1) + v(xintegrator.xcf5.1) + v(xintegrator.xcf6.1) + v(xintegrator.xcf7.1) + v(xintegrator.xcf8.1)
+let park_switch_pa = (i(Vintegrator) - v(vg_integrator)/1e12 - cf_shunts/1e12)*1e12
+let ct_shunts = v(xloop.transfer) + v(xloop.xct1.1) + v(xloop.xct2.1)
+let ct_switch_pa = (i(Vloop) - v(vg_loop)/1e12 - ct_shunts/1e12)*1e12
 let array_pa = (i(Varray) - v(vg_array)/1e12)*1e12
 let leakage_pa = inn_gate_pa + park_switch_pa + ct_switch_pa + array_pa
 

@@ -355,18 +355,18 @@ C {lab_pin.sym} 1820 2530 0 1 {name=l241 lab=ct_on_b}
 C {lab_pin.sym} 1780 2500 0 0 {name=l242 lab=ct_on}
 C {lab_pin.sym} 1820 2470 0 1 {name=l243 lab=VDD}
 C {lab_pin.sym} 1820 2500 0 1 {name=l244 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1600 0 0 {name=MCTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1600 0 0 {name=MCTN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1570 0 1 {name=l245 lab=VG}
 C {lab_pin.sym} 2380 1600 0 0 {name=l246 lab=ct_on}
 C {lab_pin.sym} 2420 1630 0 1 {name=l247 lab=transfer}
 C {lab_pin.sym} 2420 1600 0 1 {name=l248 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 1600 0 0 {name=MCTP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 1600 0 0 {name=MCTP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 1630 0 1 {name=l249 lab=VG}
 C {lab_pin.sym} 2540 1600 0 0 {name=l250 lab=ct_on_b}
 C {lab_pin.sym} 2580 1570 0 1 {name=l251 lab=transfer}
 C {lab_pin.sym} 2580 1600 0 1 {name=l252 lab=ct_well}
-T {CT to VG: NMOS and PMOS both 1 um, so their channel charges into VG nearly cancel. With the NMOS at 0.5 um
-the switch put 0.18 fC a period into VG at tt. Gate current of either device is far below the input pair's} 2700 1580 0 0 0.25 0.25 {}
+T {CT to VG: NMOS and PMOS both 0.3 um, so their channel charges into VG nearly cancel. The switch is on while the index is held,
+and its channel tunnelling current into VG goes with the gate area: 5 pA per device at 1 um, 1.5 pA at 0.3 um (ff, 85 C)} 2700 1580 0 0 0.25 0.25 {}
 T {PMOS wells of the switches at VG and VDACL levels sit on VDACL: no junction leakage into the node that dumps into VG, and a lower threshold at 0.48 to 0.63 V.
 MCTP's well sits on VDACL only while PD is low (ct_well below)} 2400 1350 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 2100 0 0 {name=CT1 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
@@ -381,7 +381,7 @@ T {Complement of trk2 for MBOTTOM2P. Minimum size, PMOS twice as wide for even e
 T {Complement of share for the NAND. Minimum size, PMOS twice as wide for even edges} -320 1580 0 0 0.25 0.25 {}
 T {Holds share low in power-down, so a floating input draws no current. Minimum size, it only sinks leakage} -320 1280 0 0 0.25 0.25 {}
 T {Drives two 2u PMOS gates} 1940 2080 0 0 0.25 0.25 {}
-T {Drives MCTP's 1u gate} 1940 2580 0 0 0.25 0.25 {}
+T {Drives MCTP's 0.3u gate} 1940 2580 0 0 0.25 0.25 {}
 T {CT switch well: VDACL while running, VDD in power-down} -400 2400 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2500 0 0 {name=MWELLP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 2470 0 1 {name=l257 lab=VDD}

@@ -263,3 +263,39 @@ sim/soave_stim/clock_cost.sp counts Newton iterations and CPU seconds over 20 st
 | After, 8-device switch, phase-edge strobes | 253.7 | 1.46 |
 
 The seconds fell to 0.60 of their former value, short of the half that was the bar and the quarter aimed at. The device count fell by about a quarter and the iterations by a tenth. A time-point histogram of the former generator had shown about 28 of its 50 time points a clock in the 40 ns after each CLK rising edge, where the non-overlap ramp, the phase edges, the select edge and the integrator's step all fall, and that cluster remains. The whole-generator decks now take KLU, which gave the typical sine to 0.003 dB and 0.01 mV of the Sparse run (sine bench at tt, 24 December).
+
+## Shunt currents read as leakage into VG
+
+The drift bench ties every node to ground through 1 TOhm (`.option rshunt`), without which Newton finds no hold-state operating point at tt and ss_cold, and it took off the shunt of each pin node on VG. ngspice also puts a shunt on the inner nodes of the kit's devices, the gate node inside each PSP device and the inner plate node of each MIM unit behind its 55 mOhm series resistor. Twelve of them ride on VG: the input device's gate node, the 8 CF units, the transfer node behind the closed CT switch and the 2 CT units. At 0.55 V they carry 6.6 pA, which the bench read as leakage. The former figures of 8.94 pA at tt (1.12 mV/ms) and 7.51 pA at ss_cold (0.94 mV/ms) were mostly these shunts.
+
+The bench now takes those 12 shunts off by name. On the former netlists it then reads 2.34 pA at tt, 0.91 pA at ss_cold, -4.95 pA at ff_hot and 14.58 pA at ff, 85 C, 1.08 V (scratch runs of the corrected deck). The same netlists with every shunt at 1e15 Ohm read the same three parts within 0.02 pA at tt and ff_hot, where Newton still converges (at ss_cold it does not). The hold-state drift that `make model-sweep` took as the model's drift holds the same error.
+
+## Drift in hold, cut at its cause
+
+The corrected bench split the leakage into VG of the former design at ff_hot into 13.26 pA of input gate current, -11.60 pA from the park switch and -6.61 pA from the CT switch's pin, which summed to -4.95 pA only because they cancelled. At 1.08 V the switches' share shrinks and the sum rose to 14.58 pA. Each part has its own cause.
+
+- The input device's gate current is channel tunnelling, which follows the inversion charge. In weak inversion that charge goes with I x L and hardly with W, while the overlap currents at source and drain go with W and change sign with the drain voltage. sim/integrator/gate_current.sp reads one device at 4.5 uA with its gate at 0.55 V.
+- An off switch with its gate at a rail tunnels through its gate overlaps into the node on its side, about 0.5 pA per um for an NMOS with its gate at 0 V and 2 pA per um for a PMOS with its gate at 1.32 V (ff, 85 C). The PMOS part falls steeply with the supply, which is why the former balance held at 1.32 V only.
+- An on switch tunnels through its channel, in proportion to its gate area. The CT switch is on while the index is held, and at 1 um each device put about 5 pA into VG at ff_hot.
+
+| Input device at 4.5 uA, drain at 0.7 V (gate_current.sp) | Channel part at tt | Channel part at ff_hot | Channel part at ss_cold |
+|---|---|---|---|
+| 128/2 um | 3.25 pA | 11.28 pA | 1.13 pA |
+| 32/1 um | 1.00 pA | 3.35 pA | 0.39 pA |
+| 128/1 um | 1.06 pA | 3.35 pA | 0.41 pA |
+| 64/0.5 um | 0.36 pA | 1.08 pA | 0.16 pA |
+| 128/0.5 um | 0.37 pA | 1.07 pA | 0.16 pA |
+
+The design now has an input pair of 128/0.5 um at the same 9 uA tail, which keeps gm and the finger count and cuts the channel part ninefold. The park switch's VG half went from 8 um a device to a 2 um NMOS and a 0.5 um PMOS, and both CT switch devices from 1 um to 0.3 um. The share switches keep 1 um, since their whole-clock share settles with about 8 time constants at ss_cold (see "Share cut short at ss_cold").
+
+| Corner | Input gate | Park switch | CT pin | Sum | Drift |
+|---|---|---|---|---|---|
+| tt | 0.79 pA | -0.01 pA | -0.21 pA | 0.58 pA | 0.072 mV/ms |
+| ss_cold | 0.27 pA | -0.02 pA | 0.00 pA | 0.25 pA | 0.032 mV/ms |
+| ff_hot | -1.26 pA | 0.12 pA | -2.83 pA | -3.96 pA | 0.495 mV/ms |
+| ss_hot | 0.28 pA | 0.06 pA | 0.13 pA | 0.47 pA | 0.059 mV/ms |
+| ff_hot_low | 1.51 pA | 0.56 pA | -0.32 pA | 1.75 pA | 0.219 mV/ms |
+| ss_cold_bcs | 0.31 pA | -0.02 pA | -0.01 pA | 0.29 pA | 0.036 mV/ms |
+| ff_hot_wcs | -1.07 pA | 0.12 pA | -2.82 pA | -3.77 pA | 0.471 mV/ms |
+
+The first three rows come from `signoff sim signoff/soave_stim.toml drift --corner tt,ss_cold,ff_hot`, the crossings from `signoff sim sim/design.toml drift --corner ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs`. Every corner meets the 0.6 mV/ms of row drift, which now judges all three corners. The aim of 0.15 mV/ms is met at tt, the ss corners and nowhere at ff. At ff_hot the input gate reads 1.46 pA of channel current against -2.71 pA of drain overlap, since the cascode holds the pair's drain 0.16 V above VG there, and the CT pin carries -2.8 pA that is almost all gate overlap current of the two off share switches' PMOS halves (gate at VDD) on the transfer node. A narrower share switch would halve that part but slows the share, and it was not tried.
