@@ -115,7 +115,7 @@ design-runs: crossings sine-codes sine-precise code-steps sine-long drift-check 
 
 # Block benches at the crossings of the specified ranges
 crossings: all
-	$(call design,bias loop noise drift powerdown_output --corner $(CROSSINGS),crossings)
+	$(call design,bias loop noise drift powerdown_output --corner $(CROSSINGS) -j 2,crossings)
 
 # Sine at the lowest and highest CODE, extreme corners
 sine-codes: all
