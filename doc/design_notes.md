@@ -447,16 +447,24 @@ The corrected bench split the leakage into VG of the former design at ff_hot int
 | 64/0.5 um | 0.36 pA | 1.08 pA | 0.16 pA |
 | 128/0.5 um | 0.37 pA | 1.07 pA | 0.16 pA |
 
-The design now has an input pair of 128/0.5 um at the same 9 uA tail, which keeps gm and the finger count and cuts the channel part ninefold. The park switch's VG half went from 8 um a device to a 2 um NMOS and a 0.5 um PMOS, and both CT switch devices from 1 um to 0.3 um. The share switches keep 1 um, since their whole-clock share settles with about 8 time constants at ss_cold (see "Share cut short at ss_cold").
+The park switch's VG half went from 8 um a device to a 2 um NMOS and a 0.5 um PMOS, and both CT switch devices from 1 um to 0.3 um. The share switches keep 1 um, since their whole-clock share settles with about 8 time constants at ss_cold (see "Share cut short at ss_cold").
+
+The input pair first went to 128/0.5 um at the same 9 uA tail, which keeps gm and cuts the channel part ninefold. The drift bench then read 0.072, 0.032 and 0.495 mV/ms at tt, ss_cold and ff_hot. The offset bench (`python3 sim/integrator/run.py offset --corners tt`, 40 mismatch samples) read a sigma of 0.76 mV and a mean of 0.52 mV, against 0.31 and 0.29 mV for the 128/2 um pair. The plan asks at most 0.45 mV, and the offset reaches the output mean one to one, so the 12 samples of row mean_offset would have had little margin to 2 mV. Larger pairs were tried in scratch copies. The drift at ff_hot is the sum of the channel part, the drain overlap (which grows with W) and the CT pin.
+
+| Input pair | Offset sigma, mean (tt, 40 samples) | Drift tt | Drift ff_hot | Drift ff, 85 C, 1.08 V |
+|---|---|---|---|---|
+| 128/2 um, former | 0.31, 0.29 mV | 0.29 mV/ms | 1.3 mV/ms, estimated from the parts | |
+| 128/0.5 um | 0.76, 0.52 mV | 0.072 mV/ms | 0.495 mV/ms | 0.219 mV/ms |
+| 128/1 um | 0.48, 0.26 mV | 0.160 mV/ms | 0.110 mV/ms | 0.608 mV/ms |
+| 192/1 um, 24 fingers, taken | 0.47, 0.29 mV | 0.174 mV/ms | 0.451 mV/ms | 0.554 mV/ms |
+| 256/0.75 um | 0.43, 0.26 mV | 0.105 mV/ms | no operating point | |
+
+With 12 um fingers (192/1 um in 16 fingers, 256 um wide pairs) the drift bench at ff_hot found no operating point: OUT settled near 0.45 V with microamperes circulating between the ammeters on VG. The same pair in 24 fingers of 8 um converges. The offset sigma of 0.47 mV stays slightly above the plan's 0.45 mV, since a shorter channel matches worse than its area predicts. With it the loop bench read 64.3 deg of phase margin at tt, its lowest corner, against 74.3 deg before, and the noise bench read 64.4 to 75.2 uV rms over the three corners, against 64.2 to 77.7 before (`signoff sim signoff/soave_stim.toml loop noise --corner tt,ss_cold,ff_hot`).
 
 | Corner | Input gate | Park switch | CT pin | Sum | Drift |
 |---|---|---|---|---|---|
-| tt | 0.79 pA | -0.01 pA | -0.21 pA | 0.58 pA | 0.072 mV/ms |
-| ss_cold | 0.27 pA | -0.02 pA | 0.00 pA | 0.25 pA | 0.032 mV/ms |
-| ff_hot | -1.26 pA | 0.12 pA | -2.83 pA | -3.96 pA | 0.495 mV/ms |
-| ss_hot | 0.28 pA | 0.06 pA | 0.13 pA | 0.47 pA | 0.059 mV/ms |
-| ff_hot_low | 1.51 pA | 0.56 pA | -0.32 pA | 1.75 pA | 0.219 mV/ms |
-| ss_cold_bcs | 0.31 pA | -0.02 pA | -0.01 pA | 0.29 pA | 0.036 mV/ms |
-| ff_hot_wcs | -1.07 pA | 0.12 pA | -2.82 pA | -3.77 pA | 0.471 mV/ms |
+| tt | 1.61 pA | -0.01 pA | -0.21 pA | 1.40 pA | 0.174 mV/ms |
+| ss_cold | 0.50 pA | -0.02 pA | 0.00 pA | 0.48 pA | 0.060 mV/ms |
+| ff_hot | -0.91 pA | 0.13 pA | -2.83 pA | -3.61 pA | 0.451 mV/ms |
 
-The first three rows come from `signoff sim signoff/soave_stim.toml drift --corner tt,ss_cold,ff_hot`, the crossings from `signoff sim sim/design.toml drift --corner ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs`. Every corner meets the 0.6 mV/ms of row drift, which now judges all three corners. The aim of 0.15 mV/ms is met at tt, the ss corners and nowhere at ff. At ff_hot the input gate reads 1.46 pA of channel current against -2.71 pA of drain overlap, since the cascode holds the pair's drain 0.16 V above VG there, and the CT pin carries -2.8 pA that is almost all gate overlap current of the two off share switches' PMOS halves (gate at VDD) on the transfer node. A narrower share switch would halve that part but slows the share, and it was not tried.
+These rows come from `signoff sim signoff/soave_stim.toml drift --corner tt,ss_cold,ff_hot`, and the crossings are in "Design runs" of the design review. Every corner meets the 0.6 mV/ms of row drift, which now judges all three corners. The aim of 0.15 mV/ms is met at ss_cold only. At ff_hot the input gate reads 4.44 pA of channel current against -5.35 pA of drain overlap, since the cascode holds the pair's drain 0.16 V above VG there, and the CT pin carries -2.8 pA that is almost all gate overlap current of the two off share switches' PMOS halves (gate at VDD) on the transfer node. A narrower share switch would halve that part but slows the share, and it was not tried.
