@@ -104,9 +104,12 @@ Vintegrator VG vg_integrator 0
 Vloop VG vg_loop 0
 Varray VG vg_array 0
 
-* Give the held integrator a DC path for its operating point only, as the
-* noise bench does. Its current is the sum of the leakage into VG.
-Roperating VG OUT 1e9
+* Hold VG and OUT at VDACQ from sources. With the integrator's loop closed
+* through 1 GOhm, as in the drift bench, the ammeters on VG read tens of
+* nanoamperes of solver residual at CODE 15 and ff_hot, which moved sign with
+* reltol while the input device's own gate current stayed at 1 pA.
+Evg VG 0 VDACQ 0 1
+Eout OUT 0 VDACQ 0 1
 
 * Tie every node to ground through 1 TOhm for the operating point, as the
 * drift bench does. The shunts on the transfer node and on the inner plate

@@ -468,3 +468,26 @@ With 12 um fingers (192/1 um in 16 fingers, 256 um wide pairs) the drift bench a
 | ff_hot | -0.91 pA | 0.13 pA | -2.83 pA | -3.61 pA | 0.451 mV/ms |
 
 These rows come from `signoff sim signoff/soave_stim.toml drift --corner tt,ss_cold,ff_hot`, and the crossings are in "Design runs" of the design review. Every corner meets the 0.6 mV/ms of row drift, which now judges all three corners. The aim of 0.15 mV/ms is met at ss_cold only. At ff_hot the input gate reads 4.44 pA of channel current against -5.35 pA of drain overlap, since the cascode holds the pair's drain 0.16 V above VG there, and the CT pin carries -2.8 pA that is almost all gate overlap current of the two off share switches' PMOS halves (gate at VDD) on the transfer node. A narrower share switch would halve that part but slows the share, and it was not tried.
+
+## Trapezoidal ringing at the CODE 15 park, damped
+
+The sine at CODE 15 at ss_cold stopped with 'timestep too small' at 52.49 us and, with the sequencer that keeps the CUs off the undriven OUT, at 32.17 us. Both times the integrator's node NGB alternated above VDD from one step to the next while the output stage slewed toward the CODE 15 park level (see "Stalls named at VREF that start elsewhere"). That is the trapezoidal rule ringing on a node of a few femtofarads. The whole-generator decks now set `.options xmu=0.49` in benches/generator.inc, which mixes a little of the backward Euler rule into each trapezoidal step and damps that ringing. ngspice's default of 0.5 is the pure rule.
+
+The damping costs no accuracy that a row sees. The typical sine read 199.86 mV at both settings, -75.40 and -75.16 dBc on the continuous output and -86.18 and -86.15 dBc at the clock ends, without and with it (scratch copies of the design with the 128/0.5 um input pair). The sine at CODE 15 at ss_cold on the present design then ran to its end and read 199.60 mV, -67.0 dBc on the continuous output, -75.4 dBc at the clock ends and a mean of 630.28 mV (`signoff sim sim/design.toml sine --corner ss_cold --at code=15`).
+
+The kit-cell decks take gear steps, where xmu does nothing. Run again on the present design, `vdd_ramp_pd_low` stopped at 0.576 us at ss_cold and 0.794 us at tt as before, and `kitcell_preset` at 14.07 us at ss_cold, now named at a node inside one of the held flops' hold switches.
+
+## Share switch leakage at the crest
+
+sim/generator/share_leakage.sp holds the core at index 32 and CODE 15 with CT on VG, puts CU1's top plate at the crest of 0.83 V and then at VG's level, and reads the difference in the current through the dc_loop's pin on VG. Its first form closed the integrator's loop through 1 GOhm, as the drift bench does. At ff_hot it read 3.41 nA, while the ammeter on the input device's pin read -92 nA against 1 pA of gate current in the device itself, and the figures changed sign between reltol 1e-4 and 1e-5. Those were the solver's residual, not leakage. The bench now holds VG and OUT at VDACQ from sources, so that each pin's ammeter carries only its own cell's current.
+
+| Corner | Current into VG from the crest, pA | On CF, mV/ms |
+|---|---|---|
+| tt | -0.020 | -0.0025 |
+| ss_cold | 0.0006 | 0.0001 |
+| ff_hot | -0.31 | -0.038 |
+| ff, 85 C, 1.08 V (ff_hot_low) | -49.1 | -6.1 |
+
+The figures come from `make drift-operation` on 24 December. At the low supply the PMOS half of each share switch (1/0.13 um, gate on share_on_b at VDD, well on VDACL) sees its gate only 0.25 V above the plate and its well 0.2 V below it, and its subthreshold channel carries the current. A single device at ff, 85 C, with the drain at 0.83 V, the source at 0.63 V and the gate at 1.08 V read 50 pA, 6.7 pA with its well on VDD, 14 pA with its well on the drain and 8.1 pA at L = 0.3 um. A well on VDD adds junction current into the transfer node in every state, and a longer switch slows the whole-clock share, which settles with about 8 time constants at ss_cold (see "Share cut short at ss_cold"). The switch is unchanged, and the item stands in signoff/pending as share_crest_leakage.
+
+The same target ran the transistor sine at N = 4, a period of 400 us. The report's fitted ramp across the last period read +0.0055 mV at tt and -0.017 mV at ff_hot, 0.014 and -0.043 mV/ms, where the drift bench reads 0.174 and 0.451 mV/ms in hold. The sine read 199.89 and 200.13 mV, -84.7 and -71.8 dBc and means of 550.60 and 551.23 mV.
