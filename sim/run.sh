@@ -2,7 +2,7 @@
 # Design bench runner
 #
 # Usage: sim/run.sh CELL DECK CORNER... (from the project root)
-# Runs sim/CELL/DECK at each corner (tt, ss_cold, ff_hot); logs go to sim/CELL/run/DECK_CORNER.log.
+# Runs sim/CELL/DECK at each corner of sim/corners.py; logs go to sim/CELL/run/DECK_CORNER.log.
 # A script sim/CELL/prepare_DECK.py, where there is one, runs first.
 
 set -e
@@ -11,29 +11,15 @@ deck=$2
 shift 2
 [ -f "$deck" ] || { echo "run.sh: no deck '$deck'" >&2; exit 1; }
 
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+# Find the kit through PDK_ROOT
+[ -n "$PDK_ROOT" ] || { echo "run.sh: PDK_ROOT is not set" >&2; exit 1; }
 export PDK=ihp-sg13g2
-models=$PDK_ROOT/$PDK/libs.tech/ngspice/models
 mkdir -p run
 cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" run/
 
 for corner in "$@"; do
-    case "$corner" in
-        tt)      process=tt; res=typ; cap=typ; temp=27;  vdd=1.2 ;;
-        ss_cold) process=ss; res=wcs; cap=wcs; temp=-20; vdd=1.08 ;;
-        ff_hot)  process=ff; res=bcs; cap=bcs; temp=85;  vdd=1.32 ;;
-        *) echo "run.sh: unknown corner '$corner'" >&2; exit 1 ;;
-    esac
-
     # Write the corner include read by every deck
-    cat > run/corner.inc <<END
-* Corner $corner
-.lib $models/cornerMOSlv.lib mos_$process
-.lib $models/cornerRES.lib res_$res
-.lib $models/cornerCAP.lib cap_$cap
-.temp $temp
-.param vdd=$vdd
-END
+    python3 ../corners.py "$corner" > run/corner.inc || exit 1
 
     name=$(basename "$deck" .sp)
     echo "run.sh: $name at $corner"

@@ -3,7 +3,8 @@ clock_bias with the kit-cell sequencer behind phase and reset buffers, supply ra
 .include corner.inc
 .include ../../../build/netlist/clock_bias.spice
 .include ../../../build/rtl/sequencer_cells.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* Kit cells, found on the source path that the kit's .spiceinit sets from PDK_ROOT
+.include sg13g2_stdcell.spice
 .options method=gear klu reltol=1e-4 itl4=100
 
 * Substrate of the rppd resistors, tied to ground

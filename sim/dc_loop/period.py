@@ -6,19 +6,17 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import corners  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 RUN = HERE / "run"
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-
-CORNERS = {
-    "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "vdd": 1.2, "temp": 27},
-    "ss_cold": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "vdd": 1.08, "temp": -20},
-    "ff_hot": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "vdd": 1.32, "temp": 85},
-}
+CORNERS = corners.corners()
 
 # Clock and sequencer positions (p = 0 crest, p = 64 trough)
 PERIOD = 781.25e-9
@@ -127,14 +125,9 @@ def deck(corner, error, group, vmid=VMID):
     measures += "\n" + "\n".join(
         f"meas tran t_{key} when v({node})={setting['vdd'] / 2} {edge}=last" for key, node, edge in order)
     text = f"""dc_loop one period {name}
-.lib {MODELS}/cornerMOSlv.lib {setting['mos']}
-.lib {MODELS}/cornerCAP.lib {setting['cap']}
-.lib {MODELS}/cornerRES.lib {setting['res']}
-.global sub!
+{corners.library_text(corner)}.global sub!
 .include {netlist.name}
-.temp {setting['temp']}
 .options reltol=1e-4 method=gear gmin=1e-14
-.param vdd={setting['vdd']}
 
 * Supplies and the DAC tap seen through the string and the tree
 vdd VDD 0 {{vdd}}
@@ -191,7 +184,7 @@ run
 
 def simulate(path):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=RUN, capture_output=True, text=True,
-                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "PDK_ROOT": "/opt/pdk", "PDK": "ihp-sg13g2"})
+                          env=corners.environment())
     values = dict(re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", done.stdout, re.M))
     if "r_end" not in values:
         raise RuntimeError(f"{path.name}: no result\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
@@ -200,7 +193,7 @@ def simulate(path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", nargs="+", default=list(CORNERS))
+    parser.add_argument("--corner", nargs="+", default=corners.SIGNOFF_CORNERS, choices=list(CORNERS))
     parser.add_argument("--groups", action="store_true", help="attribute the injected charge to each switch group")
     parser.add_argument("--vmid", type=float, default=VMID, help="DAC level VDACQ = VDACL in volts")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
@@ -209,7 +202,7 @@ def main():
     cf = 8e-12
 
     # Load the kit's device models, which ngspice reads from the run folder's start-up file
-    shutil.copy(Path(MODELS).parents[0] / ".spiceinit", RUN / ".spiceinit")
+    shutil.copy(corners.spiceinit(), RUN / ".spiceinit")
 
     for corner in arguments.corner:
         cases = [(0.01, None), (-0.01, None), (0.0, None)]

@@ -1,13 +1,9 @@
-dc_loop power-down current at ff_hot
-* Run from sim/dc_loop/run: ngspice -b ../powerdown.sp
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs
+dc_loop power-down current
+* Run with sim/run.sh dc_loop powerdown.sp ff_hot
+.include corner.inc
 .global sub!
 .include ../../../build/netlist/dc_loop.spice
-.temp 85
 .options reltol=1e-4 method=gear
-.param vdd=1.32
 
 * Supply through a probe, DAC string off, OUT and VG floating
 vdd VDD 0 {vdd}

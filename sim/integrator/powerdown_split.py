@@ -2,12 +2,14 @@
 """Current into OUT in power-down, split by device"""
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import corners  # noqa: E402
 
 # Nodes that sit at OUT in power-down, per cell
 CLUSTER = {"integrator": {"OUT", "MID", "CFB", "CCB"}, "dc_loop": {"OUT", "tail1", "tail2"}}
@@ -63,8 +65,7 @@ def main():
     # Write the probed copy beside the run
     folder = arguments.run / "split"
     folder.mkdir(exist_ok=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(kit, folder / ".spiceinit")
+    shutil.copy(corners.spiceinit(), folder / ".spiceinit")
     cells, probes, devices = probe_cells((arguments.run / "cells.spice").read_text())
     (folder / "cells.spice").write_text(cells)
     for item in arguments.run.iterdir():
@@ -78,7 +79,7 @@ def main():
 
     # Run and sum the probes by device
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2"))
+                          env=corners.environment())
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         sys.exit(f"powerdown_split: ngspice failed, see {folder / 'run.log'}")

@@ -2,7 +2,6 @@
 """Integrator design benches"""
 
 import argparse
-import os
 import re
 import shutil
 import statistics
@@ -11,22 +10,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
-NETLIST = HERE.parents[1] / "build/netlist/integrator.spice"
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import corners  # noqa: E402
 
-CORNERS = {
-    "tt": ("tt", "typ", "typ", 27, 1.2),
-    "ss_cold": ("ss", "wcs", "wcs", -20, 1.08),
-    "ff_hot": ("ff", "bcs", "bcs", 85, 1.32),
-    # crossings of the specified ranges, outside sign-off
-    "ss_cold_high": ("ss", "wcs", "wcs", -20, 1.32),
-    "ff_hot_low": ("ff", "bcs", "bcs", 85, 1.08),
-    "ss_cold_bcs": ("ss", "bcs", "bcs", -20, 1.08),
-    "ff_hot_wcs": ("ff", "wcs", "wcs", 85, 1.32),
-}
-SIGNOFF_CORNERS = ["tt", "ss_cold", "ff_hot"]
+HERE = Path(__file__).resolve().parent
+NETLIST = HERE.parents[1] / "build/netlist/integrator.spice"
+CORNERS = corners.corners()
 BENCHES = ["gain", "quiescent", "noise", "park_release", "offset", "wake", "clamp", "boost_release", "code_park"]
 ROOT = HERE.parents[1]
 SIGNOFF_DECKS = {"loop": ROOT / "benches/loop.sp"}
@@ -37,25 +26,15 @@ FAILURE = re.compile(r"(?i)\b(error|failed|no convergence|timestep too small)\b"
 
 
 def setup_text(corner, mismatch):
-    process, cap, res, temp, vdd = CORNERS[corner]
-    tail = "_mismatch" if mismatch else ""
-    return "\n".join([
-        f"* {corner}, written by run.py",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}{tail}",
-        f".lib {MODELS}/cornerCAP.lib cap_{cap}{tail}",
-        f".lib {MODELS}/cornerRES.lib res_{res}{tail}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-        ".options reltol=1e-4 method=gear",
-        "",
-    ])
+    """Return the corner lines and the block benches' options."""
+    return corners.library_text(corner, mismatch) + ".options reltol=1e-4 method=gear\n"
 
 
 def run_deck(bench, corner, seed=None):
     """Run one deck in its own folder and return its printed figures."""
     folder = HERE / "run" / (f"{bench}_{corner}" if seed is None else f"{bench}_{corner}_{seed}")
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    shutil.copy(corners.spiceinit(), folder / ".spiceinit")
     (folder / "setup.spice").write_text(setup_text(corner, seed is not None))
     if bench in SIGNOFF_DECKS:
         # give the sign-off deck the models and the netlist that signoff would supply
@@ -73,8 +52,7 @@ def run_deck(bench, corner, seed=None):
     command = ["ngspice", "-b", f"{bench}.sp"]
     if seed is not None:
         command[1:1] = ["-D", f"rndseed={seed}"]
-    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment)
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=corners.environment())
     log = done.stdout + done.stderr
     (folder / f"{bench}.log").write_text(log)
 
@@ -93,7 +71,7 @@ def run_deck(bench, corner, seed=None):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("benches", nargs="*", default=BENCHES, choices=BENCHES + list(SIGNOFF_DECKS) + list(CORE_DECKS))
-    parser.add_argument("--corners", nargs="+", default=SIGNOFF_CORNERS, choices=list(CORNERS))
+    parser.add_argument("--corners", nargs="+", default=corners.SIGNOFF_CORNERS, choices=list(CORNERS))
     parser.add_argument("--seeds", type=int, default=40, help="mismatch samples of the offset bench")
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2])
     arguments = parser.parse_args()

@@ -12,8 +12,10 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 RUN = HERE / "run"
-sys.path.insert(0, str(HERE.parent / "dc_loop"))
-from period import CORNERS, MODELS  # noqa: E402
+sys.path.insert(0, str(HERE.parent))
+import corners  # noqa: E402
+
+CORNERS = corners.corners()
 
 CLOCK = 781.25e-9
 RELEASE = 1e-6
@@ -21,16 +23,10 @@ CODES = [0, 3, 7, 8, 12, 15]
 
 
 def header(corner, title):
-    setting = CORNERS[corner]
     return f"""{title}
-.lib {MODELS}/cornerMOSlv.lib {setting['mos']}
-.lib {MODELS}/cornerCAP.lib {setting['cap']}
-.lib {MODELS}/cornerRES.lib {setting['res']}
-.include ../../../build/netlist/string_dac.spice
+{corners.library_text(corner)}.include ../../../build/netlist/string_dac.spice
 .include ../../../build/netlist/dc_loop.spice
-.temp {setting['temp']}
 .options reltol=1e-4 method=gear
-.param vdd={setting['vdd']}
 
 * Supplies, and the reference through its 100 Ohm source
 vdd VDD 0 {{vdd}}
@@ -156,7 +152,7 @@ def simulate(name, text):
     path = RUN / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=RUN, capture_output=True, text=True,
-                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "PDK_ROOT": "/opt/pdk", "PDK": "ihp-sg13g2"})
+                          env=corners.environment())
     (RUN / f"{name}.log").write_text(done.stdout + done.stderr)
     return done.stdout
 
@@ -181,13 +177,13 @@ def report_static(corner, text):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", nargs="+", default=list(CORNERS))
+    parser.add_argument("--corner", nargs="+", default=corners.SIGNOFF_CORNERS, choices=list(CORNERS))
     parser.add_argument("--bench", nargs="+", default=["static", "wake", "noise", "powerdown"])
     arguments = parser.parse_args()
     RUN.mkdir(exist_ok=True)
 
     # Copy the kit's start-up file, which loads the compiled device models
-    (RUN / ".spiceinit").write_text((Path(MODELS).parent / ".spiceinit").read_text())
+    (RUN / ".spiceinit").write_text(corners.spiceinit().read_text())
 
     jobs = []
     for corner in arguments.corner:
