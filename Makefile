@@ -84,6 +84,8 @@ test: setup logic model
 # Whole generator at typical, with its spectrum and waveform plots
 typical: setup all
 	signoff sim $(CONFIG) sine --corner tt --out build/signoff/typical
+	$(PYTHON) -m soave_stim.plots --signoff build/signoff/typical --run "make typical" --sine-only \
+		--out build/signoff/typical/plots
 
 # Datasheet plots from a sign-off run of the generator, the design runs and
 # the model's sweep, each named in the plots' titles

@@ -196,12 +196,17 @@ def main():
     parser.add_argument("--sweep", type=Path, help="the model's N sweep folder, if harmonics_n.png is to be redrawn")
     parser.add_argument("--sweep-run", help="the name of the sweep's run")
     parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("--sine-only", action="store_true", help="draw the typical sine's spectrum and waveform only")
     arguments = parser.parse_args()
     spec = arguments.signoff / "spec"
     arguments.out.mkdir(parents=True, exist_ok=True)
 
-    # Draw each plot from its own records
+    # Draw the typical sine, alone for make typical
     sine(spec, arguments.out, arguments.run)
+    if arguments.sine_only:
+        return
+
+    # Draw each other plot from its own records
     wakeup(spec, arguments.out, arguments.run)
     loop_gain(spec, arguments.out, arguments.run)
     mean_samples(spec, arguments.out, arguments.run)
