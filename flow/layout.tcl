@@ -24,24 +24,41 @@ if {[catch {check_placement -verbose -report_file $out/placement.rpt} message]} 
   set placement 1
 }
 
-# Count signal nets with two or more pins and no wire
+# Count nets with two or more pins and no wire. Every net counts, the
+# clock trees included. Supply nets carry special wires from the grid
+# instead of routed ones.
 set nets 0
 set unrouted 0
+array set kinds {}
 foreach net [$block getNets] {
-  if {[$net getSigType] ne "SIGNAL"} {
-    continue
-  }
   if {[llength [$net getITerms]] + [llength [$net getBTerms]] < 2} {
     continue
   }
+  set kind [$net getSigType]
   incr nets
-  if {[$net getWire] eq "NULL"} {
-    puts "layout: unrouted net [$net getName]"
+  if {![info exists kinds($kind)]} {
+    set kinds($kind) 0
+  }
+  incr kinds($kind)
+  if {$kind eq "POWER" || $kind eq "GROUND"} {
+    set routed [expr {[llength [$net getSWires]] > 0}]
+  } else {
+    set routed [expr {[$net getWire] ne "NULL"}]
+  }
+  if {!$routed} {
+    puts "layout: unrouted [string tolower $kind] net [$net getName]"
     incr unrouted
   }
 }
 if {$nets == 0} {
-  puts stderr "layout: no signal nets in the database"
+  puts stderr "layout: no nets with two or more pins in the database"
+  exit 1
+}
+foreach kind [lsort [array names kinds]] {
+  puts "layout: $kinds($kind) [string tolower $kind] nets checked"
+}
+if {![info exists kinds(CLOCK)]} {
+  puts stderr "layout: no clock nets in the database"
   exit 1
 }
 
@@ -50,5 +67,7 @@ set figures [open $out/figures.txt w]
 puts $figures "antenna_violations = $antennas"
 puts $figures "placement_violations = $placement"
 puts $figures "unrouted_nets = $unrouted"
+puts $figures "checked_nets = $nets"
+puts $figures "clock_nets = $kinds(CLOCK)"
 close $figures
 puts "layout: $antennas antenna nets, placement [expr {$placement ? "failed" : "clean"}], $unrouted of $nets nets unrouted"

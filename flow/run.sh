@@ -20,6 +20,10 @@ for tool in make yosys openroad klayout python3; do
     command -v "$tool" >/dev/null || fail "$tool not found"
 done
 
+# Find a Python with KLayout's module for the kit's DRC script
+python_klayout=${PYTHON_EXE:-python3}
+"$python_klayout" -c "import klayout.db" 2>/dev/null || fail "$python_klayout lacks the klayout module"
+
 # Start from an empty work area
 rm -rf "$work"
 mkdir -p "$work"
@@ -46,8 +50,22 @@ step() {
 # Synthesize, place, build the clock trees, route and fill
 step orfs orfs finish
 
-# Run KLayout's DRC on the merged GDS
-step drc orfs drc
+# Run the kit's full KLayout deck on the merged GDS: the main tables, the
+# extra rules, the antenna deck and the density deck, one thread each.
+# The summary leaves out the density and coverage rules, since they judge
+# a whole chip after its fill, and names them.
+drc_script=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+[[ -f $drc_script ]] || fail "no KLayout DRC run script at $drc_script"
+kit_drc() {
+    local status=0
+    "$python_klayout" "$drc_script" --path="$results/6_final.gds" --topcell=sequencer \
+        --run_dir="$work/checks/drc" --mp=1 --density_thr=1 --run_mode=deep --antenna || status=$?
+
+    # Take exit 1 as the deck's verdict of violations, which the summary counts
+    (( status <= 1 )) || return "$status"
+    [[ -f $work/checks/drc/6_final_sequencer_full.lyrdb ]] || { echo "no merged report"; return 1; }
+}
+step drc kit_drc
 
 # Time each Liberty corner in a session of its own
 export FLOW_RESULTS=$results FLOW_CHECKS=$work/checks FLOW_SDC=$root/flow/constraint.sdc
