@@ -9,7 +9,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CONFIG := signoff/soave_stim.toml
 , := ,
 
-.PHONY: all setup netlists rtl cells array model logic logic-build test signoff typical weights clean layout weights-extracted \
+.PHONY: all setup netlists macro-tb rtl cells array model logic logic-build test signoff typical weights clean layout weights-extracted \
 	design-runs crossings sine-codes sine-precise code-steps sine-long drift-check drift-operation wakeup-pulse wakeup-long mean-long \
 	model-sweep \
 	kitcell-wakeup kitcell-preset vdd-ramp-pd-low flow plots
@@ -21,6 +21,17 @@ netlists: $(NETLISTS)
 
 build/netlist/%.spice: cells/%.sch tools/netlist.py
 	$(PYTHON) tools/netlist.py $< $@
+
+# Netlist the macro's testbench from xschem into build/xschem, where ngspice
+# runs it. The macro's symbol lies in cells/, which xschem reads through
+# XSCHEM_USER_LIBRARY_PATH.
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+macro-tb: build/xschem/soave_stim_tb.spice
+
+build/xschem/soave_stim_tb.spice: cells/soave_stim_tb.sch cells/soave_stim.sym
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' \
+		-o $(CURDIR)/$(@D) -N $(@F) $<
 
 # Compile the sequencer for d_cosim
 rtl: build/rtl/sequencer.vvp
