@@ -10,7 +10,7 @@ CONFIG := signoff/soave_stim.toml
 , := ,
 
 .PHONY: all setup netlists rtl cells array model logic logic-build test signoff typical weights clean layout weights-extracted \
-	design-runs crossings sine-codes sine-precise code-steps sine-long drift-check drift-operation wakeup-pulse wakeup-long mean-long \
+	design-runs crossings sine-codes sine-precise code-steps code-step-skewed sine-long drift-check drift-operation wakeup-pulse wakeup-long mean-long \
 	model-sweep \
 	kitcell-wakeup kitcell-preset vdd-ramp-pd-low flow plots
 
@@ -110,7 +110,7 @@ DESIGN := sim/design.toml
 CROSSINGS := ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 design = mkdir -p build/design && signoff sim $(DESIGN) $(1) --out build/design/$(2) 2>&1 | tee build/design/$(2).log
 
-design-runs: crossings sine-codes sine-precise code-steps sine-long drift-check drift-operation wakeup-pulse wakeup-long mean-long model-sweep \
+design-runs: crossings sine-codes sine-precise code-steps code-step-skewed sine-long drift-check drift-operation wakeup-pulse wakeup-long mean-long model-sweep \
 	kitcell-wakeup kitcell-preset vdd-ramp-pd-low
 
 # Block benches at the crossings of the specified ranges
@@ -131,6 +131,11 @@ code-steps: all
 	$(call design,code_step --corner tt$(,)ss_cold --at code=7 --at code_next=8,code_step_7_8)
 	$(call design,code_step --corner tt$(,)ss_cold --at code=0 --at code_next=15,code_step_0_15)
 	$(call design,code_step --corner tt --at code=8 --at code_next=7,code_step_8_7)
+
+# CODE step 7 to 8 with CODE3 landing before a phi1 edge and the other bits
+# after it, so that the edge samples 15
+code-step-skewed: all
+	$(call design,code_step_skewed --corner tt --at code=7 --at code_next=8,code_step_skewed_7_8)
 
 # Longest step that a run affords, at the leakiest corner
 sine-long: all

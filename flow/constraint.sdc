@@ -22,12 +22,10 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 # Load each output with 10 fF for a switch driver and its wire
 set_load 0.01 [all_outputs]
 
-# Budget the chip pins against phi1. N and CODE are set from outside the
-# chip and change rarely, with no relation to CLK, so half a period goes to
-# the pads and the wiring, and the sequencer keeps the other half.
-set pins [get_ports {n_pin[*] code_pin[*]}]
-set_input_delay -clock phi1 -max $half $pins
-set_input_delay -clock phi1 -min 0.0 $pins
+# Leave the N and CODE pins untimed. They change with no relation to CLK,
+# so no input delay describes them. The sequencer takes them through two
+# flops on phi1 and accepts a value only when two samples agree.
+set_false_path -from [get_ports {n_pin[*] code_pin[*]}]
 
 # Budget the reset release against phi1. The synchronizer in clock_bias
 # releases rstb just after CLK rises, about one non-overlap before phi1

@@ -27,18 +27,59 @@ module sequencer (
     localparam logic [6:0] SHARE = 7'd65;
     localparam logic [6:0] DUMP = 7'd66;
     localparam logic [6:0] TRACK = 7'd96;
-    localparam logic [4:0] WAKE_SETTLE = 5'd24;
     localparam logic [5:0] WAKE_PARK = 6'd40;
     localparam logic [5:0] CODE_PARK = 6'd8;
+
+    // OUT stays undriven for 25 clocks after reset, as before the pins were
+    // synchronized. The synchronizers take the first 4 of them to accept N
+    // and CODE, the 5th loads them, and 20 are left for the bias and VDACQ
+    // to settle in place of 24, so park and stepping keep their clocks.
+    localparam logic [4:0] WAKE_UNDRIVEN = 5'd25;
+    localparam logic [4:0] WAKE_FILL = 5'd3;
+    localparam logic [4:0] WAKE_LOAD = WAKE_UNDRIVEN - WAKE_FILL - 5'd1;
 
     // Step state, advanced on phi1
     logic [6:0]  position;
     logic [13:0] count;
     logic [13:0] length;
     logic [5:0]  park_left;
-    logic [4:0]  settle_left;
-    logic        loaded;
+    logic [4:0]  undriven_left;
     logic        code_epoch;
+
+    // Pin synchronizers, the sample before, and the accepted values
+    logic [13:0] n_first, n_second, n_previous, n_accepted;
+    logic [3:0]  code_first, code_second, code_previous, code_accepted;
+
+    // Compare samples only once two synchronized ones exist, from the 4th clock
+    wire synchronized = (undriven_left <= WAKE_UNDRIVEN - WAKE_FILL);
+
+    // Synchronize N and CODE, two flops on phi1
+    always_ff @(posedge phi1 or negedge rstb) begin
+        if (!rstb) begin
+            n_first <= '0;
+            n_second <= '0;
+            n_previous <= '0;
+            n_accepted <= 14'd1;
+            code_first <= '0;
+            code_second <= '0;
+            code_previous <= '0;
+            code_accepted <= 4'd7;
+        end else begin
+            n_first <= n_pin;
+            n_second <= n_first;
+            n_previous <= n_second;
+            code_first <= code_pin;
+            code_second <= code_first;
+            code_previous <= code_second;
+
+            // Accept a value only when two successive samples agree. The pins
+            // have no relation to CLK, so a value that changes bit by bit
+            // across an edge leaves one sample with old and new bits mixed,
+            // and the next sample differs from it.
+            if (synchronized && n_second == n_previous) n_accepted <= n_second;
+            if (synchronized && code_second == code_previous) code_accepted <= code_second;
+        end
+    end
 
     wire [13:0] step_clocks = (length == 14'd0) ? 14'd1 : length;
     wire        last_clock = !park && (count == step_clocks - 14'd1);
@@ -57,19 +98,19 @@ module sequencer (
             code <= 4'd7;
             park <= 1'b1;
             drive <= 1'b0;
-            settle_left <= WAKE_SETTLE;
+            undriven_left <= WAKE_UNDRIVEN;
             park_left <= WAKE_PARK;
-            loaded <= 1'b0;
             code_epoch <= 1'b0;
-        end else if (!loaded) begin
-            // Take N and CODE from the pins before the wake-up park is counted
-            length <= n_pin;
-            code <= code_pin;
-            loaded <= 1'b1;
         end else if (!drive) begin
-            // Keep OUT high impedance while the bias and VDACQ settle
-            settle_left <= settle_left - 5'd1;
-            if (settle_left == 5'd1) drive <= 1'b1;
+            // Keep OUT high impedance while the synchronizers fill and the bias and VDACQ settle
+            undriven_left <= undriven_left - 5'd1;
+            if (undriven_left == 5'd1) drive <= 1'b1;
+
+            // Load the accepted N and CODE before the wake-up park is counted
+            if (undriven_left == WAKE_LOAD) begin
+                length <= n_accepted;
+                code <= code_accepted;
+            end
         end else if (park) begin
             park_left <= park_left - 6'd1;
             if (park_left == 6'd1) park <= 1'b0;
@@ -85,11 +126,11 @@ module sequencer (
             sel <= rising ? {sel[63:1], 1'b1} : {1'b0, sel[64:2]};
 
             // Apply a new N at the crest
-            if (next_position == CREST) length <= n_pin;
+            if (next_position == CREST) length <= n_accepted;
 
             // Apply a new CODE where the output passes its mean, under a short park
-            if (mean_crossing && code_pin != code) begin
-                code <= code_pin;
+            if (mean_crossing && code_accepted != code) begin
+                code <= code_accepted;
                 park <= 1'b1;
                 park_left <= CODE_PARK;
                 code_epoch <= !code_epoch;

@@ -49,7 +49,9 @@ module sequencer_tb;
         return total;
     endfunction
 
+    // Reject an unknown bit too, which the comparison below would let pass
     function automatic bit thermometer(input logic [64:1] bits);
+        if ($isunknown(bits)) return 0;
         for (int i = 2; i <= 64; i++) if (bits[i] && !bits[i-1]) return 0;
         return 1;
     endfunction
@@ -276,6 +278,134 @@ module sequencer_tb;
         check(parked == 8, $sformatf("CODE park lasted %0d clocks, not 8", parked));
     endtask
 
+    // Pin value with the bits of mask already new
+    function automatic logic [13:0] mixed(input logic [13:0] old_value, input logic [13:0] new_value, input logic [13:0] mask);
+        return (new_value & mask) | (old_value & ~mask);
+    endfunction
+
+    // Edges after the first group that the pins need to reach their new value
+    function automatic int skew_edges(input logic [13:0] first, input logic [13:0] second, input logic [13:0] changed);
+        if ((first & changed) == changed) return 0;
+        if (((first | second) & changed) == changed) return 1;
+        return 2;
+    endfunction
+
+    // Change CODE bit by bit at N = 1, the bits of first landing on one phi1
+    // edge, those of second on the next and the rest on the one after, with
+    // the first edge lead clocks before a mean crossing. The synchronizers
+    // accept the new CODE three edges after the pins reach it, so it is
+    // applied at this crossing only if that comes at least one edge later.
+    // Only the old or the new CODE may ever be accepted or applied.
+    task automatic skewed_code(input int old_value, input int new_value, input logic [3:0] first, input logic [3:0] second, input int lead);
+        logic [3:0] old_code = 4'(old_value);
+        logic [3:0] new_code = 4'(new_value);
+        int settled = skew_edges(14'(first), 14'(second), 14'(old_code ^ new_code));
+        int expected = (lead >= settled + 4) ? lead : lead + 64;
+        int applied = -1;
+        int parked = 0;
+        bit mixed_seen = 0;
+        check(code == old_code && code_pin == old_code, $sformatf("CODE %0d before a skewed change from %0d", code, old_value));
+
+        // Run to lead clocks before a mean crossing, the crossing's edge leaving p = 31 or 95
+        while (park || (dut.position + lead) % 64 != 31) clock_once();
+
+        for (int c = 0; c < expected + 12; c++) begin
+            if (c == 0) code_pin = 4'(mixed(14'(old_code), 14'(new_code), 14'(first)));
+            if (c == 1) code_pin = 4'(mixed(14'(old_code), 14'(new_code), 14'(first | second)));
+            if (c == 2) code_pin = new_code;
+            if (code_pin != old_code && code_pin != new_code) mixed_seen = 1;
+            clock_once();
+            count_unknown("in a skewed CODE change");
+            check(code === old_code || code === new_code, $sformatf("CODE %b applied in a change from %b to %b", code, old_code, new_code));
+            check(dut.code_accepted === old_code || dut.code_accepted === new_code,
+                  $sformatf("CODE %b accepted in a change from %b to %b", dut.code_accepted, old_code, new_code));
+            if (applied < 0 && code === new_code) applied = c;
+            if (park) parked++;
+        end
+        check(mixed_seen, "no mixed CODE on the pins");
+        check(applied == expected, $sformatf("CODE %0d applied at edge %0d after the skew began, not %0d", new_value, applied, expected));
+        check(parked == 8, $sformatf("%0d park clocks after a skewed CODE change, not 8", parked));
+        check(ones(sel) == index_of(dut.position) && thermometer(sel), "the array left its sequence after a skewed CODE change");
+    endtask
+
+    // Wake at N = 1, set N to old_value in the park, and change it bit by bit
+    // as skewed_code does, lead clocks before the first crest. The crest
+    // takes the new N only if the synchronizers accepted it an edge before,
+    // and the first step after the crest lasts exactly the N taken.
+    task automatic skewed_n(input int old_value, input int new_value, input logic [13:0] first, input logic [13:0] second, input int lead);
+        logic [13:0] old_n = 14'(old_value);
+        logic [13:0] new_n = 14'(new_value);
+        int settled = skew_edges(first, second, old_n ^ new_n);
+        logic [13:0] taken = (lead >= settled + 4) ? new_n : old_n;
+        int step_length = 0;
+        int index;
+        bit mixed_seen = 0;
+        wake(1, 7);
+        n_pin = old_n;
+
+        // Run to lead clocks before the crest, whose edge leaves p = 127
+        while ((dut.position + lead) % 128 != 127) begin
+            clock_once();
+            check(dut.length == 14'd1, $sformatf("N %0d applied before the crest", dut.length));
+        end
+        check(dut.n_accepted === old_n, $sformatf("N %0d accepted before the skewed change, not %0d", dut.n_accepted, old_value));
+
+        for (int c = 0; c <= lead; c++) begin
+            if (c == 0) n_pin = mixed(old_n, new_n, first);
+            if (c == 1) n_pin = mixed(old_n, new_n, first | second);
+            if (c == 2) n_pin = new_n;
+            if (n_pin != old_n && n_pin != new_n) mixed_seen = 1;
+            clock_once();
+            count_unknown("in a skewed N change");
+            check(dut.n_accepted === old_n || dut.n_accepted === new_n,
+                  $sformatf("N %h accepted in a change from %h to %h", dut.n_accepted, old_n, new_n));
+        end
+        n_pin = new_n;
+        check(mixed_seen || lead < 2, "no mixed N on the pins");
+        check(ones(sel) == 0 && dut.position == 0, "the skewed N change did not end at the crest");
+        check(dut.length === taken, $sformatf("N %h taken at the crest, not %h", dut.length, taken));
+
+        // Time the first step after the crest
+        index = ones(sel);
+        while (ones(sel) == index && step_length < 20000) begin
+            clock_once();
+            step_length++;
+            check(dut.n_accepted === old_n || dut.n_accepted === new_n,
+                  $sformatf("N %h accepted after a change from %h to %h", dut.n_accepted, old_n, new_n));
+        end
+        count_unknown("after a skewed N change");
+        check(step_length == int'(taken), $sformatf("first step after the crest lasted %0d clocks, not %0d", step_length, taken));
+    endtask
+
+    // Drive N and CODE unknown across a crest and both mean crossings at
+    // N = 1, then set them. Nothing unknown may reach the outputs, nothing
+    // may be applied while they are unknown, and the set values must land at
+    // the next crossing and crest.
+    task automatic unknown_pins(input int n_value, input int code_value);
+        logic [3:0] old_code = code;
+        int code_applied = -1;
+        int n_applied = -1;
+        n_pin = 14'bx;
+        code_pin = 4'bx;
+        for (int c = 0; c < 160; c++) begin
+            clock_once();
+            count_unknown("with N and CODE unknown");
+            check(!park, "a park while N and CODE are unknown");
+            check(code === old_code && dut.length === 14'd1, $sformatf("CODE %b or N %h applied while the pins are unknown", code, dut.length));
+        end
+
+        n_pin = 14'(n_value);
+        code_pin = 4'(code_value);
+        for (int c = 0; c < 256 && (code_applied < 0 || n_applied < 0); c++) begin
+            clock_once();
+            count_unknown("after N and CODE were unknown");
+            if (code_applied < 0 && code === 4'(code_value)) code_applied = c;
+            if (n_applied < 0 && dut.length === 14'(n_value)) n_applied = c;
+        end
+        check(code_applied >= 0 && n_applied >= 0, "N or CODE not applied after the pins were unknown");
+        check(ones(sel) == index_of(dut.position) && thermometer(sel), "the array left its sequence after the pins were unknown");
+    endtask
+
     // Model stepping state
     localparam real TOLERANCE = 10e-6;
     int  model_position = 32;
@@ -481,6 +611,29 @@ module sequencer_tb;
         wake(1, 7);
         run_periods(1, 1);
         code_change(8);
+
+        $display("sequencer_tb: CODE 7 to 8 and back with the bits landing on different edges");
+        for (int lead = 0; lead <= 7; lead++) begin
+            skewed_code(8, 7, 4'b1000, 4'b0111, lead);
+            skewed_code(7, 8, 4'b1000, 4'b0111, lead);
+            skewed_code(8, 7, 4'b0111, 4'b1000, lead);
+            skewed_code(7, 8, 4'b0111, 4'b1000, lead);
+        end
+        skewed_code(8, 7, 4'b0001, 4'b1000, 5);
+        skewed_code(7, 8, 4'b0001, 4'b1000, 6);
+        skewed_code(8, 7, 4'b1000, 4'b0010, 7);
+
+        $display("sequencer_tb: N 0x0FFF to 0x1000 with the bits landing on different edges");
+        for (int lead = 0; lead <= 6; lead++) begin
+            skewed_n(14'h0FFF, 14'h1000, 14'h1000, 14'h0FFF, lead);
+            skewed_n(14'h0FFF, 14'h1000, 14'h0FFF, 14'h1000, lead);
+        end
+        skewed_n(14'h0FFF, 14'h1000, 14'h1000, 14'h003F, 3);
+        skewed_n(14'h0FFF, 14'h1000, 14'h0FC0, 14'h1000, 7);
+
+        $display("sequencer_tb: N and CODE unknown while running");
+        wake(1, 7);
+        unknown_pins(2, 9);
 
         $display("sequencer_tb: model in power-down from time zero");
         for (int c = 0; c < 4; c++) begin
