@@ -30,10 +30,11 @@ module sequencer (
     localparam logic [5:0] WAKE_PARK = 6'd40;
     localparam logic [5:0] CODE_PARK = 6'd8;
 
-    // OUT stays undriven for 25 clocks after reset, as before the pins were
-    // synchronized. The synchronizers take the first 4 of them to accept N
-    // and CODE, the 5th loads them, and 20 are left for the bias and VDACQ
-    // to settle in place of 24, so park and stepping keep their clocks.
+    // Keep OUT undriven for 25 clocks after reset. The synchronizers need the
+    // first 4 to accept N and CODE and the 5th loads them, so these clocks
+    // come out of the settling of the bias and VDACQ, 20 clocks in place of
+    // 24, and the wake-up park and stepping start on clocks 26 and 66 as
+    // with a load on the first clock.
     localparam logic [4:0] WAKE_UNDRIVEN = 5'd25;
     localparam logic [4:0] WAKE_FILL = 5'd3;
     localparam logic [4:0] WAKE_LOAD = WAKE_UNDRIVEN - WAKE_FILL - 5'd1;
