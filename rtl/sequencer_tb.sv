@@ -328,10 +328,10 @@ module sequencer_tb;
         check(ones(sel) == index_of(dut.position) && thermometer(sel), "the array left its sequence after a skewed CODE change");
     endtask
 
-    // Wake at N = 1, set N to old_value in the park, and change it bit by bit
-    // as skewed_code does, lead clocks before the first crest. The crest
-    // takes the new N only if the synchronizers accepted it an edge before,
-    // and the first step after the crest lasts exactly the N taken.
+    // Wake at N = 1, set N to old_value as stepping begins, and change it
+    // bit by bit as skewed_code does, lead clocks before the first crest. The
+    // crest takes the new N only if the synchronizers accepted it an edge
+    // before, and the first step after the crest lasts exactly the N taken.
     task automatic skewed_n(input int old_value, input int new_value, input logic [13:0] first, input logic [13:0] second, input int lead);
         logic [13:0] old_n = 14'(old_value);
         logic [13:0] new_n = 14'(new_value);
