@@ -2,95 +2,8 @@ SOAVE-STIM drift of the held output, whole core
 
 .include ../spice/soave_stim.spice
 
-* Supplies and references as in the whole-generator benches
-Vdd VDD 0 {vdd}
-Vref vref_source 0 {0.9 + 0}
-Rref vref_source VREF 100
-Va va_source 0 {0.35 + 0}
-Rva va_source VA 100
-Vb vb_source 0 {0.75 + 0}
-Rvb vb_source VB 100
-Vclk CLK 0 0
-Vpd PD 0 0
-
 * Hold at index 32, CODE 7: park open, driving, CT on VG
-Vsel1 sel1 0 {vdd}
-Vsel2 sel2 0 {vdd}
-Vsel3 sel3 0 {vdd}
-Vsel4 sel4 0 {vdd}
-Vsel5 sel5 0 {vdd}
-Vsel6 sel6 0 {vdd}
-Vsel7 sel7 0 {vdd}
-Vsel8 sel8 0 {vdd}
-Vsel9 sel9 0 {vdd}
-Vsel10 sel10 0 {vdd}
-Vsel11 sel11 0 {vdd}
-Vsel12 sel12 0 {vdd}
-Vsel13 sel13 0 {vdd}
-Vsel14 sel14 0 {vdd}
-Vsel15 sel15 0 {vdd}
-Vsel16 sel16 0 {vdd}
-Vsel17 sel17 0 {vdd}
-Vsel18 sel18 0 {vdd}
-Vsel19 sel19 0 {vdd}
-Vsel20 sel20 0 {vdd}
-Vsel21 sel21 0 {vdd}
-Vsel22 sel22 0 {vdd}
-Vsel23 sel23 0 {vdd}
-Vsel24 sel24 0 {vdd}
-Vsel25 sel25 0 {vdd}
-Vsel26 sel26 0 {vdd}
-Vsel27 sel27 0 {vdd}
-Vsel28 sel28 0 {vdd}
-Vsel29 sel29 0 {vdd}
-Vsel30 sel30 0 {vdd}
-Vsel31 sel31 0 {vdd}
-Vsel32 sel32 0 {vdd}
-Vsel33 sel33 0 0
-Vsel34 sel34 0 0
-Vsel35 sel35 0 0
-Vsel36 sel36 0 0
-Vsel37 sel37 0 0
-Vsel38 sel38 0 0
-Vsel39 sel39 0 0
-Vsel40 sel40 0 0
-Vsel41 sel41 0 0
-Vsel42 sel42 0 0
-Vsel43 sel43 0 0
-Vsel44 sel44 0 0
-Vsel45 sel45 0 0
-Vsel46 sel46 0 0
-Vsel47 sel47 0 0
-Vsel48 sel48 0 0
-Vsel49 sel49 0 0
-Vsel50 sel50 0 0
-Vsel51 sel51 0 0
-Vsel52 sel52 0 0
-Vsel53 sel53 0 0
-Vsel54 sel54 0 0
-Vsel55 sel55 0 0
-Vsel56 sel56 0 0
-Vsel57 sel57 0 0
-Vsel58 sel58 0 0
-Vsel59 sel59 0 0
-Vsel60 sel60 0 0
-Vsel61 sel61 0 0
-Vsel62 sel62 0 0
-Vsel63 sel63 0 0
-Vsel64 sel64 0 0
-Vpark park 0 0
-Vdrive drive 0 {vdd}
-Vtrk1 trk1 0 0
-Vtrk2 trk2 0 0
-Vshare share 0 0
-Vtrk1_late trk1_late 0 0
-Vtrk2_late trk2_late 0 0
-Vshare_late share_late 0 0
-Vshare_done share_done 0 0
-Vcode0 codeq0 0 {vdd}
-Vcode1 codeq1 0 {vdd}
-Vcode2 codeq2 0 {vdd}
-Vcode3 codeq3 0 0
+.include held_core.inc
 
 * The blocks of soave_stim_core, as spice/soave_stim.spice connects them, with
 * an ammeter in each pin on VG
@@ -108,15 +21,12 @@ Varray VG vg_array 0
 * noise bench does. Its current is the sum of the leakage into VG.
 Roperating VG OUT 1e9
 
-* Tie every node to ground through 1 TOhm for the operating point, as the
-* noise bench does. The hold state leaves the loop capacitors between open
-* switches, and without the shunts Newton finds no solution at tt and ss_cold.
-* Each shunt carries 0.55 pA at VG's level, which the sums below take off.
-* The shunts also sit on nodes inside the cells that ride on VG: the gate
-* node inside the input device, the inner plate node of each MIM unit on VG
-* (8 CF units, 2 CT units) and the transfer node behind the closed CT switch.
-* Those 12 shunts carry 6.6 pA, more than the leakage itself.
-.option rshunt=1e12
+* The held core's 1 TOhm shunts carry 0.55 pA each at VG's level, which
+* the sums below take off. The shunts also sit on nodes inside the cells
+* that ride on VG: the gate node inside the input device, the inner plate
+* node of each MIM unit on VG (8 CF units, 2 CT units) and the transfer node
+* behind the closed CT switch. Those 12 shunts carry 6.6 pA, more than the
+* leakage itself.
 
 * Electrode load
 Cload OUT 0 100p

@@ -2,96 +2,9 @@ SOAVE-STIM output noise in hold, whole core
 
 .include ../spice/soave_stim.spice
 
-* Supplies and references as in the whole-generator benches, VA carrying the
-* noise run's AC source
-Vdd VDD 0 {vdd}
-Vref vref_source 0 {0.9 + 0}
-Rref vref_source VREF 100
-Va va_source 0 {0.35 + 0} ac 1
-Rva va_source VA 100
-Vb vb_source 0 {0.75 + 0}
-Rvb vb_source VB 100
-Vclk CLK 0 0
-Vpd PD 0 0
-
-* Hold at index 32, CODE 7
-Vsel1 sel1 0 {vdd}
-Vsel2 sel2 0 {vdd}
-Vsel3 sel3 0 {vdd}
-Vsel4 sel4 0 {vdd}
-Vsel5 sel5 0 {vdd}
-Vsel6 sel6 0 {vdd}
-Vsel7 sel7 0 {vdd}
-Vsel8 sel8 0 {vdd}
-Vsel9 sel9 0 {vdd}
-Vsel10 sel10 0 {vdd}
-Vsel11 sel11 0 {vdd}
-Vsel12 sel12 0 {vdd}
-Vsel13 sel13 0 {vdd}
-Vsel14 sel14 0 {vdd}
-Vsel15 sel15 0 {vdd}
-Vsel16 sel16 0 {vdd}
-Vsel17 sel17 0 {vdd}
-Vsel18 sel18 0 {vdd}
-Vsel19 sel19 0 {vdd}
-Vsel20 sel20 0 {vdd}
-Vsel21 sel21 0 {vdd}
-Vsel22 sel22 0 {vdd}
-Vsel23 sel23 0 {vdd}
-Vsel24 sel24 0 {vdd}
-Vsel25 sel25 0 {vdd}
-Vsel26 sel26 0 {vdd}
-Vsel27 sel27 0 {vdd}
-Vsel28 sel28 0 {vdd}
-Vsel29 sel29 0 {vdd}
-Vsel30 sel30 0 {vdd}
-Vsel31 sel31 0 {vdd}
-Vsel32 sel32 0 {vdd}
-Vsel33 sel33 0 {0}
-Vsel34 sel34 0 {0}
-Vsel35 sel35 0 {0}
-Vsel36 sel36 0 {0}
-Vsel37 sel37 0 {0}
-Vsel38 sel38 0 {0}
-Vsel39 sel39 0 {0}
-Vsel40 sel40 0 {0}
-Vsel41 sel41 0 {0}
-Vsel42 sel42 0 {0}
-Vsel43 sel43 0 {0}
-Vsel44 sel44 0 {0}
-Vsel45 sel45 0 {0}
-Vsel46 sel46 0 {0}
-Vsel47 sel47 0 {0}
-Vsel48 sel48 0 {0}
-Vsel49 sel49 0 {0}
-Vsel50 sel50 0 {0}
-Vsel51 sel51 0 {0}
-Vsel52 sel52 0 {0}
-Vsel53 sel53 0 {0}
-Vsel54 sel54 0 {0}
-Vsel55 sel55 0 {0}
-Vsel56 sel56 0 {0}
-Vsel57 sel57 0 {0}
-Vsel58 sel58 0 {0}
-Vsel59 sel59 0 {0}
-Vsel60 sel60 0 {0}
-Vsel61 sel61 0 {0}
-Vsel62 sel62 0 {0}
-Vsel63 sel63 0 {0}
-Vsel64 sel64 0 {0}
-Vpark park 0 0
-Vdrive drive 0 {vdd}
-Vtrk1 trk1 0 0
-Vtrk2 trk2 0 0
-Vshare share 0 0
-Vtrk1_late trk1_late 0 0
-Vtrk2_late trk2_late 0 0
-Vshare_late share_late 0 0
-Vshare_done share_done 0 0
-Vcode0 codeq0 0 {vdd}
-Vcode1 codeq1 0 {vdd}
-Vcode2 codeq2 0 {vdd}
-Vcode3 codeq3 0 0
+* Hold at index 32, CODE 7, with VA carrying the noise run's AC source
+.include held_core.inc
+.param va_ac=1
 
 Xcore VDD 0 VREF VA VB CLK PD OUT phi1 phi2 rstb sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 sel64 park drive trk1 trk2 share trk1_late trk2_late share_late share_done codeq0 codeq1 codeq2 codeq3 VDDL soave_stim_core
 
@@ -99,12 +12,6 @@ Xcore VDD 0 VREF VA VB CLK PD OUT phi1 phi2 rstb sel1 sel2 sel3 sel4 sel5 sel6 s
 * resistor is noiseless and puts a pole at 20 Hz with CF. A larger one loses
 * the operating point to VG's junction leakage.
 Roperating xcore.VG OUT 1e9 noisy=0
-
-* Tie every node to ground through 1 TOhm for the operating point. The hold
-* state leaves the loop capacitors between open switches, and at ss_cold
-* their leakage is too small for Newton, which then returns NaN. The shunts
-* add no noise source, and the typical figure is the same with them.
-.option rshunt=1e12
 
 * Electrode load
 Cload OUT 0 100p

@@ -30,7 +30,12 @@ def run(name, body, folder):
     errors = ERROR.findall(done.stdout + done.stderr)
     if done.returncode or errors:
         sys.exit(f"ngspice failed on {deck.name} (exit {done.returncode}); see {log}")
-    return {key.lower(): float(value) for key, value in VALUE.findall(done.stdout)}
+    return values(done.stdout)
+
+
+def values(text):
+    """Every value that a run printed as name = number, by its name in lower case."""
+    return {key.lower(): float(value) for key, value in VALUE.findall(text)}
 
 
 def link_root(folder, root):

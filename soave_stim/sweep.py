@@ -39,6 +39,8 @@ def steps_record(path):
         raise measure.RecordError(f"{path}: {error}") from error
     if table.shape[0] < 2 or table.shape[1] != 5:
         raise measure.RecordError(f"{path}: expected lines of time, out, driven, park and index")
+    if not np.all(np.isfinite(table)) or not np.all(np.isin(table[:, 2:4], (0, 1))):
+        raise measure.RecordError(f"{path}: a value is no number, or driven or park is neither 0 nor 1")
     return table[:, 1], table[:, 2], table[:, 3], table[:, 4].astype(int)
 
 
@@ -74,15 +76,20 @@ def usable(worst, mean, level):
     return worst <= HARMONIC_LIMIT and abs(mean - level) <= MEAN_LIMIT
 
 
-def run(parameters, steps, folder):
-    """Run the model at step length N, one record line a step, and return the last period."""
-    record = Path(folder) / f"steps_{steps}.txt"
+def simulate(parameters, steps, record):
+    """Run the model at step length N and write one record line a step."""
     clocks = WAKE_CLOCKS + (FIRST_CREST + PERIODS * 128 + 2) * steps
     command = ["vvp", "-n", str(RUNNER), f"+model_params={parameters}", f"+model_record={record}",
                f"+n={steps}", f"+code={CODE}", f"+clocks={clocks}", f"+every={steps}"]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode:
         raise SystemExit(f"sweep: the model failed at N = {steps}:\n{done.stdout}{done.stderr}")
+
+
+def run(parameters, steps, folder):
+    """Run the model at step length N, one record line a step, and return the last period."""
+    record = Path(folder) / f"steps_{steps}.txt"
+    simulate(parameters, steps, record)
     return last_period(*steps_record(record))
 
 
@@ -98,11 +105,21 @@ def main():
     for corner, parameters in corners.items():
         folder = output / corner
         folder.mkdir(exist_ok=True)
-        level = dac_level(parameters)
+        try:
+            level = dac_level(parameters)
+        except measure.RecordError as error:
+            sys.exit(f"sweep: {corner}: {error}")
         longest, failed = 0, False
         for steps in STEPS:
+
+            # Fail on a record that cannot be read, which no N may pass for usable
             try:
                 period = run(parameters, steps, folder)
+            except measure.RecordError as error:
+                sys.exit(f"sweep: {corner} N = {steps}: the model's record is garbled or short ({error})")
+
+            # End the sweep where the period no longer holds a cosine from its crest
+            try:
                 worst, order = measure.worst_harmonic(period)
             except measure.RecordError as error:
                 print(f"sweep: {corner} N = {steps}: no cosine left ({error}), sweep ended", flush=True)

@@ -1,9 +1,14 @@
 """Tests of the model sweep's period search"""
 
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from soave_stim import measure, sweep
+
+CASES = Path(__file__).parent / "cases"
 
 
 def index_of(position):
@@ -80,3 +85,27 @@ def test_dac_level_needs_both_readable_values(tmp_path, text):
 def test_usable_needs_both_the_harmonics_and_the_mean(worst, mean, expected):
     print(f"sweep: {worst} dBc with the mean at {mean * 1e3:.1f} mV against 550 mV")
     assert sweep.usable(worst, mean, 0.55) is expected
+
+
+def test_sweep_fails_on_a_garbled_record(tmp_path, monkeypatch, capsys):
+    print("sweep: a model record with a letter in a number ends the sweep with a failure")
+    parameters = tmp_path / "model.params"
+    parameters.write_text("dac_base 0.48\ndac_step 0.01\n")
+    garbled = (CASES / "sweep_garbled_steps.txt").read_text()
+    monkeypatch.setattr(sweep, "simulate", lambda parameters, steps, record: Path(record).write_text(garbled))
+    monkeypatch.setattr(sys, "argv", ["sweep", str(tmp_path / "out"), f"tt={parameters}"])
+    with pytest.raises(SystemExit) as stop:
+        sweep.main()
+    assert stop.value.code and "garbled" in str(stop.value.code)
+    assert "usable_n" not in capsys.readouterr().out
+
+
+def test_sweep_fails_on_a_record_with_no_number(tmp_path):
+    print("sweep: a record with nan in it")
+    path = tmp_path / "steps.txt"
+    write_steps(path, [0.2, 0.2])
+    lines = path.read_text().splitlines()
+    lines[40] = " ".join(lines[40].split()[:1] + ["nan"] + lines[40].split()[2:])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.RecordError, match="no number"):
+        sweep.steps_record(path)

@@ -1,8 +1,9 @@
 SOAVE-STIM deck that includes no generator
 
-.include generator.inc
+V1 a 0 1
+R1 a 0 1k
 
 .control
-tran 20n 1u
+op
 .endc
 .end
