@@ -21,6 +21,7 @@ DESIGN = [
     ("drift", 0.0, "no leakage into VG"),
     ("dac_base", 0.48, "VDACQ at CODE 0"),
     ("dac_step", 0.01, "10 mV a code"),
+    ("hold_offset", 0.0, "no OTA offset in hold"),
 ]
 
 

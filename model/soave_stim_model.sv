@@ -27,6 +27,7 @@ module soave_stim_model (
     real drift;
     real dac_base;
     real dac_step;
+    real hold_offset;
     bit  ready = 0;
 
     // Stop on a parameter file that does not name every value exactly once
@@ -54,6 +55,7 @@ module soave_stim_model (
         names.push_back("drift");
         names.push_back("dac_base");
         names.push_back("dac_step");
+        names.push_back("hold_offset");
         foreach (names[i]) begin
             seen.push_back(0);
             values.push_back(0.0);
@@ -105,6 +107,7 @@ module soave_stim_model (
         drift = values[CELLS + 8];
         dac_base = values[CELLS + 9];
         dac_step = values[CELLS + 10];
+        hold_offset = values[CELLS + 11];
         if (feedback_capacitance <= 0 || gain <= 0)
             $fatal(1, "soave_stim_model: %s needs a positive feedback_capacitance and gain", path);
     endtask
@@ -237,8 +240,11 @@ module soave_stim_model (
             // Take the mean of both samples at share
             if (share_before !== 1'b1 && share === 1'b1) sample_mean = (sample_crest + sample_trough) / 2.0;
 
-            // Dump CT into VG as share_done ends
-            if (share_done_before === 1'b1 && share_done === 1'b0 && holding) out += -alpha * (sample_mean - vp) + loop_injection;
+            // Dump CT into VG as share_done ends. CT took VG's level in hold,
+            // which sits hold_offset above VDACQ where park holds VG offset
+            // above it, since the park boost moves the OTA's offset.
+            if (share_done_before === 1'b1 && share_done === 1'b0 && holding)
+                out += -alpha * (sample_mean - (vp - offset + hold_offset)) + loop_injection;
 
             trk1_before = trk1;
             trk2_before = trk2;

@@ -17,7 +17,7 @@ NOMINAL = ROOT / "model/nominal.params"
 SEQUENCER = ROOT / "build/rtl/sequencer.vvp"
 CELLS = 64
 SCALARS = ("vg_capacitance", "feedback_capacitance", "gain", "v_low", "v_high", "offset", "alpha",
-           "loop_injection", "drift", "dac_base", "dac_step")
+           "loop_injection", "drift", "dac_base", "dac_step", "hold_offset")
 NAMES = tuple(f"weight_{i}" for i in range(1, CELLS + 1)) + SCALARS
 
 # Expect the two dump cycles to sample errors at least this far apart, so
@@ -204,8 +204,9 @@ def hold_values(values, feedback):
     leakage, vg, vdacq = need(values, ["leakage_pa", "hold_vg_v", "hold_vdacq_v"], "the dump run")
     cycles = [dump_cycle(values, cycle) for cycle in DUMP_CYCLES]
     alpha, injection = dump_fit(cycles)
-    parameters = {"drift": drift_rate(leakage * 1e-12, feedback), "alpha": alpha, "loop_injection": injection}
-    figures = {"leakage_pa": leakage, "hold_vg_mv": vg * 1e3, "hold_offset_mv": (vg - vdacq) * 1e3}
+    parameters = {"drift": drift_rate(leakage * 1e-12, feedback), "alpha": alpha, "loop_injection": injection,
+                  "hold_offset": vg - vdacq}
+    figures = {"leakage_pa": leakage, "hold_vg_mv": vg * 1e3}
     for cycle, (error, step) in zip(DUMP_CYCLES, cycles):
         figures[f"dump{cycle}_error_mv"] = error * 1e3
         figures[f"dump{cycle}_step_mv"] = step * 1e3
@@ -374,6 +375,7 @@ def block_parameters(setting, folder):
         "drift": "leakage into VG in the held core with the CUs tracking, over CF",
         "dac_base": "string DAC at codes 0 to 15, fitted line",
         "dac_step": "string DAC at codes 0 to 15, fitted line",
+        "hold_offset": "VG - VDACQ in the held core, which the DC loop compares against",
     }
     return parameters, notes, figures
 
@@ -394,6 +396,7 @@ def print_parameters(parameters):
     print(f"drift_mv_per_ms = {parameters['drift']:.6g}")
     print(f"dac_base_mv = {parameters['dac_base'] * 1e3:.6g}")
     print(f"dac_step_mv = {parameters['dac_step'] * 1e3:.6g}")
+    print(f"hold_offset_mv = {parameters['hold_offset'] * 1e3:.6g}")
 
 
 def model_means(parameters_path, folder):
@@ -433,12 +436,13 @@ def amplitude_bench(setting, folder, transistors=True):
 
 
 def mismatch_sample(setting, folder):
-    """One mismatch sample: its own weights, drift, alpha and injection, other parameters nominal.
+    """One mismatch sample: its own weights, drift and DC loop, other parameters nominal.
 
-    The array's weights come from its AC run, and the drift, alpha and the
-    injection from the dump run, both under the sample's seed. CF, the
-    gain, VG's other capacitance, the offset, the top-plate levels and the
-    DAC line are the architecture's design values from model/nominal.params,
+    The array's weights come from its AC run, and the drift, alpha, the
+    injection and VG's offset in hold from the dump run, both under the
+    sample's seed. CF, the gain, VG's other capacitance, the offset in park,
+    the top-plate levels and the DAC line are the architecture's design
+    values from model/nominal.params,
     since their runs do not fit in a sample's five seconds. The drift is the
     sample's leakage over the nominal CF, as the drift bench takes it, and
     the model draws no mismatch of its own.
@@ -455,10 +459,11 @@ def mismatch_sample(setting, folder):
     notes = {name: "design value from model/nominal.params" for name in SCALARS}
     notes.update(drift="this sample's leakage into VG in the held core, over the nominal CF",
                  alpha="this sample's two dump cycles in the held core",
-                 loop_injection="this sample's two dump cycles in the held core")
+                 loop_injection="this sample's two dump cycles in the held core",
+                 hold_offset="this sample's VG - VDACQ in the held core")
     parameters_path = Path(folder) / "model.params"
     write_parameters(parameters_path, parameters, notes,
-                     ["weights, drift, alpha and injection from this sample's runs, the rest nominal"])
+                     ["weights, drift, DC loop and offset in hold from this sample's runs, the rest nominal"])
 
     period = run_model(parameters_path, Path(folder) / "model_record.txt")
     levels = measure.harmonics_dbc(period)
@@ -472,6 +477,7 @@ def mismatch_sample(setting, folder):
     print(f"drift_mv_per_ms = {parameters['drift']:.6g}")
     print(f"alpha = {parameters['alpha']:.6g}")
     print(f"loop_injection_mv = {parameters['loop_injection'] * 1e3:.6g}")
+    print(f"hold_offset_mv = {parameters['hold_offset'] * 1e3:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

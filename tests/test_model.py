@@ -237,7 +237,7 @@ def test_dump_run_gives_drift_alpha_and_injection():
     assert parameters["alpha"] == pytest.approx(0.25, abs=1e-6)
     assert parameters["loop_injection"] == pytest.approx(1e-4, abs=1e-9)
     assert parameters["drift"] == pytest.approx(0.2, rel=1e-9)
-    assert figures["hold_offset_mv"] == pytest.approx(0.3, abs=1e-6)
+    assert parameters["hold_offset"] == pytest.approx(0.3e-3, abs=1e-9)
 
 
 def test_garbled_or_missing_dump_values_are_rejected():

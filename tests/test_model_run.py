@@ -74,6 +74,15 @@ def test_loop_settles_the_injection_over_alpha(tmp_path):
     assert last_period(path, 1).mean() == pytest.approx(0.554, abs=2e-5)
 
 
+@pytest.mark.parametrize("hold_offset, mean", [("1e-3", 0.551), ("-2e-3", 0.548)])
+def test_loop_settles_on_vg_in_hold(tmp_path, hold_offset, mean):
+    print(f"model: VG in hold {float(hold_offset) * 1e3:+.0f} mV from the park level, the mean follows it")
+    params = garble(tmp_path, lambda lines: [line.replace("hold_offset 0 ", f"hold_offset {hold_offset} ") for line in lines])
+    finished, path = run(tmp_path, "+clocks=4000", params=params)
+    assert finished.returncode == 0, finished.stdout + finished.stderr
+    assert last_period(path, 1).mean() == pytest.approx(mean, abs=2e-5)
+
+
 def test_drift_ramps_the_held_output(tmp_path):
     print("model: a drift of 1 V/s without the loop ramps 0.1 mV a period")
     params = garble(tmp_path, lambda lines: [line.replace("drift 0 ", "drift 1.0 ").replace("alpha 0.25 ", "alpha 0 ")
