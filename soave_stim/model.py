@@ -25,11 +25,16 @@ NAMES = tuple(f"weight_{i}" for i in range(1, CELLS + 1)) + SCALARS
 DUMP_ERROR_SPREAD = 2e-3
 
 # Run the model at N = 1 and CODE 7, as the rows ask, and read its mean at
-# the lowest and highest CODE as well
+# the lowest and highest CODE as well. The sine bench ends 173 us after its
+# release, 221 clocks, where the loop has corrected the mean about once, so
+# the model's mean is read at that clock for the comparison and after 4000
+# clocks, where the loop has settled.
 STEPS_PER_CLOCK = 1
 CODE = 7
 MEAN_CODES = (0, 7, 15)
 CLOCKS = 600
+SINE_BENCH_CLOCKS = 221
+SETTLED_CLOCKS = 4000
 
 # Expect the architecture's weight sum within 10 %
 ARRAY_TOTAL = 8e-12
@@ -293,13 +298,13 @@ def read_model_record(path):
     return stepping[:, 1], positions
 
 
-def run_model(parameters_path, record_path, code=CODE):
+def run_model(parameters_path, record_path, code=CODE, clocks=CLOCKS):
     """Run the compiled model at N = 1 and the given CODE and return its last whole period."""
     if not RUNNER.exists():
         raise BenchError(f"{RUNNER} is missing: run make model")
     Path(record_path).unlink(missing_ok=True)
     command = ["vvp", "-n", str(RUNNER), f"+model_params={parameters_path}", f"+model_record={record_path}",
-               f"+n={STEPS_PER_CLOCK}", f"+code={code}", f"+clocks={CLOCKS}"]
+               f"+n={STEPS_PER_CLOCK}", f"+code={code}", f"+clocks={clocks}"]
     print(f"model: running {' '.join(command[2:])}", flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
     log = Path(record_path).with_suffix(".log")
@@ -400,10 +405,12 @@ def print_parameters(parameters):
 
 
 def model_means(parameters_path, folder):
-    """Run the model at each CODE of MEAN_CODES and print the mean of its last period."""
+    """Run the model at each CODE of MEAN_CODES and print the mean of its last period, short and settled."""
     for code in MEAN_CODES:
-        period = run_model(parameters_path, Path(folder) / f"model_record_code{code}.txt", code)
+        period = run_model(parameters_path, Path(folder) / f"model_record_code{code}.txt", code, SINE_BENCH_CLOCKS)
         print(f"model_mean_code{code}_mv = {float(np.mean(period)) * 1e3:.6g}")
+        period = run_model(parameters_path, Path(folder) / f"model_record_code{code}_settled.txt", code, SETTLED_CLOCKS)
+        print(f"model_settled_mean_code{code}_mv = {float(np.mean(period)) * 1e3:.6g}")
 
 
 def amplitude_bench(setting, folder, transistors=True):
