@@ -62,12 +62,40 @@ if {$unannotated > 0} {
   fail "$unannotated loaded drivers lack parasitics"
 }
 
-# Require every endpoint to be constrained
-set setup_text [capture {check_setup -verbose -no_input_delay -no_output_delay -multiple_clock -no_clock -unconstrained_endpoints -loops -generated_clocks}]
-if {[string trim $setup_text] ne ""} {
-  puts $setup_text
-  fail "check_setup found problems"
+# Find the pins that the SDC leaves untimed and the flops behind them. N and
+# CODE are false paths into the sequencer's synchronizers, so their ports
+# carry no input delay and their first flops have no constrained path. Each
+# such pin must reach one flop and nothing else, or a raw pin would feed logic.
+set untimed_ports [get_ports {n_pin[*] code_pin[*]}]
+set untimed_endpoints [get_fanout -from $untimed_ports -endpoints_only -flat]
+if {[llength $untimed_ports] != 18 || [llength $untimed_endpoints] != [llength $untimed_ports]} {
+  fail "[llength $untimed_ports] untimed N and CODE ports reach [llength $untimed_endpoints] endpoints, not one flop each"
 }
+set allowed {}
+foreach port $untimed_ports {
+  lappend allowed [get_full_name $port]
+}
+foreach pin $untimed_endpoints {
+  lappend allowed [get_full_name $pin]
+}
+
+# Require every other input and endpoint to be constrained
+set setup_text [capture {check_setup -verbose -no_input_delay -no_output_delay -multiple_clock -no_clock -unconstrained_endpoints -loops -generated_clocks}]
+set problems {}
+foreach line [split $setup_text "\n"] {
+  set item [string trim $line]
+  if {$item eq "" || [regexp {^Warning: There are [0-9]+ (input ports missing set_input_delay|unconstrained endpoints)\.$} $item]} {
+    continue
+  }
+  if {[lsearch -exact $allowed $item] < 0} {
+    lappend problems $item
+  }
+}
+if {[llength $problems] > 0} {
+  puts $setup_text
+  fail "check_setup found problems: [join $problems {, }]"
+}
+puts "timing: [llength $untimed_ports] N and CODE ports untimed into [llength $untimed_endpoints] synchronizer flops"
 
 # Write the worst paths
 set paths [open $out/paths.rpt w]
