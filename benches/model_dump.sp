@@ -29,6 +29,11 @@ Roperating VG OUT 1e9
 * parts the loop gain alpha from the charge that the switches inject.
 Iinject 0 VG pwl(0 0 4.05u 0 4.06u 1.44u 4.15u 1.44u 4.16u 0)
 
+* Put time points at the ends of each averaged window. With steps of up to
+* 100 ns a window of 150 ns may hold no point of its own, and the average
+* then fails in some mismatch samples.
+Vwindows windows 0 pwl(0 0 1.6u 0 1.75u 0 3.76u 0 4u 0 7u 0 7.15u 0 9.16u 0 9.4u 0)
+
 * Electrode load
 Cload OUT 0 100p
 Rload OUT load_return 10k
