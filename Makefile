@@ -10,7 +10,7 @@ CONFIG := signoff/soave_stim.toml
 , := ,
 
 .PHONY: all setup netlists macro-tb rtl cells array model logic logic-build test signoff typical weights clean layout weights-extracted \
-	design-runs crossings sine-codes sine-precise code-steps code-step-skewed sine-long drift-check drift-operation wakeup-pulse wakeup-long mean-long \
+	design-runs crossings sine-codes sine-precise code-steps code-step-skewed supply-walk sine-long drift-check drift-operation wakeup-pulse wakeup-long mean-long \
 	model-sweep \
 	kitcell-wakeup kitcell-preset vdd-ramp-pd-low flow plots
 
@@ -123,7 +123,7 @@ DESIGN := sim/design.toml
 CROSSINGS := ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 design = mkdir -p build/design && signoff sim $(DESIGN) $(1) --out build/design/$(2) 2>&1 | tee build/design/$(2).log
 
-design-runs: crossings sine-codes sine-precise code-steps code-step-skewed sine-long drift-check drift-operation wakeup-pulse wakeup-long mean-long model-sweep \
+design-runs: crossings sine-codes sine-precise code-steps code-step-skewed supply-walk sine-long drift-check drift-operation wakeup-pulse wakeup-long mean-long model-sweep \
 	kitcell-wakeup kitcell-preset vdd-ramp-pd-low
 
 # Block benches at the crossings of the specified ranges
@@ -149,6 +149,10 @@ code-steps: all
 # after it, so that the edge samples 15
 code-step-skewed: all
 	$(call design,code_step_skewed --corner tt --at code=7 --at code_next=8,code_step_skewed_7_8)
+
+# Sequencer's own current while the array walks, against the CI window
+supply-walk: all
+	$(call design,supply_walk --corner tt,supply_walk)
 
 # Longest step that a run affords, at the leakiest corner
 sine-long: all
