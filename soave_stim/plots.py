@@ -70,7 +70,7 @@ def sine(spec, output, run):
 
 
 def wakeup(spec, output, run):
-    """OUT after the power-down release at each corner."""
+    """OUT after the power-down release at each corner, and its CODE step from 7 to 8."""
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         time, vectors = record.read(need(spec / f"wakeup/{corner}/record.txt"), ["out"])
@@ -78,10 +78,10 @@ def wakeup(spec, output, run):
         axis.plot((time[after] - RELEASE) / record.CLOCK_PERIOD, vectors["out"][after], linewidth=0.7, label=corner)
     axis.set_xlabel("Clocks after PD falls")
     axis.set_ylabel("OUT (V)")
-    axis.set_xlim(0, 260)
+    axis.set_xlim(0, 350)
     axis.grid(alpha=0.3)
     axis.legend(loc="lower right")
-    save(figure, output, "wakeup.png", f"Wake-up at each corner ({run})")
+    save(figure, output, "wakeup.png", f"Wake-up and CODE 7 to 8 at each corner ({run})")
 
 
 def loop_gain(spec, output, run):

@@ -16,6 +16,9 @@ AFTER_DUMP = 32
 # Stepping clocks after the park that the wake-up excursion judges
 EXCURSION_STEPS = 8
 
+# Step of the output mean for one code
+CODE_STEP = 0.01
+
 
 def folder():
     place = os.environ.get("SIGNOFF_DIR")
@@ -118,8 +121,18 @@ def mean(path, taken=None):
     }
 
 
-def wakeup(path, releases=1):
-    time, vectors = record.read(path, ["out", "park", "pd"])
+def code_park(time, park, level, start):
+    """The start and end of the first CODE park after the wake-up park, or None."""
+    parked = park > level
+    rises = np.flatnonzero(~parked[:-1] & parked[1:] & (time[1:] > start))
+    if not rises.size:
+        return None
+    park_start = float(time[rises[0] + 1])
+    return park_start, record.falling_edge(time, park, level, after=park_start)
+
+
+def wakeup(path, releases=1, columns=("out", "park", "pd")):
+    time, vectors = record.read(path, list(columns))
     level = threshold()
 
     # Count from the last of the releases that the run holds
@@ -128,11 +141,16 @@ def wakeup(path, releases=1):
         release = record.falling_edge(time, vectors["pd"], level, after=release)
     start = record.falling_edge(time, vectors["park"], level, after=release)
 
+    # End the wake-up's figures where a CODE park begins, if the bench sets one
+    stepped = code_park(time, vectors["park"], level, start)
+    end = stepped[0] if stepped else time[-1]
+
     # Sample on the array's clock grid from the first clock after release
     first = -int(np.floor((start - release) / record.CLOCK_PERIOD))
-    count = int((time[-1] - start) / record.CLOCK_PERIOD)
+    count = int((end - start) / record.CLOCK_PERIOD)
     steps = np.arange(first, count)
     moments = record.sample_moments(start, steps)
+    steps, moments = steps[moments < end], moments[moments < end]
     samples = np.interp(moments, time, vectors["out"])
     positions = np.where(steps < 0, -1, (32 + steps) % measure.STEPS)
 
@@ -186,6 +204,51 @@ def mean_long(path):
     return figures
 
 
+def wakeup_code_step(path):
+    """Wake-up, then a CODE step at a later mean crossing, judged against its ideal.
+
+    The bench records its CODE pins, each weighed by its place. The ideal
+    mean after the step is the mean of the last period before the CODE park
+    plus 10 mV a code, and the ideal staircase steps the cosine around it from
+    the crossing's position once the CODE park ends.
+    """
+    figures = wakeup(path, columns=("out", "park", "pd", "pins"))
+    time, vectors = record.read(path, ["out", "park", "pd", "pins"])
+    level = threshold()
+    release = record.falling_edge(time, vectors["pd"], level)
+    start = record.falling_edge(time, vectors["park"], level, after=release)
+    stepped = code_park(time, vectors["park"], level, start)
+    if stepped is None:
+        raise measure.RecordError("the record holds no CODE park after the wake-up park")
+    park_start, park_end = stepped
+
+    # Read the codes before and after the step from the weighed pins
+    codes = np.interp([start, time[-1]], time, vectors["pins"]) / (2 * level)
+    if np.any(np.abs(codes - np.rint(codes)) > 0.1) or codes[0] == codes[1]:
+        raise measure.RecordError(f"the CODE pins weigh {codes[0]:.2f} and {codes[1]:.2f} codes, "
+                                  "not two different whole codes")
+    change = float(np.rint(codes[1]) - np.rint(codes[0]))
+
+    # Take the crossing's position from the clocks since the wake-up park
+    clocks = (park_start - start) / record.CLOCK_PERIOD
+    position = int(32 + np.rint(clocks)) % measure.STEPS
+    if position not in (32, 96):
+        raise measure.RecordError(f"the CODE park starts at p = {position}, not at a mean crossing")
+
+    # Judge OUT in the park against the ideal mean, then the first steps
+    mean = figures["final_mean_mv"] * 1e-3 + CODE_STEP * change
+    peak = figures["final_amplitude_mv"] * 1e-3
+    parked = record.largest_distance(time, vectors["out"], mean, park_start, park_end)
+    first_steps = np.arange(-1, EXCURSION_STEPS)
+    levels = measure.ideal_staircase(position + np.maximum(first_steps, 0), mean, peak)
+    stepping = record.staircase_distance(time, vectors["out"], park_end, levels)
+    figures["code_step_excursion_mv"] = max(parked, stepping) * 1e3
+    figures["code_step_park_mv"] = parked * 1e3
+    figures["code_step_steps_mv"] = stepping * 1e3
+    figures["code_step_position"] = position
+    return figures
+
+
 def wakeup_again(path):
     """Wake-up after a second power-down pulse, which a design run sets."""
     return wakeup(path, releases=2)
@@ -225,8 +288,8 @@ def code_step(path):
     return figures
 
 
-BENCHES = {"sine": sine, "mean": mean, "wakeup": wakeup, "wakeup_again": wakeup_again, "code_step": code_step,
-           "mean_long": mean_long}
+BENCHES = {"sine": sine, "mean": mean, "wakeup": wakeup, "wakeup_code_step": wakeup_code_step,
+           "wakeup_again": wakeup_again, "code_step": code_step, "mean_long": mean_long}
 
 
 def post(tool, name, measurement, bench=None):

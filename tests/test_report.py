@@ -29,6 +29,7 @@ class Record:
         self.parked = parked
         self.levels = []
         self.strobes = {}
+        self.levels_of = {}
         self.spikes = []
 
     def stepping(self, means, peak=0.2, first_position=32):
@@ -45,6 +46,10 @@ class Record:
     def edges(self, name, times, starts_high=False):
         self.strobes[name] = (starts_high, sorted(times))
 
+    def level(self, name, moments, values):
+        """An analog column, linear between the given points."""
+        self.levels_of[name] = (moments, values)
+
     def spike(self, moment, height):
         self.spikes.append((moment, height))
 
@@ -59,12 +64,15 @@ class Record:
         grid = set(moments)
         for moment, _ in self.spikes:
             grid |= {moment - 5e-9, moment, moment + 5e-9}
+        for points, _ in self.levels_of.values():
+            grid |= set(points)
 
         # Put each strobe edge on the grid, 1 ns either side
         for _, times in self.strobes.values():
             for moment in times:
                 grid |= {moment - 1e-9, moment + 1e-9}
-        time = np.array(sorted(grid))
+        # Merge points closer than 0.1 ps, which the record's digits cannot tell apart
+        time = np.unique(np.round(np.array(sorted(grid)), 13))
         out = np.interp(time, moments, values)
         for moment, height in self.spikes:
             out += np.interp(time, [moment - 5e-9, moment, moment + 5e-9], [0, height, 0], left=0, right=0)
@@ -75,6 +83,8 @@ class Record:
             for moment in times:
                 state = state ^ (time > moment)
             columns[name] = np.where(state, HIGH, 0.0)
+        for name, (points, values) in self.levels_of.items():
+            columns[name] = np.interp(time, points, values)
         lines = [" ".join(["time"] + names)]
         lines += [" ".join(f"{value:.12e}" for value in [t] + [columns[name][i] for name in names])
                   for i, t in enumerate(time)]
@@ -205,6 +215,78 @@ def test_garbled_wakeup_record_fails():
     print("report: wake-up record with a column missing from one line")
     with pytest.raises(measure.RecordError, match="ragged|unreadable"):
         report.wakeup(CASES / "wakeup_garbled_record.txt")
+
+
+# Wake-up bench with a CODE step: after the wake-up park, 256 clocks of
+# stepping reach p = 32 again, where a CODE park of 8 clocks moves the mean.
+WAKE_STEPS = 256
+
+
+def wakeup_step_record(path, old=0.55, codes=(7, 8), park_spike=4e-3, step_spike=-3e-3, park_position=32,
+                       landing=None):
+    """A wake-up record with a CODE park at a mean crossing, one spike in it and one in step 3 after it.
+
+    The staircase falls after p = 32 and rises after p = 96, so a spike in
+    step 3 against that direction lies outside the band by its whole height.
+    """
+    start = RELEASE + 64 * CLOCK
+    new = landing if landing is not None else old + 0.01 * (codes[1] - codes[0])
+    made = Record(start)
+    before = WAKE_STEPS + park_position - 32
+    position = made.stepping([old] * before)
+    made.hold(new, 8)
+    made.stepping([new] * 20, first_position=position)
+    park_start = start + before * CLOCK
+    park_end = park_start + 8 * CLOCK
+    made.edges("park", [start, park_start + 3e-9, park_end + 3e-9], starts_high=True)
+    made.edges("pd", [RELEASE], starts_high=True)
+    made.level("pins", [0.0, 0.9 * park_start, 0.9 * park_start + 2e-9, 1.0],
+               [codes[0] * HIGH, codes[0] * HIGH, codes[1] * HIGH, codes[1] * HIGH])
+    made.spike(park_start + 3.5 * CLOCK, park_spike)
+    made.spike(park_end + 3.5 * CLOCK, step_spike)
+    return made.write(path, ["out", "park", "pd", "pins"])
+
+
+@pytest.mark.parametrize("park_spike, step_spike", [(4e-3, -3e-3), (3e-3, -4e-3), (-4e-3, -3e-3)])
+def test_wakeup_code_step_takes_the_larger_in_both_orders(tmp_path, park_spike, step_spike):
+    print(f"report: CODE 7 to 8 after wake-up, {park_spike * 1e3:+.0f} mV in park, {step_spike * 1e3:+.0f} mV after")
+    path = wakeup_step_record(tmp_path / "record.txt", park_spike=park_spike, step_spike=step_spike)
+    figures = report.wakeup_code_step(path)
+    assert figures["code_step_park_mv"] == pytest.approx(abs(park_spike) * 1e3, abs=1e-6)
+    assert figures["code_step_steps_mv"] == pytest.approx(abs(step_spike) * 1e3, abs=1e-6)
+    assert figures["code_step_excursion_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["code_step_position"] == 32
+    assert figures["final_mean_mv"] == pytest.approx(550, abs=1e-6)
+    assert figures["settle_clocks"] == 128
+
+
+@pytest.mark.parametrize("codes, distance", [((7, 9), 10.0), ((9, 8), 20.0)])
+def test_wakeup_code_step_judges_against_the_new_mean(tmp_path, codes, distance):
+    print(f"report: CODE {codes[0]} to {codes[1]} with OUT landing 10 mV above the old mean")
+    path = wakeup_step_record(tmp_path / "record.txt", codes=codes, park_spike=0.0, step_spike=0.0, landing=0.56)
+    figures = report.wakeup_code_step(path)
+    assert figures["code_step_park_mv"] == pytest.approx(distance, abs=1e-6)
+
+
+def test_wakeup_code_step_at_p96_steps_downward(tmp_path):
+    print("report: CODE step at p = 96, the staircase falling after it")
+    path = wakeup_step_record(tmp_path / "record.txt", park_spike=0.0, step_spike=0.0, park_position=96)
+    figures = report.wakeup_code_step(path)
+    assert figures["code_step_position"] == 96
+    assert figures["code_step_excursion_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wakeup_code_step_needs_a_step_at_a_crossing(tmp_path):
+    print("report: wake-up records with no CODE change, and with a CODE park at p = 50")
+    path = wakeup_step_record(tmp_path / "record.txt", codes=(7, 7))
+    with pytest.raises(measure.RecordError, match="not two different"):
+        report.wakeup_code_step(path)
+    path = wakeup_step_record(tmp_path / "record.txt", park_position=50)
+    with pytest.raises(measure.RecordError, match="p = 50"):
+        report.wakeup_code_step(path)
+    path = wakeup_record(tmp_path / "record.txt")
+    with pytest.raises(measure.RecordError, match="pins"):
+        report.wakeup_code_step(path)
 
 
 # CODE step: park ends at 20 us, 192 steps to p = 96, a CODE park of 8
