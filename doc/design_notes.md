@@ -491,3 +491,15 @@ sim/generator/share_leakage.sp holds the core at index 32 and CODE 15 with CT on
 The figures come from `make drift-operation` on 24 December. At the low supply the PMOS half of each share switch (1/0.13 um, gate on share_on_b at VDD, well on VDACL) sees its gate only 0.25 V above the plate and its well 0.2 V below it, and its subthreshold channel carries the current. A single device at ff, 85 C, with the drain at 0.83 V, the source at 0.63 V and the gate at 1.08 V read 50 pA, 6.7 pA with its well on VDD, 14 pA with its well on the drain and 8.1 pA at L = 0.3 um. A well on VDD adds junction current into the transfer node in every state, and a longer switch slows the whole-clock share, which settles with about 8 time constants at ss_cold (see "Share cut short at ss_cold"). The switch is unchanged, and the item stands in signoff/pending as share_crest_leakage.
 
 The same target ran the transistor sine at N = 4, a period of 400 us. The report's fitted ramp across the last period read +0.0055 mV at tt and -0.017 mV at ff_hot, 0.014 and -0.043 mV/ms, where the drift bench reads 0.174 and 0.451 mV/ms in hold. The sine read 199.89 and 200.13 mV, -84.7 and -71.8 dBc and means of 550.60 and 551.23 mV.
+
+## Synchronizer flops flagged as unconstrained
+
+With N and CODE declared false paths, the flow's timing step stopped on check_setup, which listed the 18 pins as missing an input delay and their 18 first synchronizer flops as unconstrained endpoints. Both are what the false path means. flow/timing.tcl now takes the fanout of those pins, requires it to be exactly one flop a pin, and accepts only those ports and flops in the check's list. Any other unconstrained input or endpoint still stops the flow, and so would a raw pin feeding logic.
+
+## Dump windows without a time point
+
+After the dump run's largest step grew from 50 to 100 ns, 32 of the 200 mismatch samples failed with 'out of interval' on the 150 ns averages of the second share. The window held no time point of its own in those samples. A source with corners at both ends of every averaged window now puts time points there, and sample 2 reads its second cycle again.
+
+## Cost of the kit-cell sequencer
+
+The sequencer as kit cells with its loads runs about 1.3 us of simulated time a minute with KLU and 0.9 us with Sparse 1.3, because every phase edge takes some 25 steps across the whole netlist. The wake-up park, where the array walks as it steps at N = 1, starts at clock 40, so averaging there costs about half an hour of CPU. The supply bench therefore averages over 4 clocks of the undriven wake-up, where every flop's clock pin and the clock buffers switch as they do in generation, and the design run supply_walk reads the park window once to compare.
