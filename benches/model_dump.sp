@@ -47,11 +47,11 @@ Vload load_return 0 {0.55 + 0}
 * share, since the tracking plates load it, so the fit takes the charge
 * that each plate holds against VDACL and not its level alone.
 
-* Start the operating point with source stepping, which takes about 700
-* Newton iterations where ngspice's gmin stepping takes about 1,200. Steps
-* of up to 100 ns between the strobe edges read alpha within 0.1 % of 50 ns
-* steps in 9 % fewer iterations.
-.option gminsteps=0
+* Take ngspice's own operating-point path, gmin stepping before source
+* stepping. Source stepping alone took about 700 Newton iterations against
+* 1,200, but failed in 2 of the 200 mismatch samples. Steps of up to 100 ns
+* between the strobe edges read alpha within 0.1 % of 50 ns steps in 9 %
+* fewer iterations.
 
 .control
 set num_threads=1
