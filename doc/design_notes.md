@@ -498,7 +498,7 @@ With N and CODE declared false paths, the flow's timing step stopped on check_se
 
 ## Dump windows without a time point
 
-After the dump run's largest step grew from 50 to 100 ns, 32 of the 200 mismatch samples failed with 'out of interval' on the 150 ns averages of the second share. The window held no time point of its own in those samples. A source with corners at both ends of every averaged window now puts time points there, and sample 2 reads its second cycle again.
+After the dump run's largest step grew from 50 to 100 ns, 32 of the 200 mismatch samples failed with 'out of interval' on the 150 ns averages of the second share. The window held no time point of its own in those samples. A source with corners at both ends of every averaged window now puts time points there, and sample 2 reads its second cycle again. The rerun then lost samples 4 and 105 in the operating point, which the run started with source stepping alone to save Newton iterations. It now takes ngspice's own path, gmin stepping first, at about 1,200 iterations against 700.
 
 ## Cost of the kit-cell sequencer
 
