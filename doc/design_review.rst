@@ -59,7 +59,7 @@ Findings of the first review
      - moderate
      - An off park switch leaks across CF, which matters at large N.
      - Park as a T-switch with its middle node on VDACQ.
-     - ``make sine-long`` runs the sine at N = 4 at ff_hot: 200.12 mV and -70.1 dBc, with a ramp of -0.024 mV across its 400 us period (design runs below). Bench ``drift`` holds the operating-point drift at ff_hot (row drift_hot). ``make model-sweep`` runs the model with each corner's hold-state drift from N = 1 up: within -50 dBc to N = 32 at tt and ss_cold and N = 128 at ff_hot, the range that the datasheet states, and listed in signoff/pending as usable_n_range.
+     - ``make sine-long`` runs the sine at N = 4 at ff_hot: 200.12 mV and -70.1 dBc, with a ramp of -0.024 mV across its 400 us period (design runs below). Bench ``drift`` holds the operating-point drift at every corner (row drift, see R4-2). ``make model-sweep`` runs the model with each corner's hold-state drift from N = 1 up: harmonics within -50 dBc to N = 128, 512 and 64 and the mean within 2 mV of the DAC level to N = 16, 32 and 8 at tt, ss_cold and ff_hot, the range that the datasheet states, and listed in signoff/pending as usable_n_range.
    * - DR10
      - moderate
      - A quasi-floating-gate class-AB stage keeps its power-down charge for too long.
@@ -177,7 +177,7 @@ The landed generator's netlists and waveforms were read at the typical and both 
      - serious
      - The last ff_hot period held a 0.58 mV ramp, the input pair's gate current integrated on CF.
      - Input pair 128/2 um with a 9 uA tail, park switch's VG half 8 um.
-     - Row drift_hot in bench ``drift``: 0.208 mV/ms at ff_hot in the CI run of 23 December at 21:40, from 5.86. The figure leans on opposite leakage of the off switches. ``make drift-check`` ran the ff_hot sine at reltol 1e-5 (200.20 mV, -75.1 dBc, ramp -0.002 mV a period) and at N = 2 (200.16 mV, -71.6 dBc, ramp +0.002 mV), and ``make sine-long`` at N = 4 read a ramp of -0.024 mV. The ramp no longer grows with N and stays far below the 0.55 mV that reltol 1e-3 allows at OUT. At the crossing ff_hot_low the drift bench reads 2.65 mV/ms, which stands in signoff/pending.
+     - Row drift_hot (now row drift) in bench ``drift``: 0.208 mV/ms at ff_hot in the CI run of 23 December at 21:40, from 5.86. The figure leans on opposite leakage of the off switches. ``make drift-check`` ran the ff_hot sine at reltol 1e-5 (200.20 mV, -75.1 dBc, ramp -0.002 mV a period) and at N = 2 (200.16 mV, -71.6 dBc, ramp +0.002 mV), and ``make sine-long`` at N = 4 read a ramp of -0.024 mV. The ramp no longer grows with N and stays far below the 0.55 mV that reltol 1e-3 allows at OUT. At the crossing ff_hot_low the drift bench read 2.65 mV/ms. R4-2 cuts that drift at its cause.
    * - R3-5
      - serious
      - Phase margin was shown with OUT at 0.55 V only, and the class-AB clamp loops were not shown stable.
@@ -227,7 +227,7 @@ The plan of the next two pieces of work went to one fresh reviewer with the spec
 Cases of the fourth review
 --------------------------
 
-The generator with its drawn array, model and flow was read again, netlists, sequencer and records, and the findings sit just outside what the benches judged. R4-6 and R4-13 are repaired first, since every later run depends on the cost of a simulated clock. The other cases are not repaired yet and keep their failing case here.
+The generator with its drawn array, model and flow was read again, netlists, sequencer and records, and the findings sit just outside what the benches judged. R4-6 and R4-13 were repaired first, since every later run depends on the cost of a simulated clock, and R4-1 to R4-5 next. The other cases are not repaired yet and keep their failing case here.
 
 .. list-table::
    :header-rows: 1
@@ -241,28 +241,28 @@ The generator with its drawn array, model and flow was read again, netlists, seq
    * - R4-1
      - serious
      - OUT spikes 20.3 to 29.1 mV above the mean in the clock in which the wake-up park opens, and the wake-up row stops at the end of park.
-     - Not repaired yet.
-     - Bench ``wakeup`` prints release_glitch_mv, listed in signoff/pending as release_glitch.
+     - The saved nodes confirmed the cause that the review gave: the park boost through MKS stopped within 100 ns of RUN rising, and GN and X had to move at once. MKS now follows KG, which a 50 nA mirror charges into 0.5 pF after the park, so the boost fades over some clocks. In a CODE park, where OUT stays driven, KG falls through a 0.14 uA mirror sink (MKI), so the boost also comes in over a ramp. Row wakeup_excursion now judges OUT from the release to the end of park and against the ideal staircase in the 8 stepping clocks after it.
+     - Row wakeup_excursion: 2.21, 7.08 and 3.15 mV at tt, ss_cold and ff_hot in the CI run named in the README, with the spike where park opens 2.03, 1.40 and 2.61 mV. sim/integrator/boost_release.sp read 26.8 mV before and 0.24 mV with the boost held on. ``make code-steps``, CODE 7 to 8: park distance 7.07 and 5.58 mV at tt and ss_cold, against 28.6 mV before (design runs below).
    * - R4-2
      - serious
      - Drift in hold of 1.12 mV/ms at tt and 2.65 mV/ms at ff, 85 C, 1.08 V, from the input pair's gate current, and the drift row is judged at ff_hot alone.
-     - Not repaired yet.
-     - Bench ``drift``, row drift_hot, and the crossing run listed as crossing_drift.
+     - The drift bench took off the 12 shunts that ngspice puts on inner nodes riding on VG, which it had read as 6.6 pA of leakage. The input pair is 192/1 um in 24 fingers at the same 9 uA tail, which cuts its channel tunnelling current without a balance of switch currents, and the park switch's VG half and the CT switch are narrower. Row drift_hot became row drift, judged at every corner. The whole-generator decks damp the trapezoidal rule slightly (xmu 0.49).
+     - Row drift: 0.174, 0.060 and 0.451 mV/ms at tt, ss_cold and ff_hot in the CI run, and 0.102, 0.554, 0.070 and 0.465 mV/ms at the four crossings (``make crossings``). ``make drift-operation``: the transistor sine at N = 4 drifts 0.014 and -0.043 mV/ms at tt and ff_hot, and the share switches at a CODE 15 crest put -49.1 pA into VG at ff_hot_low (listed as share_crest_leakage). ``make model-sweep``: usable N of 16, 32 and 8 at tt, ss_cold and ff_hot (listed as usable_n_range). The aim of 0.15 mV/ms and the plan's offset sigma stand in signoff/pending as drift_aim and offset_sigma.
    * - R4-3
      - serious
      - Output switches on in power-down tunnel 1.26 nA into OUT at 0.83 V.
-     - Not repaired yet.
-     - Row powerdown_output, listed in signoff/pending.
+     - Every switch on OUT is off in power-down, with its gate held at OUT by a 0.15/0.13 um NMOS, and the drivers' pull-ups on pd are 0.15/1 um with a stacked footer, so that no oxide on OUT sees a rail. MKOP's and MCOP's wells sit on their inner nodes. The bench reads a settled operating point with PD high.
+     - Row powerdown_output: 0.688 nA at ff_hot in the CI run, and 0.229, 0.856, 0.060 and 0.688 nA at the four crossings (``make crossings``).
    * - R4-4
      - serious
      - Both CUs touch the undriven electrode in the settle clocks.
      - The sequencer keeps trk1 and trk2 low while drive is low, so the CUs join OUT only when the integrator holds it. ``make logic`` checks it.
-     - Design run ``make wakeup-long`` from the operating point in power-down: 130 clocks, excursion 4.36 and 1.58 mV at ss_cold and ff_hot (3.15 mV at ff_hot with the earlier sequencer), against 10 mV.
+     - ``make wakeup-long``, a wake-up from the operating point in power-down: 130 clocks at ss_cold and ff_hot, excursion 7.04 and 2.56 mV against 10 mV.
    * - R4-5
      - serious
      - The sine at CODE 15 at ss_cold and the kit-cell runs stop at node VREF.
-     - Traced, not repaired. VREF is only the first node that no source sets, which ngspice names for any failed step. The CODE 15 stall is trapezoidal ringing on the integrator's node NGB after drive rises, and the kit-cell stalls need ``clock_bias`` and the kit cells together. The string DAC is unchanged.
-     - Listed in signoff/pending as sine_code15_ss_cold, kitcell_wakeup and dr2_storage_preset.
+     - Traced to other nodes. VREF is only the first node that no source sets, which ngspice names for any failed step, so the string DAC is unchanged. The CODE 15 stall was trapezoidal ringing on the integrator's node NGB after drive rose, which the damping of R4-2 removes. The kit-cell stalls need ``clock_bias`` and the kit cells together, and those decks take gear steps.
+     - ``signoff sim sim/design.toml sine --corner ss_cold --at code=15``: 199.60 mV, -67.0 dBc, mean 630.28 mV. The kit-cell runs on the present design stop at 14.07 us (wake-up, preset) and at 0.576 and 0.794 us (supply ramp at ss_cold and tt), listed as kitcell_wakeup and dr2_storage_preset.
    * - R4-6
      - serious
      - 832 of the generator's 1,224 PSP devices sat in the 64 array cells, 13 each with four long-channel delay stages, and the DC loop's strobes had 0.15/8 um ramps. A clock cost 281 Newton iterations and CI took 67 to 75 minutes.
@@ -312,7 +312,7 @@ The generator with its drawn array, model and flow was read again, netlists, seq
 Design runs
 -----------
 
-These runs are outside CI. Each is a make target that writes build/design/NAME with its log, and each ran once on 23 December between 20:40 and 22:05 from the sources of commit dbf4748, with the sequencer in Icarus and the drawn array extracted. The crossings are the corners of sim/design.toml: ss_hot (ss, 85 C, 1.08 V, passives wcs), ff_hot_low (ff, 85 C, 1.08 V, bcs), ss_cold_bcs (ss, -20 C, 1.08 V, bcs) and ff_hot_wcs (ff, 85 C, 1.32 V, wcs).
+These runs are outside CI. Each is a make target that writes build/design/NAME with its log, with the sequencer in Icarus and the drawn array extracted. The rows marked "present design" ran on 24 December on the circuit of the CI run named in the README. The others ran on 23 December between 20:40 and 22:05 from the sources of commit dbf4748, before the array switch, the output stage and the input pair changed, and were not run again. The crossings are the corners of sim/design.toml: ss_hot (ss, 85 C, 1.08 V, passives wcs), ff_hot_low (ff, 85 C, 1.08 V, bcs), ss_cold_bcs (ss, -20 C, 1.08 V, bcs) and ff_hot_wcs (ff, 85 C, 1.32 V, wcs).
 
 .. list-table::
    :header-rows: 1
@@ -323,22 +323,31 @@ These runs are outside CI. Each is a make target that writes build/design/NAME w
      - Result
    * - ``make crossings``
      - the four crossings
-     - Bias start-up 0.18 to 0.25 us and non-overlap 8.1 to 15.2 ns. Phase margin 72.2, 71.1, 57.9 and 83.3 deg, the lowest at ss_cold_bcs in park at the trough. Noise 76.8, 78.0, 63.7 and 77.4 uV. The drift reads 1.05, 2.65, 0.96 and 0.10 mV/ms and the power-down output current 4.68, 3.08, 4.39 and 1.35 nA, each above what its row asks at ff_hot, and both stand in signoff/pending.
+     - Present design. Bias start-up 0.248, 0.177, 0.230 and 0.182 us. Phase margin 64.3, 58.0, 60.0 and 75.8 deg. Noise 77.1, 76.5, 63.9 and 75.4 uV. Drift 0.102, 0.554, 0.070 and 0.465 mV/ms and power-down output current 0.229, 0.856, 0.060 and 0.688 nA, each within what its row asks.
    * - ``make sine-codes``
      - ss_cold, ff_hot
-     - CODE 0: 199.62 and 200.18 mV, -79.7 and -69.5 dBc, mean 480.26 and 481.09 mV. CODE 15 at ff_hot: 200.22 mV, -72.5 dBc, mean 631.16 mV. CODE 15 at ss_cold stopped with 'timestep too small' at node VREF at 52.5 us, in the wake-up park, and stands in signoff/pending. CODE 7 is the CI sine.
+     - Present design, run corner by corner with ``signoff sim sim/design.toml sine``. CODE 0: 199.59 and 200.19 mV, -67.3 and -73.5 dBc (continuous, -77.6 and -73.5 at the clock ends), mean 480.34 and 481.34 mV. CODE 15: 199.60 and 200.20 mV, -67.0 and -74.9 dBc (-75.4 and -76.1 at the clock ends), mean 630.28 and 631.35 mV. CODE 15 at ss_cold now runs to its end. CODE 7 is the CI sine.
    * - ``make sine-precise``
      - tt
      - reltol 1e-4: 199.89 mV and -91.8 dBc, against 199.89 mV and -92.2 dBc at the CI setting in the CI run of 23 December at 21:40.
    * - ``make code-steps``
      - tt, ss_cold
-     - CODE 7 to 8: the mean stepped by 10.30 and 10.63 mV, and OUT stayed within 27.8 and 22.3 mV of the new mean through the CODE park, the 10 mV step and the park release glitch. CODE 0 to 15: 153.85 and 159.34 mV, and the first period after the park lay 4.3 and 9.6 mV above the new level with -59.7 and -52.1 dBc while the DC loop removed the release glitch's charge (fitted on the record after the run). CODE 8 to 7 at tt (DR1): the period after the park read 550.08 mV.
+     - CODE 7 to 8, present design: the mean stepped by 10.30 and 11.50 mV (550.64 to 560.95 and 550.39 to 561.89 mV), and OUT stayed within 7.07 and 5.58 mV of the new mean through the CODE park, against 27.8 and 22.3 mV on 23 December. The other two lines of the target were not run again. CODE 0 to 15 on 23 December: 153.85 and 159.34 mV, and the first period after the park lay 4.3 and 9.6 mV above the new level with -59.7 and -52.1 dBc while the DC loop removed the release glitch's charge (fitted on the record after the run). CODE 8 to 7 at tt (DR1) on 23 December: the period after the park read 550.08 mV.
    * - ``make sine-long``
      - ff_hot
      - N = 4 (DR9, the longest step that a run affords, 24 minutes): 200.12 mV, -70.1 dBc, ramp -0.024 mV across the period.
    * - ``make drift-check``
      - ff_hot
      - reltol 1e-5: 200.20 mV, -75.1 dBc, ramp -0.002 mV. N = 2: 200.16 mV, -71.6 dBc, ramp +0.002 mV.
+   * - ``make drift-operation``
+     - tt, ff_hot, and ss_cold and ff_hot_low for the share switches
+     - Present design. The sine at N = 4: 199.89 and 200.13 mV, -84.7 and -71.8 dBc, mean 550.60 and 551.23 mV, ramp +0.0055 and -0.017 mV across the 400 us period (0.014 and -0.043 mV/ms). The share switches with CU1 at the CODE 15 crest put -0.020, 0.0006, -0.31 and -49.1 pA into VG at tt, ss_cold, ff_hot and ff_hot_low, the last listed as share_crest_leakage.
+   * - ``make wakeup-long``
+     - ss_cold, ff_hot
+     - Present design, from the operating point in power-down: 130 clocks at both, excursion 7.04 and 2.56 mV, release glitch 1.41 and 2.60 mV.
+   * - ``make model-sweep``
+     - tt, ss_cold, ff_hot
+     - Present design, model drift from the drift bench 0.174, 0.055 and -0.501 mV/ms. Harmonics within -50 dBc up to N = 128, 512 and 64 and the mean within 2 mV of the DAC level up to N = 16, 32 and 8. At N = 4 and tt the model reads -85.1 dBc and a mean 0.41 mV above the DAC level.
    * - ``make mean-long``
      - tt
      - Five corrections after 80 fC: dump means 542.73, 544.50, 545.85, 546.89 and 547.68 mV. The first two give alpha 0.229 and a settled mean of 550.48 mV, the last three alpha 0.235 and 550.26 mV, 0.22 mV apart. The second pair comes from the report run again on the same record after a change to the report.
@@ -347,5 +356,4 @@ These runs are outside CI. Each is a make target that writes build/design/NAME w
      - PD pulsed for 10 us from 126 us, near p = 120 while both CUs held samples: the second wake-up settled in 130 clocks with 2.18 mV of excursion, a release glitch of 24.9 mV, 199.89 mV and a mean of 550.42 mV, as the first. The report first found the first release twice and failed. It was mended and run again on the same record.
    * - ``make kitcell-wakeup``, ``make kitcell-preset``, ``make vdd-ramp-pd-low``
      - ss_cold, tt
-     - Run before dbf4748 with the tanh clock that the benches then dropped. Each stopped with 'timestep too small' at node VREF before its figures (rows DR2 and R2-3), and all stand in signoff/pending.
-
+     - Present design, the wake-up and the preset at ss_cold only. Each stopped with 'timestep too small' before its figures: the wake-up at 14.07 us named at VREF, the preset at 14.07 us inside a held flop's hold switch, and the supply ramp at 0.576 and 0.794 us at ss_cold and tt. All stand in signoff/pending.

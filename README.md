@@ -16,32 +16,32 @@ SOAVE-STIM is a switched-capacitor sine stimulus generator for an electrochemica
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit df3fa7e with an empty HOME, started on 24 December at 14:40. The transistor benches run every analog block as transistors from its schematic, the drawn sine array extracted, and the sequencer in Icarus through d_cosim. The model benches run the real-number model with parameters from block simulations at the same corner.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit ebd6543 with an empty HOME, started on 24 December at 23:09. The transistor benches run every analog block as transistors from its schematic, the drawn sine array extracted, and the sequencer in Icarus through d_cosim. The model benches run the real-number model with parameters from block simulations at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| harmonics | at most -50 dBc, worse of clock-end and continuous | -74.7 | -65.0 | -75.0 | extracted array in the generator | met |
+| harmonics | at most -50 dBc, worse of clock-end and continuous | -75.2 | -70.0 | -75.5 | extracted array in the generator | met |
 | array_harmonics | at most -50 dBc | -98.0 | -78.8 | -79.1 | extracted array alone | met |
-| amplitude_typ | 196 to 204 mV, tt | 199.89 | | | extracted array in the generator | met |
-| amplitude | 190 to 210 mV | 199.89 | 199.63 | 200.20 | extracted array in the generator | met |
-| mean_offset | at most 2 mV, 12 mismatch samples at tt | 0.02 to 1.23 | | | extracted array in the generator | met in all 12 samples |
-| noise | at most 100 uV | 68.9 | 64.2 | 77.7 | schematic, .noise estimate with sampled kT/C | met |
-| noise_low | at most 50 uV, stretch | 68.9 | 64.2 | 77.7 | schematic | missed, gates nothing |
+| amplitude_typ | 196 to 204 mV, tt | 199.88 | | | extracted array in the generator | met |
+| amplitude | 190 to 210 mV | 199.88 | 199.60 | 200.20 | extracted array in the generator | met |
+| mean_offset | at most 2 mV, 12 mismatch samples at tt | 0.16 to 1.93 | | | extracted array in the generator | met in all 12 samples |
+| noise | at most 100 uV | 68.4 | 64.4 | 75.2 | schematic, .noise estimate with sampled kT/C | met |
+| noise_low | at most 50 uV, stretch | 68.4 | 64.4 | 75.2 | schematic | missed, gates nothing |
 | wakeup | at most 256 clocks | 130 | 130 | 130 | extracted array in the generator | met |
-| wakeup_excursion | at most 10 mV | 1.95 | 4.37 | 1.58 | extracted array in the generator | met |
+| wakeup_excursion | at most 10 mV | 2.21 | 7.08 | 3.15 | extracted array in the generator | met |
 | bias_startup | at most 10 us | 0.198 | 0.249 | 0.168 | schematic | met |
-| phase_margin | at least 55 deg | 74.3 | 68.6 | 74.4 | schematic | met |
-| supply_active | at most 140 uA, tt | 57.8 | | | extracted array in the generator | met |
-| supply_powerdown | at most 2 uA, ff_hot | | | 1.575 | extracted array in the generator | met |
-| powerdown_output | at most 1 nA, ff_hot | | | 1.27 | extracted array in the core | missed, listed |
-| drift_hot | at most 0.6 mV/ms, ff_hot | | | 0.208 | extracted array in the core | met |
+| phase_margin | at least 55 deg | 64.3 | 70.8 | 65.9 | schematic | met |
+| supply_active | at most 140 uA, tt | 57.9 | | | extracted array in the generator | met |
+| supply_powerdown | at most 2 uA, ff_hot | | | 1.566 | extracted array in the generator | met |
+| powerdown_output | at most 1 nA, ff_hot | | | 0.688 | extracted array in the core | met |
+| drift | at most 0.6 mV/ms | 0.174 | 0.060 | 0.451 | extracted array in the core | met |
 | switch_gap | at least 0 ps | 16.7 | 16.4 | 15.6 | schematic of one array cell | met |
-| model_amplitude | within 1 % of transistors, tt | 0.179 % | | | model against the extracted array in the generator | met |
+| model_amplitude | within 1 % of transistors, tt | 0.067 % | | | model against the extracted array in the generator | met |
 | model_harmonics | at most -60 dBc over 200 seeds, stretch | -74.2 worst | | | model with each seed's extracted array | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | Icarus | met |
-| flow_setup, flow_hold, flow_violations | slack 0 ns or more, no violation | 2.658 ns, 0.082 ns, 0 | | | OpenROAD, worst of slow and fast Liberty | met |
+| flow_setup, flow_hold, flow_violations | slack 0 ns or more, no violation | 2.361 ns, 0.102 ns, 0 | | | OpenROAD, worst of slow and fast Liberty | met |
 
-The harmonics row takes the worse of the harmonics of the clock-end samples (-90.4, -77.1 and -75.0 dBc) and of the continuous output resampled at 32 points a clock (-74.7, -65.0 and -75.1 dBc). The rows wakeup_excursion, powerdown_output and drift_hot are the project's own, added from the third review of the plan, and switch_gap from the fourth (doc/design_review.rst). The array_harmonics row is judged by signoff/sine_array.toml, which also runs DRC and LVS on the drawn array.
+The harmonics row takes the worse of the harmonics of the clock-end samples (-88.2, -77.7 and -75.5 dBc) and of the continuous output resampled at 32 points a clock (-75.2, -70.0 and -75.5 dBc). The rows wakeup_excursion, powerdown_output and drift are the project's own, added from the third review of the plan, and switch_gap from the fourth (doc/design_review.rst). The array_harmonics row is judged by signoff/sine_array.toml, which also runs DRC and LVS on the drawn array.
 
 ## Getting started
 
@@ -88,7 +88,7 @@ The drawn array is 128 half plates mirrored about its centre on Metal5 islands j
 | `bias` | deck, `clock_bias` from a supply ramp and from PD release | bias_startup |
 | `supply` | command running two decks, power-down with the sequencer as kit cells behind its header, and one period of generation | supply_active, supply_powerdown |
 | `powerdown_output` | deck, whole core in power-down with OUT held at 0.28 V and 0.83 V | powerdown_output |
-| `drift` | deck, operating point of the core in hold at index 32, currents into VG | drift_hot |
+| `drift` | deck, operating point of the core in hold at index 32, currents into VG | drift |
 | `model` | command, block simulations into the model's parameters, the model's sine and the transistors' sine | model_amplitude |
 | `model_mc` | command, each mismatch seed's array weights from an AC run of the extracted array, then the model | model_harmonics |
 | `logic` | command, the Icarus testbench of the sequencer and the model | logic_bench, logic_reset |
@@ -118,16 +118,17 @@ Longer runs are make targets that call `signoff sim` on sim/design.toml, which a
 | `make sine-precise` | the typical sine at reltol 1e-4 |
 | `make code-steps` | CODE steps 7 to 8 and 0 to 15 at tt and ss_cold, and 8 to 7 at tt |
 | `make sine-long`, `make drift-check` | the sine at N = 4 and N = 2, and at reltol 1e-5, at ff_hot |
+| `make drift-operation` | the sine at N = 4 at tt and ff_hot, with its drift fitted over a period, and the share switches' leakage into VG at a CODE 15 crest |
 | `make wakeup-pulse` | a wake-up after PD pulsed near p = 120 |
 | `make wakeup-long` | a wake-up from the operating point in power-down, which stands for a power-down of unlimited length, at ss_cold and ff_hot |
 | `make mean-long` | the mean over five corrections against the extrapolated one |
-| `make model-sweep` | the model's block parameters at each corner, then harmonics against N |
+| `make model-sweep` | the model's block parameters at each corner, then harmonics and the mean against N |
 | `make kitcell-wakeup`, `make kitcell-preset`, `make vdd-ramp-pd-low` | the whole generator with the sequencer as kit cells |
 | `make plots` | the datasheet's plots, from a sign-off run, the design runs and the model sweep |
 
 ## Run time
 
-The CI run above took 52 minutes on an otherwise idle machine with 8 cores, 41 of them in the spec benches and 10 in the planted faults. That is within the 120 minutes that CI allows and over the 40 asked, and signoff/pending lists it as ci_time. A whole-generator clock costs 254 Newton iterations and 1.46 s of CPU at typical (sim/soave_stim/clock_cost.sp), against 281 iterations and 2.45 s before the array switch shrank to eight devices (doc/design_notes.md).
+The CI run above took 54 minutes on a machine with 8 cores, 41 of them in the spec benches and 11 in the planted faults. Up to three other simulations at normal priority and a few at the lowest priority ran beside it for part of that time. That is within the 120 minutes that CI allows and over the 40 asked, and signoff/pending lists it as ci_time. A whole-generator clock costs 254 Newton iterations and 1.46 s of CPU at typical (sim/soave_stim/clock_cost.sp), against 281 iterations and 2.45 s before the array switch shrank to eight devices (doc/design_notes.md).
 
 ## Open items
 

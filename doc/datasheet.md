@@ -25,7 +25,7 @@ The sine is synthesized directly from a capacitor array. Sixty-four MIM capacito
 | VA, VB | input | Array references, 0.35 V and 0.75 V |
 | CLK | input | 1.28 MHz, CMOS levels |
 | PD | input | Power-down, active high, asynchronous |
-| N[13:0] | input | Step length in clocks, f = fck/(128 N). N = 0 acts as N = 1 |
+| N[13:0] | input | Step length in clocks, f = fck/(128 N). N = 0 acts as N = 1. Usable up to N = 16 at tt, 32 at ss_cold and 8 at ff_hot (see Step length) |
 | CODE[3:0] | input | Output mean VDAC = 0.48 V + 10 mV x CODE |
 | OUT | output | Sine output, high impedance in power-down |
 
@@ -51,11 +51,11 @@ The DC loop's two sampling capacitors track OUT from p = 96 and hold at the end 
 
 ### Wake-up
 
-When PD falls, a reset synchronizer on VDD holds the sequencer for two clocks. On its first clock the sequencer takes N and CODE from the pins. For the next 24 clocks OUT stays high impedance while the bias and the DAC strings settle. The integrator then parks OUT at VDACQ for 40 clocks, and in the first 32 of them the array walks from index 0 to index 32 one capacitor a clock. Stepping begins at p = 32, so the sine starts at its mean. Both sampling capacitors stay off OUT while it is undriven and track it through the park, but the loop shares only samples taken after it, so the first correction comes 162 clocks after stepping begins, 228 clocks after PD falls at N = 1. The output is within 1 % of its amplitude and 5 mV of its mean 130 clocks after PD falls at every corner.
+When PD falls, a reset synchronizer on VDD holds the sequencer for two clocks. On its first clock the sequencer takes N and CODE from the pins. For the next 24 clocks OUT stays high impedance while the bias and the DAC strings settle. The integrator then parks OUT at VDACQ for 40 clocks, and in the first 32 of them the array walks from index 0 to index 32 one capacitor a clock. Stepping begins at p = 32, so the sine starts at its mean. Both sampling capacitors stay off OUT while it is undriven and track it through the park, but the loop shares only samples taken after it, so the first correction comes 162 clocks after stepping begins, 228 clocks after PD falls at N = 1. The output is within 1 % of its amplitude and 5 mV of its mean 130 clocks after PD falls at every corner. After a power-down of any length, with the loop's sampling plates wherever leakage took them, the wake-up takes the same 130 clocks with an excursion of 7.04 mV at ss_cold and 2.56 mV at ff_hot, against the 10 mV of the results table (`make wakeup-long`, 24 December).
 
 ### Changes of CODE and N
 
-A new CODE is applied where OUT passes its mean, at the next p = 32 or p = 96, under a park of 8 clocks, so the mean steps by 10 mV a code. A new N takes effect at the next crest. The DC loop discards samples taken across a CODE change.
+A new CODE is applied where OUT passes its mean, at the next p = 32 or p = 96, under a park of 8 clocks, so the mean steps by 10 mV a code. In the step from CODE 7 to 8 OUT stays within 7.07 mV of the new mean at tt and 5.58 mV at ss_cold through the park (`make code-steps`, 24 December). A new N takes effect at the next crest. The DC loop discards samples taken across a CODE change.
 
 ### Power-down
 
@@ -63,34 +63,34 @@ PD high stops both clock phases, turns off the bias, the OTA, the DAC strings an
 
 ## Results
 
-Each figure comes from the run named in its column. "CI" is `.ci/run` on a clean clone of commit df3fa7e with an empty HOME, started on 24 December at 14:40. The transistor runs have every analog block as transistors from its schematic, the drawn sine array extracted, and the sequencer in Icarus. The model runs use the real-number model with parameters from block simulations at the same corner. The spectrum, waveform, wake-up, loop-gain, mean and model plots are drawn by `python3 -m soave_stim.plots` from the records of the same CI run. The plots against CODE and N come from the design runs named in their titles, made on the former array switch.
+Each figure comes from the run named in its column. "CI" is `.ci/run` on a clean clone of commit ebd6543 with an empty HOME, started on 24 December at 23:09. The transistor runs have every analog block as transistors from its schematic, the drawn sine array extracted, and the sequencer in Icarus. The model runs use the real-number model with parameters from block simulations at the same corner. The spectrum, waveform, wake-up, loop-gain, mean and model plots are drawn by `python3 -m soave_stim.plots` from the records of the same CI run. The plots against CODE and N come from the design runs named in their titles.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| Amplitude | 196 to 204 mV at tt, 190 to 210 mV | 199.89 | 199.63 | 200.20 | extracted array in the generator | CI |
-| Largest of HD2 to HD9, worse of clock-end and continuous | at most -50 dBc | -74.7 | -65.0 | -75.0 | extracted array in the generator | CI |
-| Largest of HD2 to HD9, clock-end samples | | -90.4 | -77.1 | -75.0 | extracted array in the generator | CI |
-| Largest of HD2 to HD9, continuous output | | -74.7 | -65.0 | -75.1 | extracted array in the generator | CI |
+| Amplitude | 196 to 204 mV at tt, 190 to 210 mV | 199.88 | 199.60 | 200.20 | extracted array in the generator | CI |
+| Largest of HD2 to HD9, worse of clock-end and continuous | at most -50 dBc | -75.2 | -70.0 | -75.5 | extracted array in the generator | CI |
+| Largest of HD2 to HD9, clock-end samples | | -88.2 | -77.7 | -75.5 | extracted array in the generator | CI |
+| Largest of HD2 to HD9, continuous output | | -75.2 | -70.0 | -75.5 | extracted array in the generator | CI |
 | Largest of HD2 to HD9, array alone | at most -50 dBc | -98.0 | -78.8 | -79.1 | extracted array | CI |
-| Mean offset, 12 mismatch samples | at most 2 mV | 0.02 to 1.23 | | | extracted array in the generator | CI |
-| Output noise, 10 Hz to 100 kHz | at most 100 uVrms | 68.9 | 64.2 | 77.7 | schematic, .noise estimate with sampled kT/C | CI |
+| Mean offset, 12 mismatch samples | at most 2 mV | 0.16 to 1.93 | | | extracted array in the generator | CI |
+| Output noise, 10 Hz to 100 kHz | at most 100 uVrms | 68.4 | 64.4 | 75.2 | schematic, .noise estimate with sampled kT/C | CI |
 | Wake-up | at most 256 clocks | 130 | 130 | 130 | extracted array in the generator | CI |
-| Wake-up excursion | at most 10 mV | 1.95 | 4.37 | 1.58 | extracted array in the generator | CI |
+| Wake-up excursion | at most 10 mV | 2.21 | 7.08 | 3.15 | extracted array in the generator | CI |
 | Bias start-up | at most 10 us | 0.198 | 0.249 | 0.168 | schematic | CI |
-| Phase margin, worst of hold, share and park | at least 55 deg | 74.3 | 68.6 | 74.4 | schematic | CI |
-| Supply current, generating | at most 140 uA at tt | 57.8 | | | extracted array in the generator | CI |
-| Supply current, power-down | at most 2 uA at ff_hot | 0.035 | | 1.575 | extracted array in the generator | CI |
-| Current into OUT in power-down | at most 1 nA at ff_hot | | | 1.27 | extracted array in the core | CI |
-| Drift in hold | at most 0.6 mV/ms at ff_hot | | | 0.208 | extracted array in the core | CI |
+| Phase margin, worst of hold, share and park | at least 55 deg | 64.3 | 70.8 | 65.9 | schematic | CI |
+| Supply current, generating | at most 140 uA at tt | 57.9 | | | extracted array in the generator | CI |
+| Supply current, power-down | at most 2 uA at ff_hot | 0.035 | | 1.566 | extracted array in the generator | CI |
+| Current into OUT in power-down | at most 1 nA at ff_hot | | | 0.688 | extracted array in the core | CI |
+| Drift in hold | at most 0.6 mV/ms | 0.174 | 0.060 | 0.451 | extracted array in the core | CI |
 | Break-before-make gap of an array cell | at least 0 ps | 16.7 | 16.4 | 15.6 | schematic of one cell | CI |
-| Model amplitude against transistors | within 1 % at tt | 0.179 % | | | model and extracted array | CI |
+| Model amplitude against transistors | within 1 % at tt | 0.067 % | | | model and extracted array | CI |
 | Model harmonics, 200 mismatch seeds | at most -60 dBc, stretch | -74.2 worst | | | model, each seed's extracted array | CI |
 | Sequencer testbench | 0 failures, 0 unknown outputs | 0, 0 | | | Icarus | CI |
-| Routed sequencer | slack 0 ns or more, no violation | 2.658 ns setup, 0.082 ns hold, 0 violations | | | OpenROAD, worst of slow and fast Liberty | CI |
+| Routed sequencer | slack 0 ns or more, no violation | 2.361 ns setup, 0.102 ns hold, 0 violations | | | OpenROAD, worst of slow and fast Liberty | CI |
 
-The electrode sees the continuous output, so the harmonics row takes the worse of the two readings. At ss_cold the continuous output reads 12 dB worse than the clock-end samples, because the integrator's CF switches are nearly off near the mean at the cold, slow corner and each step settles with a time constant that depends on the output level. The continuous figure still meets the limit by 15 dB. The current into OUT in power-down misses its limit. Of the 1.27 nA, almost all is gate current of the integrator's output switches on OUT. The noise figure adds the DC loop's and the array's sampled kT/C to a `.noise` run of the core in hold, because ngspice has no periodic noise analysis. The routed sequencer's count leaves out KLayout's density and coverage rules, which a block without fill cannot meet and which are judged on the chip after its fill.
+The electrode sees the continuous output, so the harmonics row takes the worse of the two readings. At ss_cold the continuous output reads 7.7 dB worse than the clock-end samples, because the integrator's CF switches are nearly off near the mean at the cold, slow corner and each step settles with a time constant that depends on the output level. The continuous figure still meets the limit by 20 dB. The noise figure adds the DC loop's and the array's sampled kT/C to a `.noise` run of the core in hold, because ngspice has no periodic noise analysis. The routed sequencer's count leaves out KLayout's density and coverage rules, which a block without fill cannot meet and which are judged on the chip after its fill.
 
-In power-down at ff_hot the supply current divides into 1044 nA in the integrator, 425 nA in the array's switch drivers, 71.9 nA in the clock and bias block, 22.8 nA in the DC loop and 11.6 nA in the DAC, with 7.0 nA from VREF (CI).
+In power-down at ff_hot the supply current divides into 1034 nA in the integrator, 425 nA in the array's switch drivers, 71.6 nA in the clock and bias block, 22.8 nA in the DC loop and 11.6 nA in the DAC, with 7.0 nA from VREF (CI).
 
 ![Output spectrum of the clock-end samples at tt](spectrum.png)
 
@@ -104,29 +104,27 @@ In power-down at ff_hot the supply current divides into 1044 nA in the integrato
 
 ## Harmonics against CODE
 
-The transistor runs at the lowest and highest CODE keep every harmonic well inside the limit. The runs at CODE 0 and 15 were made on the former array switch and read the clock-end samples only. At CODE 15 the output reaches 0.83 V at its crest.
+The transistor runs at the lowest and highest CODE keep every harmonic well inside the limit. Each figure is the worse of the clock-end and the continuous harmonics. At CODE 15 the output reaches 0.83 V at its crest.
 
 | CODE | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| 0 | | -79.7 dBc | -69.5 dBc | `make sine-codes`, 23 December |
-| 7 | -74.7 dBc | -65.0 dBc | -75.0 dBc | CI, worse of clock-end and continuous |
-| 15 | | stopped | -72.5 dBc | `make sine-codes`, 23 December |
-
-The run at CODE 15 and ss_cold stopped with 'timestep too small' in its wake-up park and gave no figure.
+| 0 | | -67.3 dBc | -73.5 dBc | `make sine-codes`, 24 December |
+| 7 | -75.2 dBc | -70.0 dBc | -75.5 dBc | CI |
+| 15 | | -67.0 dBc | -74.9 dBc | `make sine-codes`, 24 December |
 
 ![Harmonics against CODE](harmonics_code.png)
 
 ## Step length
 
-A leakage current into the virtual ground makes OUT drift between the loop's corrections. In the steady state the loop holds the mean above the DAC level by the drift of one period over alpha, and each period carries a sawtooth whose level rises 6 dB for each doubling of N. The model, with the drift that the drift bench reads in hold at each corner, keeps every harmonic within -50 dBc up to the step lengths below, each read in the 16th period after wake-up (`make model-sweep`, 24 December).
+A leakage current into the virtual ground makes OUT drift between the loop's corrections. In the steady state the loop holds the mean away from the DAC level by the drift of one period over alpha, and each period carries a sawtooth whose level rises 6 dB for each doubling of N. The model, with the drift that the drift bench reads in hold at each corner, gives the step lengths below, each read in the 16th period after wake-up (`make model-sweep`, 24 December). The usable N is the longest with every harmonic within -50 dBc and the mean within 2 mV of the DAC level.
 
-| Corner | Drift in hold, model parameter | Longest N within -50 dBc | Lowest frequency | Model mean at that N |
-|---|---|---|---|---|
-| tt | 1.12 mV/ms | 32 | 313 Hz | 564.8 mV |
-| ss_cold | 0.85 mV/ms | 32 | 313 Hz | 562.2 mV |
-| ff_hot | 0.23 mV/ms | 128 | 78 Hz | 562.4 mV |
+| Corner | Drift in hold, model parameter | Longest N within -50 dBc | Longest N with the mean within 2 mV | Usable N | Lowest frequency |
+|---|---|---|---|---|---|
+| tt | 0.174 mV/ms | 128 | 16 | 16 | 625 Hz |
+| ss_cold | 0.055 mV/ms | 512 | 32 | 32 | 313 Hz |
+| ff_hot | -0.501 mV/ms | 64 | 8 | 8 | 1.25 kHz |
 
-These limits are conservative. At N = 1 and tt the model with this drift reads a second harmonic of -81.0 dBc where the transistors read -90.4 dBc at the clock ends (CI run of 24 December at 14:40), so the leakage in operation is smaller than in the hold bench. No bench measures the drift in operation yet, so you should treat step lengths above these, and the mean offset at N above 1, as unverified.
+These limits are conservative. The transistor sine at N = 4 (`make drift-operation`, 24 December) drifts 0.014 mV/ms at tt and -0.043 mV/ms at ff_hot over its last period, a tenth of the hold figures or less, and reads -84.7 and -71.8 dBc with means of 550.60 and 551.23 mV. No transistor run above N = 4 backs a longer step, so you should treat N above the usable N as unverified. At ff, 85 C and 1.08 V the off share switches put 49 pA into the virtual ground while the DC loop holds a CODE 15 crest sample, which the model leaves out (signoff/pending, share_crest_leakage).
 
 ![Harmonics against N](harmonics_n.png)
 
@@ -140,4 +138,4 @@ The array and its 64 switch cells are drawn as one unit, 1088 um wide. Each capa
 
 ## Open items
 
-The items that are not met or not run yet are listed in signoff/pending, each with its best figure. Those you should know as a user are the current into OUT in power-down (1.27 nA against 1 nA at ff_hot), the continuous output's harmonics at ss_cold, 12 dB above the clock-end figure, the step of 20 to 29 mV on OUT in the clock after the wake-up park opens, the usable step length above, and the wake-up after a power-down longer than 12 us, which is not run.
+The items that are not met or not run yet are listed in signoff/pending, each with its best figure. Those you should know as a user are the usable step length above, the continuous output's harmonics at ss_cold, 7.7 dB above the clock-end figure, the leakage of the off share switches into the virtual ground at a CODE 15 crest at the fast, hot corner with a low supply, and the input offset's sigma of 0.47 mV against the 0.45 mV of the plan, which the mean offset row still meets with 1.93 mV in its worst sample.
