@@ -98,14 +98,12 @@ typical: setup all
 	$(PYTHON) -m soave_stim.plots --signoff build/signoff/typical --run "make typical" --sine-only \
 		--out build/signoff/typical/plots
 
-# Datasheet plots from a sign-off run of the generator, the design runs and
-# the model's sweep, each named in the plots' titles
+# Datasheet plots, all from one sign-off run of the generator, which the
+# plots' titles name
 PLOT_RUN ?= build/signoff/soave_stim
 PLOT_RUN_NAME ?= signoff run
-SWEEP_RUN_NAME ?= make model-sweep
 plots: setup
-	$(PYTHON) -m soave_stim.plots --signoff $(PLOT_RUN) --run "$(PLOT_RUN_NAME)" --design build/design \
-		--sweep build/design/model_sweep --sweep-run "$(SWEEP_RUN_NAME)" --out doc
+	$(PYTHON) -m soave_stim.plots --signoff $(PLOT_RUN) --run "$(PLOT_RUN_NAME)" --out doc
 
 # Whole sign-off
 signoff: all
