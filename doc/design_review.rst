@@ -312,7 +312,7 @@ The generator with its drawn array, model and flow was read again, netlists, seq
 Design runs
 -----------
 
-These runs are outside CI. Each is a make target that writes build/design/NAME with its log, with the sequencer in Icarus and the drawn array extracted. The rows marked "present design" ran on 24 December on the circuit of the CI run named in the README. The others ran on 23 December between 20:40 and 22:05 from the sources of commit dbf4748, before the array switch, the output stage and the input pair changed, and were not run again. The crossings are the corners of sim/design.toml: ss_hot (ss, 85 C, 1.08 V, passives wcs), ff_hot_low (ff, 85 C, 1.08 V, bcs), ss_cold_bcs (ss, -20 C, 1.08 V, bcs) and ff_hot_wcs (ff, 85 C, 1.32 V, wcs).
+These runs are outside CI. Each is a make target that writes build/design/NAME with its log, with the sequencer in Icarus and the drawn array extracted. The rows marked "present design" ran on 24 December, and sine-codes and model-sweep again on 25 December with the same figures, on the circuit of the CI run named in the README. The others ran on 23 December between 20:40 and 22:05 from the sources of commit dbf4748, before the array switch, the output stage and the input pair changed, and were not run again. The crossings are the corners of sim/design.toml: ss_hot (ss, 85 C, 1.08 V, passives wcs), ff_hot_low (ff, 85 C, 1.08 V, bcs), ss_cold_bcs (ss, -20 C, 1.08 V, bcs) and ff_hot_wcs (ff, 85 C, 1.32 V, wcs).
 
 .. list-table::
    :header-rows: 1

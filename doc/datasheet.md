@@ -108,15 +108,15 @@ The transistor runs at the lowest and highest CODE keep every harmonic well insi
 
 | CODE | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| 0 | | -67.3 dBc | -73.5 dBc | `make sine-codes`, 24 December |
+| 0 | | -67.3 dBc | -73.5 dBc | `make sine-codes`, 25 December |
 | 7 | -75.2 dBc | -70.0 dBc | -75.5 dBc | CI |
-| 15 | | -67.0 dBc | -74.9 dBc | `make sine-codes`, 24 December |
+| 15 | | -67.0 dBc | -74.9 dBc | `make sine-codes`, 25 December |
 
 ![Harmonics against CODE](harmonics_code.png)
 
 ## Step length
 
-A leakage current into the virtual ground makes OUT drift between the loop's corrections. In the steady state the loop holds the mean away from the DAC level by the drift of one period over alpha, and each period carries a sawtooth whose level rises 6 dB for each doubling of N. The model, with the drift that the drift bench reads in hold at each corner, gives the step lengths below, each read in the 16th period after wake-up (`make model-sweep`, 24 December). The usable N is the longest with every harmonic within -50 dBc and the mean within 2 mV of the DAC level.
+A leakage current into the virtual ground makes OUT drift between the loop's corrections. In the steady state the loop holds the mean away from the DAC level by the drift of one period over alpha, and each period carries a sawtooth whose level rises 6 dB for each doubling of N. The model, with the drift that the drift bench reads in hold at each corner, gives the step lengths below, each read in the 16th period after wake-up (`make model-sweep`, 25 December). The usable N is the longest with every harmonic within -50 dBc and the mean within 2 mV of the DAC level.
 
 | Corner | Drift in hold, model parameter | Longest N within -50 dBc | Longest N with the mean within 2 mV | Usable N | Lowest frequency |
 |---|---|---|---|---|---|
