@@ -227,7 +227,7 @@ The plan of the next two pieces of work went to one fresh reviewer with the spec
 Cases of the fourth review
 --------------------------
 
-The generator with its drawn array, model and flow was read again, netlists, sequencer and records, and the findings sit just outside what the benches judged. R4-6 and R4-13 were repaired first, since every later run depends on the cost of a simulated clock, and R4-1 to R4-5 next. The other cases are not repaired yet and keep their failing case here.
+The generator with its drawn array, model and flow was read again, netlists, sequencer and records, and the findings sit just outside what the benches judged. R4-6 and R4-13 were repaired first, since every later run depends on the cost of a simulated clock, R4-1 to R4-5 next and the others after them. R4-11 leaves CF in the integrator until the core is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -271,23 +271,23 @@ The generator with its drawn array, model and flow was read again, netlists, seq
    * - R4-7
      - serious
      - N and CODE are copied from the pins with no synchronizer.
-     - Not repaired yet.
-     - None yet.
+     - Two flops on phi1 synchronize each pin bus, and a third holds the sample before, so a value is accepted only when two successive samples agree. A change that lands bit by bit across an edge leaves one mixed sample, which the next one never matches. The mean-crossing compare and the N update at the crest use the accepted values. The synchronizers fill in the first 4 of the 25 undriven clocks of the wake-up, so the wake-up keeps its timeline. The SDC declares both buses false paths.
+     - Bench ``logic``: cases 0111 to 1000 and back and 0x0FFF to 0x1000 with the bits landing on different edges, and N and CODE unknown while running, 0 failures in the CI run. Planted fault raw_pin_capture (the agreement check removed) is caught by logic_bench. ``make code-step-skewed`` at tt: the pins read 7, 15 and 8 at successive phi1 edges and the sequencer applied 7 and then 8 alone, a step of 10.30 mV with OUT within 7.07 mV of the new mean in the park.
    * - R4-8
      - serious
      - The flow judged setup at the slow corner and hold at the fast corner only, skipped clock nets in its routed check, and used the short rule deck.
-     - Not repaired yet. The locked flow rows now name the worst over both corners.
-     - Bench ``flow``.
+     - flow/summary.py prints setup and hold slack at both Liberty corners with the 5 % derate and takes the worst of each. The routed check counts all 902 nets, clock nets included, and stops on a missing or unreadable report. The DRC step runs the kit's full KLayout deck and leaves out its 30 density and coverage rules, which a block without fill cannot meet.
+     - Bench ``flow`` in the CI run named in the README: setup slack 2.328 and 3.230 ns and hold slack 0.362 and 0.090 ns at the slow and fast corners, 0 violations, with the 18 N and CODE pins untimed into 18 synchronizer flops. tests/test_flow_summary.py holds 16 cases with known answers.
    * - R4-9
      - serious
      - model_mc takes design values for everything but the weights.
-     - Not repaired yet.
-     - Bench ``model_mc``.
+     - Each sample runs the dump run of the held core under its own seed and takes its drift, alpha, injection and hold offset from it. The model's DC loop compares the sampled mean with VG in hold, as the transfer capacitor does in the circuit, where VDACL sits under the tracking and the shared plates alike. It compared with the park level before, which differs by the shift of the OTA's offset between park and hold.
+     - Bench ``model_mc`` in the CI run: the worst of 200 samples -70.9 dBc against -60, each with its own drift, alpha, injection and hold offset. A sample takes about 10 s against the 5 s asked (listed as model_mc_sample_time).
    * - R4-10
      - moderate
      - The code that makes the model's parameters and the reports of the mean, wake-up and CODE steps have no tests.
-     - Not repaired yet.
-     - None yet.
+     - tests/test_model.py, tests/test_report.py and tests/test_sweep.py feed synthetic records with known answers, values in both orders where a worst is picked, and garbled or missing records, which must fail. The model sweep stops on a garbled record. The model's block decks are plain decks under benches/ with one held-core include that the drift and noise benches share.
+     - ``make test``: 198 cases pass.
    * - R4-11
      - moderate
      - The sine array is 0.41 mm2 for 8 pF of MIM, and CF sits in the undrawn integrator.
@@ -296,8 +296,8 @@ The generator with its drawn array, model and flow was read again, netlists, seq
    * - R4-12
      - moderate
      - The documents carried figures of two runs, and four of five schematics had no wires.
-     - Not repaired yet beyond the README's table and the datasheet's results, which come from one run.
-     - None yet.
+     - The README keeps what the IP is, its results and its two commands, and the datasheet is the one user guide, with its results table and plots from one CI run. `make typical` draws the waveform and the spectrum. array_switch, clock_bias, dc_loop and string_dac are drawn with wires in signal-flow order, with one note for each group of devices, and netlist byte for byte as before. The block benches under sim/ find the kit through PDK_ROOT and read their corners from signoff/soave_stim.limits.toml and sim/design.toml.
+     - The datasheet names the CI run. tests/test_macro_views.py netlists the macro's symbol and testbench.
    * - R4-13
      - serious
      - The sine bench read its harmonics from one sample a clock, where the continuous output read -77.6 and -65.2 dBc at tt and ss_cold against -92.4 and -78.6.
@@ -306,8 +306,8 @@ The generator with its drawn array, model and flow was read again, netlists, seq
    * - R4-14
      - moderate
      - The active current leaves out the sequencer's own current.
-     - Not repaired yet.
-     - Bench ``supply``.
+     - The supply bench runs the sequencer's kit-cell netlist alone on its own supply, with ideal phases and the extracted array and the DC loop as its loads, over 8 clocks in which the array walks one cell a clock as it does at N = 1, and adds that current to the analog blocks' current.
+     - Row supply_active in the CI run: 62.4 uA at tt, 57.9 uA in the analog blocks and 4.44 uA in the sequencer. ``make supply-walk`` read 4.48 uA in the park window.
 
 Design runs
 -----------
@@ -333,6 +333,12 @@ These runs are outside CI. Each is a make target that writes build/design/NAME w
    * - ``make code-steps``
      - tt, ss_cold
      - CODE 7 to 8, present design: the mean stepped by 10.30 and 11.50 mV (550.64 to 560.95 and 550.39 to 561.89 mV), and OUT stayed within 7.07 and 5.58 mV of the new mean through the CODE park, against 27.8 and 22.3 mV on 23 December. The other two lines of the target were not run again. CODE 0 to 15 on 23 December: 153.85 and 159.34 mV, and the first period after the park lay 4.3 and 9.6 mV above the new level with -59.7 and -52.1 dBc while the DC loop removed the release glitch's charge (fitted on the record after the run). CODE 8 to 7 at tt (DR1) on 23 December: the period after the park read 550.08 mV.
+   * - ``make code-step-skewed``
+     - tt
+     - Present design with the pin synchronizers, 25 December. CODE 7 to 8 with CODE3 landing 500 ns before the other bits, across the phi1 edge of clock 180: the pins read 7, 15 and 8 at successive edges, the sequencer applied 7 and then 8 alone, the mean stepped by 10.30 mV and OUT stayed within 7.07 mV of the new mean through the CODE park.
+   * - ``make supply-walk``
+     - tt
+     - Present design, 25 December. The sequencer's kit cells drew 4.48 uA over 8 clocks of the wake-up park, where the array walks one cell a clock, against 4.44 uA over the 4 undriven clocks that the supply bench averages (29 minutes on one thread).
    * - ``make sine-long``
      - ff_hot
      - N = 4 (DR9, the longest step that a run affords, 24 minutes): 200.12 mV, -70.1 dBc, ramp -0.024 mV across the period.
@@ -347,7 +353,7 @@ These runs are outside CI. Each is a make target that writes build/design/NAME w
      - Present design, from the operating point in power-down: 130 clocks at both, excursion 7.04 and 2.56 mV, release glitch 1.41 and 2.60 mV.
    * - ``make model-sweep``
      - tt, ss_cold, ff_hot
-     - Present design, model drift from the drift bench 0.174, 0.055 and -0.501 mV/ms. Harmonics within -50 dBc up to N = 128, 512 and 64 and the mean within 2 mV of the DAC level up to N = 16, 32 and 8. At N = 4 and tt the model reads -85.1 dBc and a mean 0.41 mV above the DAC level.
+     - Present design with the model's DC loop comparing against VG in hold, 25 December. Model drift 0.173, 0.055 and -0.500 mV/ms, alpha 0.234, 0.132 and 0.238. Harmonics within -50 dBc up to N = 128, 512 and 64 and the mean within 2 mV of the DAC level up to N = 16, 32 and 8, as before. At N = 4 and tt the model reads -85.1 dBc and a mean 0.53 mV above the DAC level.
    * - ``make mean-long``
      - tt
      - Five corrections after 80 fC: dump means 542.73, 544.50, 545.85, 546.89 and 547.68 mV. The first two give alpha 0.229 and a settled mean of 550.48 mV, the last three alpha 0.235 and 550.26 mV, 0.22 mV apart. The second pair comes from the report run again on the same record after a change to the report.
