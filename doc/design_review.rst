@@ -309,6 +309,81 @@ The generator with its drawn array, model and flow was read again, netlists, seq
      - The supply bench runs the sequencer's kit-cell netlist alone on its own supply, with ideal phases and the extracted array and the DC loop as its loads, over 8 clocks in which the array walks one cell a clock as it does at N = 1, and adds that current to the analog blocks' current.
      - Row supply_active in the CI run: 62.4 uA at tt, 57.9 uA in the analog blocks and 4.44 uA in the sequencer. ``make supply-walk`` read 4.48 uA in the park window.
 
+Cases of the ramp-mode review
+-----------------------------
+
+The ramp-mode plan (doc/ramp_mode.md) went to one fresh reviewer with the specification and the earlier plan only. The reviewer worked the cases with the kit's rppd, cap_cmim and sg13_lv models in ngspice (the quiet string with its full tree, one rppd unit against a segment over the resistor corners with 200 mismatch instances, the park switch against a behavioural OTA) and timed a small real-valued model under Icarus and Verilator. The whole generator, the OTA, the DC loop and the real sequencer were not run. The plan was then fixed as the second column says. None of it is built yet, so each test or run below is the one planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 28 30 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, planned
+   * - RM-1
+     - serious
+     - The kit's rppd adds 35 Ohm um / W at each head, so 16 units of 8 x 5.45 um make 1.040 and 1.043 segments at ss_cold and ff_hot. Every fine step is 3.3 to 3.5 % high, the integer taps move by -3.4 to +1.9 mV and every scan rate is 3.3 to 3.9 % high.
+     - Every quiet-string segment is drawn from 16 equal units, so the heads are the same everywhere and the integer taps are ratios of unit counts.
+     - Bench ``ramp_levels``: every integer tap against 0.48 V + 10 mV x CODE and the fine steps of one interval, at every corner.
+   * - RM-2
+     - serious
+     - The 8-level tree's 510 transmission gates leak 116 nA into the string at ff_hot, 74 nA of it from the PMOS wells, and lift VDACQ by 2.1 to 6.5 mV over CODE. The steps at the carries reach 0.762 mV.
+     - A two-level one-hot select with 4 um switches, each tap to its group's bus and each bus to VDACQ, so that 257 small switches touch the string and two sit in series.
+     - Bench ``ramp_levels`` at ff_hot, and the sine's mean row.
+   * - RM-3
+     - serious
+     - VDACQ settles with a time constant of 2.8 us at ss_cold, so after an 8-clock park up to 194 uV remain across the carry 127 to 128 and reach OUT times 2.6. The steps into and out of 128 read 0.24 and 1.05 mV.
+     - The step park is 24 clocks, which leaves 2 to 4 uV, and the shortest step interval is 32 clocks.
+     - Bench ``ramp_levels`` reads OUT after each park across a carry at ss_cold.
+   * - RM-4
+     - serious
+     - Entry at p = 32 dumps the crest sample that CU1 took at p = 0 against a DC sample, and OUT moves by alpha x 100 mV, about 25 mV.
+     - Ramp mode is entered at p = 96 only, and the sample pair in progress at entry is discarded.
+     - Bench ``ramp``, entry excursion at every corner, and the sequencer's testbench.
+   * - RM-5
+     - serious
+     - At exit the first trough is paired with a DC sample, and the sine's mean moves by 25 mV for three periods.
+     - The first pair after the sine restarts is discarded, as at wake-up.
+     - The sequencer's testbench and the model's exit case.
+   * - RM-6
+     - moderate
+     - A CODE change accepted while entry waits for its crossing, or a clock ahead of RAMP, is applied as a CODE park and OUT jumps by up to 150 mV.
+     - RAMP and CODE pass one synchronizer with one agreement check, and once RAMP is accepted CODE only moves the ramp's target.
+     - The sequencer's testbench, RAMP and CODE changing on the same and on adjacent edges.
+   * - RM-7
+     - moderate
+     - A wake-up with RAMP high starts the sine before ramp mode begins.
+     - With RAMP accepted at the end of the wake-up park, ramp mode starts there with the array at index 32.
+     - The sequencer's testbench.
+   * - RM-8
+     - moderate
+     - With a step every 64 N clocks, N = 12 and 13 give 1.042 and 0.962 V/s, so 1 V/s cannot be set within 2 %.
+     - In ramp mode N is read as a step interval of M x 2^E clocks, M = N[9:0] and E = N[13:10], so every rate is set within 1/M, under 2 % for M of 50 or more. 1 V/s is M = 800, E = 0, and 1 mV/s is M = 781, E = 10.
+     - Bench ``ramp`` at M = 32 on transistors, and the datasheet's rate formula against the model.
+   * - RM-9
+     - moderate
+     - The 8-level tree adds 480 transistors and 0.74 to 2.8 s of CPU a clock, and a whole-generator ramp bench takes 16 minutes a corner.
+     - The two-level select adds about 520 small transistors. The transistor ramp bench runs 32-clock steps and stops after 4 of them.
+     - CPU time of ``ramp`` in the CI record.
+   * - RM-10
+     - minor
+     - The plan left VDACL undefined in ramp mode.
+     - VDACL takes the code part of the level at each step park, whose loop pair is discarded.
+     - The sequencer's testbench.
+   * - RM-11
+     - minor
+     - With an offset sigma of 0.47 mV, the 1 mV end level holds for about 97 % of untrimmed parts.
+     - The end-level aim is judged on the nominal circuit. Under mismatch the mean row of 2 mV judges the level.
+     - Bench ``ramp_levels`` and row mean_offset.
+   * - RM-12
+     - minor
+     - The plan's drift figures disagreed with each other.
+     - The hold budget takes 0.451 mV/ms at ff_hot and 0.554 mV/ms at ff_hot_low, from the drift bench.
+     - Row drift and the model over 10 s at every corner.
+
 Design runs
 -----------
 
