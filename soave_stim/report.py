@@ -131,8 +131,13 @@ def code_park(time, park, level, start):
     return park_start, record.falling_edge(time, park, level, after=park_start)
 
 
-def wakeup(path, releases=1, columns=("out", "park", "pd")):
-    time, vectors = record.read(path, list(columns))
+def wakeup(path, releases=1):
+    time, vectors = record.read(path, ["out", "park", "pd"])
+    return wakeup_figures(time, vectors, releases)[0]
+
+
+def wakeup_figures(time, vectors, releases=1):
+    """The wake-up's figures from a read record, with the end of the wake-up park and any CODE park."""
     level = threshold()
 
     # Count from the last of the releases that the run holds
@@ -179,7 +184,7 @@ def wakeup(path, releases=1, columns=("out", "park", "pd")):
         "release_glitch_mv": glitch * 1e3,
         "final_amplitude_mv": peak * 1e3,
         "final_mean_mv": middle * 1e3,
-    }
+    }, start, stepped
 
 
 def mean_long(path):
@@ -212,12 +217,9 @@ def wakeup_code_step(path):
     plus 10 mV a code, and the ideal staircase steps the cosine around it from
     the crossing's position once the CODE park ends.
     """
-    figures = wakeup(path, columns=("out", "park", "pd", "pins"))
     time, vectors = record.read(path, ["out", "park", "pd", "pins"])
     level = threshold()
-    release = record.falling_edge(time, vectors["pd"], level)
-    start = record.falling_edge(time, vectors["park"], level, after=release)
-    stepped = code_park(time, vectors["park"], level, start)
+    figures, start, stepped = wakeup_figures(time, vectors)
     if stepped is None:
         raise measure.RecordError("the record holds no CODE park after the wake-up park")
     park_start, park_end = stepped
@@ -262,12 +264,10 @@ def code_step(path):
     start = record.falling_edge(time, vectors["park"], level)
 
     # Find the CODE park after the wake-up park
-    parked = vectors["park"] > level
-    rises = np.flatnonzero(~parked[:-1] & parked[1:] & (time[1:] > start))
-    if not rises.size:
+    stepped = code_park(time, vectors["park"], level, start)
+    if stepped is None:
         raise measure.RecordError("the record holds no CODE park after the wake-up park")
-    park_start = time[rises[0] + 1]
-    park_end = record.falling_edge(time, vectors["park"], level, after=park_start)
+    park_start, park_end = stepped
 
     # Compare whole periods before and after the park
     moments = record.sample_moments(start, np.arange(len(samples)))
