@@ -20,16 +20,16 @@ doc/datasheet.md is the user guide. It holds the pins and their timing, the mode
 
 These figures come from `.ci/run` on a clean clone of commit 8ef0bac with an empty HOME, started on 25 December at 00:39. The datasheet gives every row of that run.
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Amplitude | 190 to 210 mV, 196 to 204 at tt | 199.88 | 199.60 | 200.20 |
-| Largest harmonic, HD2 to HD9 | at most -50 dBc | -75.2 | -70.0 | -75.5 |
-| Mean offset, 12 mismatch samples at tt | at most 2 mV | 0.16 to 1.93 | | |
-| Output noise | at most 100 uVrms | 68.4 | 64.4 | 75.2 |
-| Wake-up | at most 256 clocks | 130 | 130 | 130 |
-| Wake-up and CODE step excursions | at most 10 mV | 2.21, 6.68 | 7.08, 4.00 | 3.15, 9.16 |
-| Supply current, generating at tt and in power-down at ff_hot | at most 140 uA and 2 uA | 62.4 uA | | 1.566 uA |
-| Phase margin | at least 55 deg | 64.3 | 70.8 | 65.9 |
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Amplitude | 190 to 210 mV, 196 to 204 at tt | 199.88 | 199.60 | 200.20 | transistors, extracted array |
+| Largest harmonic, HD2 to HD9 | at most -50 dBc | -75.2 | -70.0 | -75.5 | transistors, extracted array |
+| Mean offset, 12 mismatch samples at tt | at most 2 mV | 0.16 to 1.93 | | | transistors, extracted array |
+| Output noise | at most 100 uVrms | 68.4 | 64.4 | 75.2 | schematic, .noise estimate with sampled kT/C |
+| Wake-up | at most 256 clocks | 130 | 130 | 130 | transistors, extracted array |
+| Wake-up and CODE step excursions | at most 10 mV | 2.21, 6.68 | 7.08, 4.00 | 3.15, 9.16 | transistors, extracted array |
+| Supply current, generating at tt and in power-down at ff_hot | at most 140 uA and 2 uA | 62.4 uA | | 1.566 uA | transistors, extracted array |
+| Phase margin | at least 55 deg | 64.3 | 70.8 | 65.9 | schematic |
 
 ## Running it
 
