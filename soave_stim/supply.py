@@ -31,14 +31,20 @@ def wrapper(setting, deck, libraries=()):
     return f"* SOAVE-STIM {Path(deck).stem}\n" + "".join(f'.include "{path}"\n' for path in includes) + ".end\n"
 
 
-def main():
+def prepare(what):
+    """The run's setting, its folder and the project's root, with the root linked for the decks."""
     setting = spicerun.environment()
     folder = Path(setting["SIGNOFF_DIR"])
     root = Path.cwd()
-    print(f"supply: corner {setting['SIGNOFF_CORNER']}")
+    print(f"supply: {what} at corner {setting['SIGNOFF_CORNER']}")
 
     # Let the decks find the compiled sequencer
     spicerun.link_root(folder, root)
+    return setting, folder, root
+
+
+def main():
+    setting, folder, root = prepare("supply currents")
 
     # Run the decks side by side, one thread each. The generation decks are
     # long and run only where the active row is judged. The power-down deck
@@ -75,16 +81,13 @@ def main():
 
 def walk():
     """The sequencer's current while the array walks in the wake-up park, a design run."""
-    setting = spicerun.environment()
-    folder = Path(setting["SIGNOFF_DIR"])
-    root = Path.cwd()
-    print(f"supply: sequencer walk at corner {setting['SIGNOFF_CORNER']}")
-    spicerun.link_root(folder, root)
+    setting, folder, root = prepare("sequencer walk")
     deck = wrapper(setting, root / "sim/supply/sequencer_walk.sp", [KIT_CELLS])
     result = spicerun.run("sequencer_walk", deck, folder)
     if abs(result["walked"] - 7) > 0.1:
         raise SystemExit(f"supply: the array walked {result['walked']:.2f} cells in the averaged clocks, expected 7")
     print(f"walk_sequencer_ua = {result['sequencer_ua']:.4g}")
+
 
 if __name__ == "__main__":
     walk() if sys.argv[1:] == ["walk"] else main()
