@@ -24,7 +24,7 @@ The sine is synthesized directly from a capacitor array. Sixty-four MIM capacito
 | VREF | input | 0.90 V | | Reference of the DAC strings, at most 6 uA |
 | VA, VB | input | 0.35 V and 0.75 V | | Array references |
 | CLK | input | CMOS, VSS to VDD | 1.28 MHz, edges of 2 ns or faster | Generator clock |
-| PD | input | CMOS | Asynchronous | Power-down, active high |
+| PD | input | CMOS | Asynchronous | Power-down, active high. Hold high while VDD ramps |
 | N[13:0] | input | CMOS | Any time, no relation to CLK | Step length in clocks, f = fck/(128 N). N = 0 acts as N = 1. Usable up to N = 16 at tt, 32 at ss_cold and 8 at ff_hot, 625 Hz, 313 Hz and 1.25 kHz to 10 kHz |
 | CODE[3:0] | input | CMOS | Any time, no relation to CLK | Output mean VDAC = 0.48 V + 10 mV x CODE |
 | OUT | output | 0.28 V to 0.83 V | | Sine output, high impedance in power-down |
@@ -61,7 +61,7 @@ A new CODE is applied where OUT passes its mean, at the first p = 32 or p = 96 a
 
 ### Power-down
 
-PD high stops both clock phases, turns off the bias, the OTA, the DAC strings and the sequencer's supply header, opens every array and loop switch and closes the park switch. OUT is then high impedance and the macro draws at most 2 uA. PD acts asynchronously. In the model the sequencer's testbench raises PD in mid-period and finds OUT undriven and the sequencer in reset 10 ns later. A power-on reset in `clock_bias` holds the sequencer in reset while VDD ramps with PD low.
+PD high stops both clock phases, turns off the bias, the OTA, the DAC strings and the sequencer's supply header, opens every array and loop switch and closes the park switch. OUT is then high impedance and the macro draws at most 2 uA. PD acts asynchronously. In the model the sequencer's testbench raises PD in mid-period and finds OUT undriven and the sequencer in reset 10 ns later. The power-on reset in `clock_bias` is an RC delay. It holds the sequencer in reset through a fast supply ramp, such as the 1 us ramp of the benches, but releases it partway up a slow ramp. Hold PD high while VDD ramps, and release it once VDD is within its range.
 
 ## Results
 
