@@ -23,8 +23,8 @@ Findings of the first review
    * - DR2
      - serious
      - A reset synchronizer behind the logic header leaves the flops in arbitrary states when VDDL rises, and a VDD ramp with PD low gives no reset.
-     - Reset synchronizer and power-on reset on VDD in ``clock_bias``, and isolation at each receiving cell's logic inputs. The sequencer leaves reset two clocks after PD falls. The power-on reset is an RC delay that holds the sequencer through a fast supply ramp only, so the datasheet asks you to hold PD high while VDD ramps.
-     - Icarus testbench ``make logic`` forces the state unknown in power-down and checks that it clears. ``make kitcell-preset`` runs the whole generator with the sequencer as kit cells and holds every flop at a stored 1 until VDDL passes half the supply. At ss_cold the held state reached the outputs while VDDL rose, 63 sel lines and drive included, and the reset cleared them within 9 ns of the release. rstb rose 1.64 clocks after PD fell, with index 0, park closed and drive low, and OUT stayed within 0.67 mV of 0.55 V. The run stops with 'timestep too small' at 13.65 us, before clock 3. ``make vdd-ramp-pd-low`` stops with 'timestep too small' inside its 1 us supply ramp. The power-on reset fails under a slow ramp, since it releases the sequencer before VDD is within its range. PD held high through the ramp is the documented way to power up. Both runs stand in signoff/pending.
+     - Reset synchronizer and power-on reset on VDD in ``clock_bias``, and isolation at each receiving cell's logic inputs. The sequencer leaves reset two clocks after PD falls. The power-on reset is an RC delay that holds the sequencer through a fast supply ramp only and releases it partway up a slow one, before VDD is within its range, so PD held high while VDD ramps is the documented way to power up.
+     - Icarus testbench ``make logic`` forces the state unknown in power-down and checks that it clears. ``make kitcell-preset`` runs the whole generator with the sequencer as kit cells and holds every flop at a stored 1 until VDDL passes half the supply. At ss_cold the held state reached the outputs while VDDL rose, 63 sel lines and drive included, and the reset cleared them within 9 ns of the release. rstb rose 1.64 clocks after PD fell, with index 0, park closed and drive low, and OUT stayed within 0.67 mV of 0.55 V. The run stops with 'timestep too small' at 13.65 us, before clock 3. ``make vdd-ramp-pd-low`` stops with 'timestep too small' inside its 1 us supply ramp. Both runs stand in signoff/pending.
    * - DR3
      - serious
      - Phase margin planned in hold alone. Share raises the feedback factor and park sets it to one with 12 pF more on OUT.
